@@ -1,0 +1,139 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and the findings are kept here as the project's own
+table. The first table holds the findings of the plan's review ("Design review of the plan",
+findings R1 to R17). The second holds the cases of a second review of the plan, which was done by
+reading the plan and the specification. Each row names the run or test that covers it, or, where
+the part is not built yet, the step of the order of work (architecture, section "Order of work")
+that will cover it and its row in ``signoff/pending``.
+
+Findings of the plan's review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - The converters of the adder fell above threshold, so every unit reached OUT through the
+       REF-gated device, whose tail sat one gate-source voltage under REF. At ss with REF 0.54 V a
+       pair passed 0.54 to 0.94 of a unit, and level 3 read 1.6 to 2.8 units.
+     - high
+     - Converters rise above threshold (a PMOS copy against an NMOS sink) and OUT is taken from
+       the converter-driven side. Unit tails are long (L = 4 um) with at most 3% per unit over
+       their drain range.
+     - not built yet: steps 2 to 4 (``skv_thr``, ``skv_i2v``, ``skv_mod4``), ``mod4_dc`` at both
+       corners with OUT loaded by a receiver
+   * - R2
+     - One pair cannot steer to 1% at 150 mV and 125 C. The off share was 3.8% at 150 mV and 0.10%
+       at 300 mV.
+     - high
+     - The converter-to-pair overdrive is at least 300 mV (``i2v_gap``) and the thr rows are taken
+       at 300 mV.
+     - not built yet: steps 2 and 3, ``thr_dc`` and ``i2v_dc``
+   * - R3
+     - A W 8u input diode needed 0.72 V at 7 units at 1.08 V, which left the driving pair about
+       50 mV, and the 4-unit detector needed REF above VDD.
+     - high
+     - A gate-source budget of every stack at ss, written in ``doc/spec.rst`` before layout. Input
+       diodes at or below 0.55 V at 7 units, pairs near weak inversion, one stated REF.
+     - ``doc/spec.rst`` holds the budget of ``skv_bias``; the quaternary stacks follow in steps 2
+       to 4 with a bench that drives ``skv_mod4`` from real cell outputs at ss
+   * - R4
+     - Two-level CML with NMOS source followers collapsed its tail at ss (10.6 uA of 40 uA and a
+       0.09 V swing in ``skv_cmlnand2``).
+     - high
+     - No source followers. Lower inputs are shifted by at most 0.25 V with an ``rppd`` drop, or
+       a triple-tail form is used. The cell height is 10.08 um from the start.
+     - not built yet: step 7, ``cmllat_tr`` at ss; the 10.08 um height is in ``doc/template.rst``
+   * - R5
+     - The unit was defined at a drain of VDD/2 while tails run at 0.30 to 0.45 V. A W 2u L 1u
+       unit lost 8% at 0.30 V, up to 23% of a unit at level 3.
+     - high
+     - The unit tail device is 4 um long, with a per-unit error budget of 3% over its drain range.
+     - the unit device of ``doc/spec.rst``; ``thr_dc`` and ``mod4_dc`` in steps 2 and 4
+   * - R6
+     - Judging each mismatch sample against a yardstick that has mismatch itself fails
+       ``mod4_mismatch`` with about 87% probability for a perfect cell.
+     - high
+     - Every yardstick device has ``mm_ok=0``, in every bench.
+     - ``bias_dc`` and ``bias_start`` read the unit from such a device; ``mod4_mismatch`` in step 4
+   * - R7
+     - The CI budget of 60 minutes had been set for 8 cores, characterisation was left out, and
+       work slows about four times on 2 cores.
+     - high
+     - Characterisation runs in CI on 5 x 5 tables, one ngspice process per cell, arc group and
+       corner. Each landing records its CI time on this machine and on two cores.
+     - ``doc/runs.rst``
+   * - R8
+     - ``make`` and ``make test`` both ended in ``signoff run``, and faults rebuilt through
+       ``make``, so signoff ran inside its own fault copies.
+     - high
+     - Split targets (``cells``, ``lib``, ``views``), exactly one ``signoff run`` in ``make test``,
+       and a fault's build remakes only the files that its patch touches.
+     - the ``Makefile``; the ``faults`` check of ``signoff run``
+   * - R9
+     - LEF and Liberty were written straight into the committed folders, so ``rebuilt`` compared a
+       file with itself.
+     - high
+     - Views are built into ``build/lef`` and ``build/lib`` and copied by ``make views``.
+     - the ``rebuilt`` check of ``signoff run``
+   * - R10
+     - VBN 0.30 um wide left 0.17 um to the next Metal3 tracks and blocked three of them. The stock
+       ORFS tracks put Metal2 at 0.42 um, off the 0.48 um site.
+     - high
+     - VBN is 0.20 um wide, pins cross at least three free Metal3 tracks, and the library ships its
+       own track file (``block/skv_tracks.tcl``).
+     - the template test (``tests/test_template.py``); the pin access test and the stock-track
+       study come with the demo block in step 6
+   * - R11
+     - The bias could not keep its branches in saturation at 0.9 x 1.08 V, and a weak-inversion
+       reference raised the unit 1.31 times from 25 to 125 C.
+     - medium
+     - The supply step is taken upward from the corner's VDD. ``skv_bias`` is a V/R reference
+       with the same ``rppd`` as the CML loads, with a branch budget at 1.08 V and 125 C and a
+       stated temperature law.
+     - ``bias_dc`` (``bias_unit``, ``bias_line``) at both corners; the budget and the law in
+       ``doc/spec.rst``; the ``*_swing`` rows at ss in steps 7 and 9
+   * - R12
+     - The ``skv_thr`` bench would have printed ``split_mv`` where the locked row reads
+       ``span_mv``.
+     - medium
+     - Benches print the locked names and are run once with ``signoff sim`` before layout.
+     - ``bias_dc`` and ``bias_start`` were run with ``signoff sim`` before the layout; later
+       benches follow the same rule
+   * - R13
+     - The planted faults of the requirements were missing from the plan.
+     - medium
+     - Every fault is a ``[[fault]]`` entry, added with the part that it tests.
+     - ``bias_no_start`` and ``rail_off_template`` now; the four faults of the requirements come
+       with ``skv_thr``, ``skv_i2v``, ``skv_mod4`` and ``skv_cmllat``
+   * - R14
+     - A delay limit of 2 ns for the adder was below an estimate of three 55 fF nodes at 10 uA.
+     - medium
+     - The binding limit is 5 ns and the goal 1 ns.
+     - not built yet: step 4, ``mod4_tr``
+   * - R15
+     - The first step held two cells, the template, the tools and CI.
+     - medium
+     - The first step is the template, the tools, ``skv_bias`` and CI.
+     - the order of work
+   * - R16
+     - The CML Liberty kept its slew thresholds at 20% and 80% of VDD, outside the CML swing.
+     - low
+     - Input, output and slew thresholds sit inside the CML swing.
+     - not built yet: step 7, ``liberty`` and ``arcs``
+   * - R17
+     - Unit multiples drawn as wider fingers do not scale. One W 16u L 4u finger sank 49.5 uA at ss
+       and 125 C where four W 4u fingers sank 40.3 uA. Short replicas far from their diode's
+       voltage copied several percent off.
+     - high
+     - Multiples keep the unit's finger width and length. Replicas that feed the subtraction node
+       are long or cascoded.
+     - the schematic test (``tests/test_schematic.py``); ``mod4_dc`` at inputs 4 to 7 in step 4

@@ -28,7 +28,7 @@ build/devices/.done: magic/devices.tcl skarv/magic.py | venv
 build/gds/%.gds: layout/%.py skarv/template.py skarv/draw.py build/devices/.done | venv
 	$(RUN) layout/$*.py
 
-build/lef/%.lef: build/gds/%.gds magic/lef.tcl skarv/magic.py | venv
+build/lef/%.lef: build/gds/%.gds cells/%.spice magic/lef.tcl skarv/magic.py | venv
 	$(RUN) -m skarv.magic lef $*
 
 cells: $(GDS) $(LEF)

@@ -1,0 +1,5 @@
+from skarv.draw import Cell
+
+cell = Cell("skv_fill_2", sites=2)
+cell.frame()
+cell.write()

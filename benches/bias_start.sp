@@ -1,0 +1,42 @@
+skv_bias start-up: unit current 2 us after a 100 ns supply ramp, 128 unit tails on VBN
+
+Vsupply supply 0 pwl(0 0 100n {vdd})
+Xbias supply 0 vbn skv_bias
+Vdrain drain 0 pwl(0 0 100n {vdd/2})
+Xunit drain vbn 0 0 sg13_lv_nmos w=4u l=4u ng=1 mm_ok=0
+Vload load 0 pwl(0 0 100n {vdd/2})
+Xload load vbn 0 0 sg13_lv_nmos w=4u l=4u ng=1 m=128
+
+* dc reference at full supply
+Vsupply_dc supply_dc 0 {vdd}
+Xbias_dc supply_dc 0 vbn_dc skv_bias
+Vdrain_dc drain_dc 0 {vdd/2}
+Xunit_dc drain_dc vbn_dc 0 0 sg13_lv_nmos w=4u l=4u ng=1 mm_ok=0
+Vload_dc load_dc 0 {vdd/2}
+Xload_dc load_dc vbn_dc 0 0 sg13_lv_nmos w=4u l=4u ng=1 m=128
+
+* The cell also has a zero-current operating point. The nodeset steers the
+* reference to the conducting one, even for a cell whose start-up is broken.
+.nodeset v(xbias_dc.b)=0.8 v(xbias_dc.p)=0.7 v(xbias_dc.a)=0.44
+
+.control
+op
+let unit_dc = -i(Vdrain_dc)
+set unit_dc_value = "$&unit_dc"
+
+* uic: every node starts at 0 V
+tran 1n 2u 0 5n uic
+let unit = -i(Vdrain)
+meas tran unit_2us find unit at=2u
+let start_ratio = unit_2us / $unit_dc_value
+let unit_dc_ua = $unit_dc_value * 1e6
+
+* a reference that found no current cannot scale the figure
+if unit_dc_ua < 1
+  echo "the dc reference carries no current"
+  let start_ratio = 0
+end
+print start_ratio unit_dc_ua
+.endc
+
+.end

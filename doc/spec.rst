@@ -1,0 +1,403 @@
+Specification
+=============
+
+Every current in a system of Skarv cells is a multiple of the unit current, which ``skv_bias``
+sets on the tail-bias rail VBN. The unit is the current of one unit tail device whose gate is on
+VBN and whose drain is held at VDD/2. It is 10 uA at the typical corner. Every cell runs from one
+supply, and the limits that bind are the rows of ``signoff/skv.limits.toml``.
+
+The unit
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - item
+     - value
+   * - unit tail device
+     - ``sg13_lv_nmos w=4u l=4u ng=1``, gate on VBN, source and bulk on VSS
+   * - unit current
+     - 10 uA at ``typ_1p20V_25C``, drain at VDD/2
+   * - multiples of the unit
+     - more fingers (``ng``) or more devices (``m``) of exactly 4 um by 4 um, never wider fingers
+   * - yardstick in the testbenches
+     - one unit device with ``mm_ok=0``, gate on VBN, drain at VDD/2
+
+The kit's models carry a strong narrow-width effect, so a wide finger does not sink its width's
+share of current (design review, R17). ``python -m skarv.schematic`` reads every
+``cells/*.spice`` and lists each ``sg13_lv_nmos`` on VBN whose finger width (``w/ng``) or length
+differs from the unit's. A port that a parent ties to VBN counts as VBN. An unreadable schematic
+fails the check.
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 15 15 30
+
+   * - corner
+     - MOS
+     - VDD
+     - temperature
+     - resistors and capacitors
+   * - ``typ_1p20V_25C``
+     - tt
+     - 1.20 V
+     - 25 C
+     - typical
+   * - ``slow_1p08V_125C``
+     - ss
+     - 1.08 V
+     - 125 C
+     - wcs
+
+The supply step of the line figure goes upward from each corner's VDD, because 1.08 V is the
+lowest supply that the kit characterises.
+
+skv_bias
+--------
+
+``skv_bias`` is a gate-source over resistance reference. Its current is set by ``rppd``, the
+resistor that the CML loads use, so that a CML swing is a resistor ratio times a gate-source
+voltage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - port
+     - direction
+     - function
+   * - VDD
+     - supply
+     - 1.2 V
+   * - VSS
+     - ground
+     -
+   * - VBN
+     - bias
+     - gate voltage of every unit tail on the rail
+
+XM1, a unit device, senses the voltage of node ``a`` across the resistor (XR1 to XR5 in series).
+XM2 follows node ``b`` and feeds the resistor from ``a``. The PMOS mirror (XM3 as diode, XM4 as
+copy) forces the current of XM1 to equal that of the resistor, so the loop settles where the
+gate-source voltage of XM1 at the loop current equals that current times the resistor. XM1 is
+the unit device itself, and at 10 uA it sits at its zero-temperature-coefficient point (table in
+Temperature). Node ``b`` is the high-impedance node of the loop, and XC1, an NMOS capacitor,
+loads it to VSS.
+
+VBN is made outside the loop. XM5 copies the loop current into XM6, a diode-connected unit device,
+so the load on VBN adds a pole at the output only and does not enter the loop. The resistor is
+45 kOhm at the typical corner, in five series segments of 17.5 um by 0.5 um, so that the layout
+can place them side by side with horizontal bodies in the 10.08 um row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 22 22 30
+
+   * - instance
+     - device
+     - size
+     - d g s b (or 1 2 bn)
+     - function
+   * - XM1
+     - sg13_lv_nmos
+     - w=4u l=4u ng=1
+     - b a VSS VSS
+     - senses V(a), a unit device
+   * - XM2
+     - sg13_lv_nmos
+     - w=12u l=1u ng=3
+     - p b a VSS
+     - follower into the resistor
+   * - XM3
+     - sg13_lv_pmos
+     - w=16u l=1u ng=8
+     - p p VDD VDD
+     - mirror diode
+   * - XM4
+     - sg13_lv_pmos
+     - w=16u l=1u ng=8
+     - b p VDD VDD
+     - mirror copy into ``b``
+   * - XC1
+     - sg13_lv_nmos
+     - w=16u l=4u ng=4
+     - VSS b VSS VSS
+     - capacitor on ``b``
+   * - XR1 to XR5
+     - rppd
+     - w=0.5u l=17.5u b=0
+     - a, r1, r2, r3, r4, VSS in series, bn on VSS
+     - current-setting resistor
+   * - XM7
+     - sg13_lv_nmos
+     - w=1u l=1u ng=1
+     - VDD p b VSS
+     - start-up
+   * - XM8
+     - sg13_lv_pmos
+     - w=0.15u l=2u ng=1
+     - p b VDD VDD
+     - off-state hold
+   * - XM5
+     - sg13_lv_pmos
+     - w=16u l=1u ng=8
+     - VBN p VDD VDD
+     - output copy
+   * - XM6
+     - sg13_lv_nmos
+     - w=4u l=4u ng=1
+     - VBN VBN VSS VSS
+     - VBN diode, a unit device
+
+PMOS fingers are 2 um wide, so that they fit the NWell band, and NMOS fingers are at most 4 um.
+
+Start-up
+~~~~~~~~
+
+The loop has a second operating point with no current. While ``b`` is low, ``p`` sits near VDD
+and XM7 conducts from VDD into ``b``. Once the loop runs, ``b`` lies above ``p`` (by 156 mV at
+the slow corner and 17 mV at the typical one) and XM7 is off. At 1.32 V and 25 C ``p`` rises
+110 mV above ``b``, and XM7 still passes only 0.3 nA, because its source sits at V(b).
+
+XM8 holds ``p`` at VDD while ``b`` is low, and XC1 keeps ``b`` from following the supply ramp
+through the capacitances of XM2 and XM4. Together they make the zero-current state stable, so
+that only XM7 starts the loop. Without them the loop starts on its own from leakage and supply
+coupling, and a missing start-up device goes unnoticed. With XM7 and XM8 removed from a copy of
+the schematic, ``bias_start`` read a start ratio of 0.998 at ``typ_1p20V_25C`` and 0.994 at
+``slow_1p08V_125C``. With XM7 and XC1 removed it read 0.999 and 0.997.
+
+In operation XM8 passes 42 nA at the typical corner and 2.3 nA at the slow corner. Its current
+grows with VDD - V(b), to 189 nA at 1.32 V and 25 C, and lowers the loop's share of XM1. At the
+typical corner this offsets the rise of the output copy with the supply, so ``bias_dc.line_pct``
+reads 0.001% there. Without XM8 it read 2.04% at ``typ_1p20V_25C`` and 2.07% at
+``slow_1p08V_125C``.
+
+The planted fault ``tests/faults/bias_no_start.patch`` removes XM7. On a patched copy of the
+project, ``signoff sim signoff/skv.toml bias_start --schematic`` read a start ratio of 0.00038
+at ``typ_1p20V_25C`` and 0.0030 at ``slow_1p08V_125C``, against the row's 0.95 to 1.05.
+
+Branch budget at the slow corner
+--------------------------------
+
+The budget is taken at ss, 1.08 V and 125 C. Node voltages are those that ``bias_dc`` prints
+(``a_mv``, ``b_mv``, ``p_mv``, ``vbn_mv``) with
+``signoff sim signoff/skv.toml bias_dc --schematic --corner slow_1p08V_125C``. The saturation
+voltage VDsat is the PSP model's ``vdss`` at the same operating point, printed by ngspice's
+``show all`` on that run's deck::
+
+    cd build/signoff/skv.sim.bias_dc/spec/bias_dc/slow_1p08V_125C
+    cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit .
+    sed '/^\.endc/i show all' run.sp > show.sp && PDK=ihp-sg13g2 ngspice -b show.sp
+
+The node voltages are V(a) = 464.8 mV, V(b) = 793.2 mV, V(p) = 637.1 mV and V(VBN) = 476.8 mV.
+In gate-source terms, ``b`` sits at VGS(XM1) + VGS(XM2), so XM4 is left
+VDD - VGS(XM1) - VGS(XM2), and XM2 is left VDD - VSG(XM3) - VGS(XM1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 16 16 16 18
+
+   * - branch, top to bottom
+     - device
+     - VGS or VSG (mV)
+     - VDS or VSD (mV)
+     - VDsat (mV)
+     - margin (mV)
+   * - copy into ``b``
+     - XM4
+     - 442.9
+     - 286.8
+     - 182.9
+     - 104
+   * -
+     - XM1
+     - 464.8
+     - 793.2
+     - 288.8
+     - 504
+   * - resistor branch
+     - XM3
+     - 442.9
+     - 442.9
+     - 182.9
+     - 260
+   * -
+     - XM2
+     - 328.4
+     - 172.3
+     - 165.5
+     - 7
+   * -
+     - XR1 to XR5
+     -
+     - 464.8
+     -
+     -
+   * - output
+     - XM5
+     - 442.9
+     - 603.2
+     - 182.9
+     - 420
+   * -
+     - XM6
+     - 476.8
+     - 476.8
+     - 296.3
+     - 180
+
+XM2 sits 7 mV above the edge of saturation at the slow corner. It is a follower inside the loop,
+so a lower drain voltage only raises ``b``, which XM4 has 104 mV of room to absorb. At the
+typical corner XM2 has 191 mV of margin and XM4 has 287 mV. XM2 is kept no wider than needed,
+because its leakage at the zero-current state is what XM8 must supply.
+
+Figures
+-------
+
+Each bench was run with
+``signoff sim signoff/skv.toml BENCH --schematic --corner CORNER`` for both corners. The figures
+are those of the schematic. The rows must also hold on the extracted netlist once the layout
+exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 18 30
+
+   * - figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - limit (row)
+   * - ``bias_dc.unit_ua``
+     - 10.055
+     - 9.3955
+     - 7 to 13 (``bias_unit``)
+   * - ``bias_dc.line_pct``
+     - 0.0012
+     - 1.802
+     - at most 5 (``bias_line``)
+   * - ``bias_dc.power_uw``
+     - 34.66
+     - 29.75
+     - at most 60 (``bias_power``)
+   * - ``bias_start.start_ratio``
+     - 0.99939
+     - 0.99660
+     - 0.95 to 1.05 (``bias_start``)
+   * - ``bias_load.settle_min_ns``
+     - 29.2
+     - 35.8
+     - at most 1000 (``bias_settle_min``)
+   * - ``bias_load.settle_max_ns``
+     - 323.2
+     - 367.9
+     - at most 1000 (``bias_settle_max``)
+   * - ``bias_load.excursion_max_pct``
+     - 4.83
+     - 3.77
+     - at most 10 (``bias_kick``)
+   * - ``bias_load.excursion_min_pct``
+     - 93.9
+     - 93.6
+     - none
+
+``bias_dc`` reads the unit from a yardstick at VDD and from a second instance with its own
+yardstick at 1.1 x VDD. The supply power excludes the yardstick, whose drain has its own source.
+``bias_start`` ramps VDD from 0 V in 100 ns with every node at 0 V and 128 unit tails on VBN, and
+divides the unit current at 2 us by the operating point of a second instance at full supply. A
+``.nodeset`` on ``b``, ``p`` and ``a`` of that instance steers it to the conducting operating
+point, so the layout must label these nets in the top cell.
+
+Temperature
+-----------
+
+The unit current is the gate-source voltage of XM1 at the loop current over the resistor, copied
+by XM5 into XM6 and read by the yardstick. XM1 runs at its zero-temperature-coefficient point, so
+V(a) stays within 0.3% from -40 to 125 C. The unit current then follows the resistor, whose kit
+model rises by 170 ppm/K (tc1), and the output copy, whose drain sits above its diode. It falls by
+5.2% from -40 to 125 C, about -320 ppm/K. Because the CML loads are the same ``rppd``, the CML
+swing follows V(a) and the output copy, not the resistor.
+
+The typical rows come from
+``signoff sim signoff/skv.toml bias_dc --schematic --corner typ_1p20V_25C --at temp=-40,0,25,85,125``
+and the slow row from
+``signoff sim signoff/skv.toml bias_dc --schematic --corner slow_1p08V_125C``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - corner
+     - temperature (C)
+     - unit current (uA)
+     - V(a) (mV)
+   * - tt, 1.20 V
+     - -40
+     - 10.233
+     - 432.5
+   * - tt, 1.20 V
+     - 0
+     - 10.123
+     - 432.4
+   * - tt, 1.20 V
+     - 25
+     - 10.055
+     - 432.6
+   * - tt, 1.20 V
+     - 85
+     - 9.864
+     - 432.5
+   * - tt, 1.20 V
+     - 125
+     - 9.698
+     - 431.3
+   * - ss, 1.08 V, wcs
+     - 125
+     - 9.396
+     - 464.8
+
+At the slow corner V(a) is 7.5% higher than at the typical corner, and the resistor is about 12%
+higher (sheet resistance 286 against 260 ohm per square, and its temperature coefficient). The
+unit is 6.6% lower.
+
+VBN load
+--------
+
+One ``skv_bias`` drives at least 1 and at most 128 unit tails on VBN, counted in units (a tail
+of ``ng=4`` counts four). One adder holds about 15 units and the demo block about 70. With
+roughly 0.15 pF of gate capacitance per unit, the greatest load is about 19 pF. Where rows join
+VBN, their bias cells work in parallel and the limit applies to the tails per bias cell.
+
+``bias_load`` holds two instances, one with 1 and one with 128 unit tails whose drains sit at
+VDD/2, each with its own yardstick. A current of 10 uA for 10 ns is pushed into VBN at 1 us as a
+stand-in for the coupling of switching tails. The bench prints the time from the kick until the
+yardstick current last leaves a band of 1% around its value before the kick, and the largest
+deviation. A run that ends outside the band reads 2000 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 17 17 18 18
+
+   * - load
+     - settling, tt (ns)
+     - settling, ss (ns)
+     - excursion, tt (%)
+     - excursion, ss (%)
+   * - 1 unit tail
+     - 29.2
+     - 35.8
+     - 93.9
+     - 93.6
+   * - 128 unit tails
+     - 323.2
+     - 367.9
+     - 4.83
+     - 3.77
+
+The settling follows the time constant of the load and the diode XM6. The unit current returns
+without undershoot, because the load is outside the loop. With a single tail, the 100 fC kick
+lifts VBN by 95 mV at the typical corner and 124 mV at the slow one, and nearly doubles the unit
+current at the end of the kick. That case is kept for its settling time only.

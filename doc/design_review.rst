@@ -137,3 +137,66 @@ Findings of the plan's review
      - Multiples keep the unit's finger width and length. Replicas that feed the subtraction node
        are long or cascoded.
      - the schematic test (``tests/test_schematic.py``); ``mod4_dc`` at inputs 4 to 7 in step 4
+
+Cases of the second review
+--------------------------
+
+Each case below was worked through against the plan as it stood. A case whose part is drawn was
+run at one corner or both. The others are kept as rules for their cells in ``doc/spec.rst``
+(section "Rules for cells not drawn yet") and in the reasons of their rows in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - C1
+     - A lower input shifted by an ``rppd`` drop on a VBN sink takes its shift current through the
+       driver's load. With an 8.75 kOhm load, each 10 uA sink lowers both driver levels by 88 mV,
+       so ``skv_cmlbuf_x1`` driving S and S_N of four ``skv_cmlmux2`` loses 350 mV, and the lower
+       tail of each mux keeps about 60 mV at 1.08 V. The swing rows still pass, because swing is a
+       difference and a bench loads an output with one cell.
+     - high
+     - Two-level cells use only forms whose signal pins drive gates alone (the triple-tail form or
+       a shift fed from inside the cell), and every CML bench prints the driver's absolute high
+       and low levels at the stated maximum fanout of lower-level inputs.
+     - not built yet: steps 7 and 9 (``skv_cmllat``, then nand2, xor2, mux2)
+   * - C2
+     - Outputs may each be 10% of a unit off and may be wired together, so two level-2 outputs
+       0.1 unit low give 3.8 units, which must read as 4. A copy error that puts the M2/M4
+       threshold at 3.9 units passes ``mod4_level_error`` at the level centres and reads 3.8 as 3.
+       Only the stretch row ``mod4_margin`` reaches this, and ``skv_qfa`` is tested with exact
+       inputs only.
+     - high
+     - Own binding rows for ``skv_mod4`` and ``skv_qfa``: every output stays within the tolerance
+       with the total input 0.3 unit above and below every level, at both corners and over
+       mismatch.
+     - not built yet: steps 4 and 5
+   * - C3
+     - ``skv_thr`` has a REF input, but only ``skv_mod4`` makes REF inside. In the demo block
+       ``skv_i2v`` drives a separate ``skv_thr`` whose REF nothing drives, which still routes and
+       passes LVS. REF tied to VDD/2 instead gives a different threshold, and an i2v high of
+       0.84 V against a REF of 0.65 V leaves 190 mV of the 300 mV needed.
+     - high
+     - REF comes from a library cell pin made by the same generator as inside ``skv_mod4``, and
+       the demo block connects it. ``skv_i2v`` is benched driving ``skv_thr`` with that
+       generator, and its gap is also measured from REF. This adds a pin or a cell to the plan,
+       so the change is reviewed before ``skv_thr`` is drawn.
+     - not built yet: steps 2, 3 and 6
+   * - C4
+     - No greatest VBN load was stated. About 70 units of 0.15 pF in the demo block give 10 pF,
+       and a VBN node inside the Wilson loop would leave a phase margin near 8 degrees, so each
+       switching kick would ring through every tail.
+     - medium
+     - VBN is made by an output branch outside the loop (XM5 into the diode XM6), so the load
+       adds a pole at the output only. One ``skv_bias`` drives 1 to 128 unit tails.
+       ``bias_load`` kicks VBN with 10 uA for 10 ns at both loads, and ``bias_start`` runs with
+       128 tails. The rows ``bias_settle_min``, ``bias_settle_max`` (1 us) and ``bias_kick``
+       (10% of a unit at 128 tails) hold them at both corners. The block's total against the
+       greatest load is checked with the demo block.
+     - ``bias_load`` and ``bias_start`` in ``signoff run``; the demo block in step 6

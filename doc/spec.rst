@@ -165,8 +165,8 @@ the slow corner and 17 mV at the typical one) and XM7 is off. At 1.32 V and 25 C
 
 XM8 holds ``p`` at VDD while ``b`` is low, and XC1 keeps ``b`` from following the supply ramp
 through the capacitances of XM2 and XM4. Together they make the zero-current state stable, so
-that only XM7 starts the loop. Without them the loop starts on its own from leakage and supply
-coupling, and a missing start-up device goes unnoticed. With XM7 and XM8 removed from a copy of
+that XM7 starts the loop at every corner and ramp rate. Without them the loop started on its own
+from leakage and supply coupling, at a time set by the corner and the ramp. With XM7 and XM8 removed from a copy of
 the schematic, ``bias_start`` read a start ratio of 0.998 at ``typ_1p20V_25C`` and 0.994 at
 ``slow_1p08V_125C``. With XM7 and XC1 removed it read 0.999 and 0.997.
 
@@ -401,3 +401,20 @@ The settling follows the time constant of the load and the diode XM6. The unit c
 without undershoot, because the load is outside the loop. With a single tail, the 100 fC kick
 lifts VBN by 95 mV at the typical corner and 124 mV at the slow one, and nearly doubles the unit
 current at the end of the kick. That case is kept for its settling time only.
+
+Rules for cells not drawn yet
+-----------------------------
+
+These rules come from the second review of the plan (``doc/design_review.rst``, cases C1 to C3)
+and bind the cells when they are drawn.
+
+- A two-level CML cell draws no DC current through its signal pins. Its lower inputs use the
+  triple-tail form or a level shift fed from inside the cell, never a shift whose current flows
+  in the driver's load. Every CML bench prints the driver's absolute high and low levels with the
+  greatest fanout of lower-level inputs that the datasheet states.
+- ``skv_mod4`` and ``skv_qfa`` have binding rows of their own, at both corners and over mismatch:
+  every output lies within 10% of a unit of its level with the total input 0.3 unit above and
+  below every level.
+- REF for a placed ``skv_thr`` comes from a library cell pin, made by the same generator as the
+  REF inside ``skv_mod4``. ``i2v_dc`` drives ``skv_thr`` with that generator and reports the gap
+  from REF as well as from VDD/2.

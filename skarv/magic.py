@@ -33,6 +33,14 @@ DEVICES = [
     Device("nmos_unit", "sg13_lv_nmos", {"w": 4, "l": 4, "nf": 1} | MOS),
     Device("pmos_w2_l1", "sg13_lv_pmos", {"w": 2, "l": 1, "nf": 1} | MOS),
     Device("rppd_w05_l4", "rppd", {"w": 0.5, "l": 4} | RESISTOR),
+
+    # skv_bias
+    Device("nmos_w4_l1_nf3", "sg13_lv_nmos", {"w": 4, "l": 1, "nf": 3} | MOS),
+    Device("nmos_w4_l4_nf4", "sg13_lv_nmos", {"w": 4, "l": 4, "nf": 4} | MOS),
+    Device("nmos_w1_l1", "sg13_lv_nmos", {"w": 1, "l": 1, "nf": 1} | MOS),
+    Device("pmos_w2_l1_nf8", "sg13_lv_pmos", {"w": 2, "l": 1, "nf": 8} | MOS),
+    Device("pmos_w015_l2", "sg13_lv_pmos", {"w": 0.15, "l": 2, "nf": 1} | MOS),
+    Device("rppd_w05_l17p5", "rppd", {"w": 0.5, "l": 17.5} | RESISTOR),
 ]
 
 USES = {"VDD": "power", "VSS": "ground"}

@@ -74,6 +74,12 @@ class Device:
         left, bottom, right, top = self.terminal(name)
         return (left + right) / 2, (bottom + top) / 2
 
+    def outline(self, layer="Activ"):
+        """(left, bottom, right, top) in um of one layer of the device in the cell's coordinates."""
+        left, bottom, right, top = outline(self.name, layer)
+        found = box(left, bottom, right, top).transformed(self.instance.trans)
+        return tuple(value * DBU for value in (found.left, found.bottom, found.right, found.top))
+
 
 class Cell:
     """One Skarv cell being drawn: a KLayout layout whose top cell is the cell."""
@@ -100,18 +106,22 @@ class Cell:
                 raise ValueError(f"the {layer} segment from ({x1:g}, {y1:g}) to ({x2:g}, {y2:g}) is not Manhattan")
             self.rect(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
-    def via(self, cut, x, y):
-        """One via cut centred on (x, y), with square pads on the metals below and above."""
+    def via(self, cut, x, y, pads=None):
+        """One via cut centred on (x, y), with square pads on the metals below and above, or on those named in pads."""
         half, pad = VIA_SIZE / 2, VIA_SIZE / 2 + VIA_ENCLOSURE
         self.rect(cut, x - half, y - half, x + half, y + half)
-        for metal in VIAS[cut]:
+        for metal in VIAS[cut] if pads is None else pads:
+            if metal not in VIAS[cut]:
+                raise ValueError(f"{cut} has no {metal} pad")
             self.rect(metal, x - pad, y - pad, x + pad, y + pad)
 
-    def stack(self, x, y, bottom="Metal1", top="Metal3"):
-        """Vias from one metal up to another at (x, y). A metal between them gets a landing pad of its least area."""
+    def stack(self, x, y, bottom="Metal1", top="Metal3", top_pad=True):
+        """Vias from one metal up to another at (x, y). A metal between them gets a landing pad of its least area.
+        Without top_pad the top metal gets no pad, for a via inside a wire that encloses it already."""
         low, high = METALS.index(bottom), METALS.index(top)
         for index in range(low, high):
-            self.via(f"Via{index + 1}", x, y)
+            cut = f"Via{index + 1}"
+            self.via(cut, x, y, None if top_pad or index < high - 1 else VIAS[cut][:1])
         for metal in METALS[low + 1:high]:
             half, pad = LANDING_LENGTH / 2, VIA_SIZE / 2 + VIA_ENCLOSURE
             if metal in VERTICAL:
@@ -126,6 +136,13 @@ class Cell:
         text = db.Text(net, db.Trans(db.Point(nm((left + right) / 2), nm((bottom + top) / 2))))
         self.shapes(f"{layer}.text").insert(text)
 
+    def label(self, net, layer, x, y):
+        """A net's name at (x, y) on a metal, with no port. The text goes on the metal's drawing purpose, which Magic
+        and the sign-off read as a net name, because every text on the text purpose is taken for a pin's label."""
+        if layer not in METALS:
+            raise ValueError(f"{layer} is no metal")
+        self.shapes(layer).insert(db.Text(net, db.Trans(db.Point(nm(x), nm(y)))))
+
     def signal_pin(self, net, column, bottom, top, width=0.20):
         """A vertical Metal2 pin on the column'th pin track, x = column * PIN_PITCH."""
         x = column * template.PIN_PITCH
@@ -136,13 +153,7 @@ class Cell:
         counterclockwise by rotation degrees."""
         if rotation % 90:
             raise ValueError(f"a rotation of {rotation} degrees is no multiple of 90")
-        path = DEVICES / f"{device}.gds"
-        if not path.exists():
-            raise FileNotFoundError(f"{path} is missing; run 'python -m skarv.magic devices'")
-        source = db.Layout()
-        source.read(str(path))
-        if not source.has_cell(device) or source.dbu != self.layout.dbu:
-            raise ValueError(f"{path} holds no cell {device} in units of {self.layout.dbu} um")
+        source = _device_layout(device, self.layout.dbu)
         name = f"skv_{device}"
         if self.layout.has_cell(name):
             child = self.layout.cell(name)
@@ -153,13 +164,7 @@ class Cell:
             _complete(device, child, self.layout)
         move = db.Trans(rotation // 90 % 4, mirror, nm(x), nm(y))
         instance = self.top.insert(db.CellInstArray(child.cell_index(), move))
-        terminals = {}
-        metal1 = db.Region(source.cell(device).begin_shapes_rec(source.layer(*layer_of("Metal1"))))
-        for text in source.cell(device).each_shape(source.layer(*layer_of("Metal1.text"))):
-            if text.is_text():
-                found = metal1.interacting(db.Region(db.Box(text.text_pos, text.text_pos).enlarged(1, 1)))
-                terminals[text.text_string] = found.bbox().transformed(move)
-        placed = Device(device, instance, terminals)
+        placed = Device(device, instance, _terminals(source, device, move))
         self.devices.setdefault(device, []).append(placed)
         return placed
 
@@ -195,6 +200,41 @@ class Cell:
         options.gds2_write_timestamps = False
         self.top.write(str(path), options)
         return path
+
+
+def outline(device, layer="Activ"):
+    """(left, bottom, right, top) in um of one layer of build/devices/DEVICE.gds about its own origin, before it is placed."""
+    source = _device_layout(device)
+    found = db.Region(source.cell(device).begin_shapes_rec(source.layer(*layer_of(layer)))).bbox()
+    if found.empty():
+        raise ValueError(f"{device} has no {layer}")
+    return tuple(value * DBU for value in (found.left, found.bottom, found.right, found.top))
+
+
+def unplaced(device):
+    """The device with its origin at (0, 0), for reading its terminals before it is placed."""
+    return Device(device, None, _terminals(_device_layout(device), device, db.Trans()))
+
+
+def _device_layout(device, dbu=DBU):
+    path = DEVICES / f"{device}.gds"
+    if not path.exists():
+        raise FileNotFoundError(f"{path} is missing; run 'python -m skarv.magic devices'")
+    source = db.Layout()
+    source.read(str(path))
+    if not source.has_cell(device) or source.dbu != dbu:
+        raise ValueError(f"{path} holds no cell {device} in units of {dbu} um")
+    return source
+
+
+def _terminals(source, device, move):
+    terminals = {}
+    metal1 = db.Region(source.cell(device).begin_shapes_rec(source.layer(*layer_of("Metal1"))))
+    for text in source.cell(device).each_shape(source.layer(*layer_of("Metal1.text"))):
+        if text.is_text():
+            found = metal1.interacting(db.Region(db.Box(text.text_pos, text.text_pos).enlarged(1, 1)))
+            terminals[text.text_string] = found.bbox().transformed(move)
+    return terminals
 
 
 def _strip_texts(cell):

@@ -27,6 +27,10 @@ class Device:
 # Guard rings are off because the template's tap rows tie the wells. Vias are off so that a device
 # brings only Metal1, and Metal2 stays free for pins and the cell's own wiring.
 MOS = {"guard": 0, "viasrc": 0, "viadrn": 0, "viagate": 0}
+# Gate contacts on one side only, so that sources reach their rail on Metal1: NMOS gates are
+# contacted above the channel and PMOS gates below it.
+GATE_ABOVE = {"topc": 1, "botc": 0}
+GATE_BELOW = {"topc": 0, "botc": 1}
 RESISTOR = {"guard": 0, "bar": 0, "vias": 0}
 
 DEVICES = [
@@ -35,11 +39,11 @@ DEVICES = [
     Device("rppd_w05_l4", "rppd", {"w": 0.5, "l": 4} | RESISTOR),
 
     # skv_bias
-    Device("nmos_w4_l1_nf3", "sg13_lv_nmos", {"w": 4, "l": 1, "nf": 3} | MOS),
-    Device("nmos_w4_l4_nf4", "sg13_lv_nmos", {"w": 4, "l": 4, "nf": 4} | MOS),
-    Device("nmos_w1_l1", "sg13_lv_nmos", {"w": 1, "l": 1, "nf": 1} | MOS),
-    Device("pmos_w2_l1_nf8", "sg13_lv_pmos", {"w": 2, "l": 1, "nf": 8} | MOS),
-    Device("pmos_w015_l2", "sg13_lv_pmos", {"w": 0.15, "l": 2, "nf": 1} | MOS),
+    Device("nmos_w4_l1_nf3", "sg13_lv_nmos", {"w": 4, "l": 1, "nf": 3} | MOS | GATE_ABOVE),
+    Device("nmos_w4_l4_nf4", "sg13_lv_nmos", {"w": 4, "l": 4, "nf": 4} | MOS | GATE_ABOVE),
+    Device("nmos_w1_l1", "sg13_lv_nmos", {"w": 1, "l": 1, "nf": 1} | MOS | GATE_ABOVE),
+    Device("pmos_w2_l1_nf8", "sg13_lv_pmos", {"w": 2, "l": 1, "nf": 8} | MOS | GATE_BELOW),
+    Device("pmos_w015_l2", "sg13_lv_pmos", {"w": 0.15, "l": 2, "nf": 1} | MOS | GATE_BELOW),
     Device("rppd_w05_l17p5", "rppd", {"w": 0.5, "l": 17.5} | RESISTOR),
 ]
 

@@ -168,14 +168,20 @@ A layout script ``layout/CELL.py`` draws the cell with ``skarv/draw.py`` and wri
      - a Metal2 pin on x = column * 0.48
    * - ``cell.pin(net, layer, left, bottom, right, top)``
      - any other pin
+   * - ``cell.label(net, layer, x, y)``
+     - the name of an inner net, which is no port, on a metal's drawing purpose
+   * - ``outline(device, layer)`` and ``unplaced(device)``
+     - a device's extent on one layer and its terminals about its own origin, before it is placed
    * - ``cell.write()``
      - ``build/gds/CELL.gds``
 
 Layer numbers are read from the kit's ``sg13g2.lyp``. A pin is drawn three times: the metal on
 its drawing purpose (for example 10/0), the same rectangle on the pin purpose (10/2), and the
 net's name as a text on the text purpose (10/25) inside it. Magic makes a port only where a text
-lies on a pin shape, and the sign-off reads the text on the metal's layer. Texts are read from
-the top cell only, so the labels that Magic puts into a device are removed when it is placed.
+lies on a pin shape, and the sign-off reads the text on the metal's layer. An inner net that a
+testbench probes (such as ``a`` in ``skv_bias``) is named by a text on the metal's drawing purpose,
+because the template test takes every text on the text purpose for a pin. Texts are read from the
+top cell only, so the labels that Magic puts into a device are removed when it is placed.
 
 Devices
 -------
@@ -200,11 +206,32 @@ a row to the table.
    * - ``rppd_w05_l4``
      - ``rppd``
      - w 0.5, l 4, bar 0 (CntB.h1)
+   * - ``nmos_w4_l1_nf3``
+     - ``sg13_lv_nmos``
+     - w 4, l 1, nf 3, gate contacts above (``skv_bias`` XM2)
+   * - ``nmos_w4_l4_nf4``
+     - ``sg13_lv_nmos``
+     - w 4, l 4, nf 4, gate contacts above (``skv_bias`` XC1)
+   * - ``nmos_w1_l1``
+     - ``sg13_lv_nmos``
+     - w 1, l 1, gate contacts above (``skv_bias`` XM7)
+   * - ``pmos_w2_l1_nf8``
+     - ``sg13_lv_pmos``
+     - w 2, l 1, nf 8, gate contacts below (``skv_bias`` XM3 to XM5)
+   * - ``pmos_w015_l2``
+     - ``sg13_lv_pmos``
+     - w 0.15, l 2, gate contacts below (``skv_bias`` XM8)
+   * - ``rppd_w05_l17p5``
+     - ``rppd``
+     - w 0.5, l 17.5, bar 0 (``skv_bias`` XR1 to XR5)
 
 Guard rings are off, because the tap rows tie the wells. Vias are off, so a device brings only
 Metal1 and leaves Metal2 to the pins and the wiring of the cell. The generators draw a device
-centred on its origin, with source and drain to the left and right and the gate contacts at top
-and bottom; a rotation of 90 or 270 degrees turns the source and drain to the top and bottom.
+centred on its origin over its whole outline, with source and drain to the left and right and the
+gate contacts at top and bottom, or on one side only where the table says so. NMOS gates are then
+contacted above the channel and PMOS gates below it, so that sources reach their rails on Metal1.
+Because the outline is then lopsided, a layout reads ``outline`` before placing such a device. A
+rotation of 90 or 270 degrees turns the source and drain to the top and bottom.
 Magic leaves EXTBlock (111/0) out of an ``rppd``, so ``place`` draws it over the resistor's pSD.
 A PMOS brings its own NWell and pSD, which merge with the bands of the frame.
 
@@ -237,5 +264,4 @@ Fillers
 ``skv_fill_1`` and ``skv_fill_2`` hold the frame alone. Their schematics have the ports VDD, VSS
 and VBN and no device. Note that ``skv_fill_1`` standing alone breaks M3.d, because its piece of
 VBN is under the least Metal3 area. The drc check of the sign-off lays a filler between cells that
-have gates, where VBN is continuous, and the filler is then clean. It fails only while no such
-cell has been laid out.
+have gates, where VBN is continuous, and the filler is clean there, as it is in any row.

@@ -1,0 +1,7 @@
+`timescale 1ns/1ps
+
+module skv_fill_1 (VDD, VSS, VBN);
+  inout VDD;
+  inout VSS;
+  inout VBN;
+endmodule

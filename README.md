@@ -46,6 +46,8 @@ No named package has been replaced.
 | `magic/` | Magic device generation and LEF writing |
 | `benches/` | ngspice testbenches |
 | `lef/` | committed LEF views, rebuilt and compared by signoff |
+| `verilog/` | Verilog models |
+| `block/` | OpenROAD files for blocks, such as the track file |
 | `skarv/` | the Python package: template, drawing, checks and measurements |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, own cases in `tests/cases/`, planted faults in `tests/faults/` |

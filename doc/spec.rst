@@ -178,7 +178,12 @@ reads 0.001% there. Without XM8 it read 2.04% at ``typ_1p20V_25C`` and 2.07% at
 
 The planted fault ``tests/faults/bias_no_start.patch`` removes XM7. On a patched copy of the
 project, ``signoff sim signoff/skv.toml bias_start --schematic`` read a start ratio of 0.00038
-at ``typ_1p20V_25C`` and 0.0030 at ``slow_1p08V_125C``, against the row's 0.95 to 1.05.
+at ``typ_1p20V_25C`` and 0.0030 at ``slow_1p08V_125C``, against the row's 0.95 to 1.05. On the
+extracted netlist the faults check of ``signoff run`` read 0.00039 and 0.705. The extracted
+coupling from VDD to ``b`` (1.5 fF) and from ``b`` to ``p`` (2.8 fF) lets the loop partly start
+during the ramp at the slow corner. Taking out either capacitor in a hand run of that deck
+brought the figure back to about 0.003. The zero-current state is therefore weaker in the layout
+than in the schematic at the slow corner, and only XM7 gives a full start within 2 us.
 
 Branch budget at the slow corner
 --------------------------------
@@ -258,50 +263,69 @@ because its leakage at the zero-current state is what XM8 must supply.
 Figures
 -------
 
-Each bench was run with
-``signoff sim signoff/skv.toml BENCH --schematic --corner CORNER`` for both corners. The figures
-are those of the schematic. The rows must also hold on the extracted netlist once the layout
-exists.
+The schematic figures come from
+``signoff sim signoff/skv.toml BENCH --schematic --corner CORNER``, run for each bench at both
+corners before the layout was drawn. The extracted figures come from ``signoff run
+signoff/skv.toml`` on the netlist that Magic extracts from ``build/gds/skv_bias.gds`` with its
+wiring capacitance (60 fF in all, no wiring resistance), at commit a674d83.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 18 18 30
+   :widths: 26 12 12 12 12 26
 
    * - figure
-     - typ_1p20V_25C
-     - slow_1p08V_125C
+     - schematic, typ
+     - schematic, slow
+     - extracted, typ
+     - extracted, slow
      - limit (row)
    * - ``bias_dc.unit_ua``
+     - 10.055
+     - 9.3955
      - 10.055
      - 9.3955
      - 7 to 13 (``bias_unit``)
    * - ``bias_dc.line_pct``
      - 0.0012
      - 1.802
+     - 0.0012
+     - 1.802
      - at most 5 (``bias_line``)
    * - ``bias_dc.power_uw``
+     - 34.66
+     - 29.75
      - 34.66
      - 29.75
      - at most 60 (``bias_power``)
    * - ``bias_start.start_ratio``
      - 0.99939
      - 0.99660
+     - 0.99938
+     - 0.99657
      - 0.95 to 1.05 (``bias_start``)
    * - ``bias_load.settle_min_ns``
      - 29.2
      - 35.8
+     - 29.77
+     - 36.53
      - at most 1000 (``bias_settle_min``)
    * - ``bias_load.settle_max_ns``
      - 323.2
      - 367.9
+     - 323.2
+     - 368.0
      - at most 1000 (``bias_settle_max``)
    * - ``bias_load.excursion_max_pct``
      - 4.83
      - 3.77
+     - 4.827
+     - 3.771
      - at most 10 (``bias_kick``)
    * - ``bias_load.excursion_min_pct``
      - 93.9
      - 93.6
+     - 93.37
+     - 92.67
      - none
 
 ``bias_dc`` reads the unit from a yardstick at VDD and from a second instance with its own

@@ -1,4 +1,4 @@
-skv_bias start-up: unit current 2 us after a 100 ns supply ramp, 128 unit tails on VBN
+skv_bias start-up: unit current 2 us after a 100 ns supply ramp, with 128 and with 1 unit tail on VBN
 
 Vsupply supply 0 pwl(0 0 100n {vdd})
 Xbias supply 0 vbn skv_bias
@@ -6,6 +6,12 @@ Vdrain drain 0 pwl(0 0 100n {vdd/2})
 Xunit drain vbn 0 0 sg13_lv_nmos w=4u l=4u ng=1 mm_ok=0
 Vload load 0 pwl(0 0 100n {vdd/2})
 Xload load vbn 0 0 sg13_lv_nmos w=4u l=4u ng=1 m=128
+
+* the same start with the least load, one unit tail
+Vsupply_light supply_light 0 pwl(0 0 100n {vdd})
+Xbias_light supply_light 0 vbn_light skv_bias
+Vdrain_light drain_light 0 pwl(0 0 100n {vdd/2})
+Xunit_light drain_light vbn_light 0 0 sg13_lv_nmos w=4u l=4u ng=1 mm_ok=0
 
 * dc reference at full supply
 Vsupply_dc supply_dc 0 {vdd}
@@ -27,16 +33,20 @@ set unit_dc_value = "$&unit_dc"
 * uic: every node starts at 0 V
 tran 1n 2u 0 5n uic
 let unit = -i(Vdrain)
+let unit_light = -i(Vdrain_light)
 meas tran unit_2us find unit at=2u
+meas tran unit_light_2us find unit_light at=2u
 let start_ratio = unit_2us / $unit_dc_value
+let start_light_ratio = unit_light_2us / $unit_dc_value
 let unit_dc_ua = $unit_dc_value * 1e6
 
 * a reference that found no current cannot scale the figure
 if unit_dc_ua < 1
   echo "the dc reference carries no current"
   let start_ratio = 0
+  let start_light_ratio = 0
 end
-print start_ratio unit_dc_ua
+print start_ratio start_light_ratio unit_dc_ua
 .endc
 
 .end

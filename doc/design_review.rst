@@ -195,8 +195,9 @@ run at one corner or both. The others are kept as rules for their cells in ``doc
      - medium
      - VBN is made by an output branch outside the loop (XM5 into the diode XM6), so the load
        adds a pole at the output only. One ``skv_bias`` drives 1 to 128 unit tails.
-       ``bias_load`` kicks VBN with 10 uA for 10 ns at both loads, and ``bias_start`` runs with
-       128 tails. The rows ``bias_settle_min``, ``bias_settle_max`` (1 us) and ``bias_kick``
-       (10% of a unit at 128 tails) hold them at both corners. The block's total against the
+       ``bias_load`` kicks VBN with 10 uA for 10 ns at both loads, and ``bias_start`` starts the
+       cell with 128 tails and with one. The rows ``bias_settle_min``, ``bias_settle_max``
+       (1 us), ``bias_kick`` (10% of a unit at 128 tails) and ``bias_start_light`` hold them at
+       both corners. The block's total against the
        greatest load is checked with the demo block.
      - ``bias_load`` and ``bias_start`` in ``signoff run``; the demo block in step 6

@@ -181,8 +181,8 @@ project, ``signoff sim signoff/skv.toml bias_start --schematic`` read a start ra
 at ``typ_1p20V_25C`` and 0.0030 at ``slow_1p08V_125C``, against the row's 0.95 to 1.05. On the
 extracted netlist the faults check of ``signoff run`` read 0.00039 and 0.705. The extracted
 coupling from VDD to ``b`` (1.5 fF) and from ``b`` to ``p`` (2.8 fF) lets the loop partly start
-during the ramp at the slow corner. Taking out either capacitor in a hand run of that deck
-brought the figure back to about 0.003. The zero-current state is therefore weaker in the layout
+during the ramp at the slow corner. With either capacitor taken out of that run's deck, ngspice
+read about 0.003. The zero-current state is therefore weaker in the layout
 than in the schematic at the slow corner, and only XM7 gives a full start within 2 us.
 
 Branch budget at the slow corner
@@ -303,6 +303,12 @@ wiring capacitance (60 fF in all, no wiring resistance), at commit a674d83.
      - 0.99938
      - 0.99657
      - 0.95 to 1.05 (``bias_start``)
+   * - ``bias_start.start_light_ratio``
+     - 0.99997
+     - 1.0002
+     - run 2
+     - run 2
+     - 0.95 to 1.05 (``bias_start_light``)
    * - ``bias_load.settle_min_ns``
      - 29.2
      - 35.8
@@ -330,8 +336,9 @@ wiring capacitance (60 fF in all, no wiring resistance), at commit a674d83.
 
 ``bias_dc`` reads the unit from a yardstick at VDD and from a second instance with its own
 yardstick at 1.1 x VDD. The supply power excludes the yardstick, whose drain has its own source.
-``bias_start`` ramps VDD from 0 V in 100 ns with every node at 0 V and 128 unit tails on VBN, and
-divides the unit current at 2 us by the operating point of a second instance at full supply. A
+``bias_start`` ramps VDD from 0 V in 100 ns with every node at 0 V, once with 128 unit tails on
+VBN and once with one, and divides the unit current at 2 us by the operating point of a third
+instance at full supply. A
 ``.nodeset`` on ``b``, ``p`` and ``a`` of that instance steers it to the conducting operating
 point, so the layout must label these nets in the top cell.
 

@@ -1,12 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and the findings are kept here as the project's own
-table. The first table holds the findings of the plan's review ("Design review of the plan",
-findings R1 to R17). The second holds the cases of a second review of the plan, which was done by
-reading the plan and the specification. Each row names the run or test that covers it, or, where
-the part is not built yet, the step of the order of work (architecture, section "Order of work")
-that will cover it and its row in ``signoff/pending``.
+This is the project's own table of the faults found in the plan. The first table holds findings
+R1 to R17 of "Design review of the plan", which was made before any design work. The second
+holds the cases of a second review of the plan, made by reading the plan and the specification.
+Each row names the run or test that covers it, or, where the part is not built yet, the step of
+the order of work (architecture, section "Order of work") that will cover it and its row in
+``signoff/pending``.
 
 Findings of the plan's review
 -----------------------------
@@ -186,7 +186,7 @@ run at one corner or both. The others are kept as rules for their cells in ``doc
      - REF comes from a library cell pin made by the same generator as inside ``skv_mod4``, and
        the demo block connects it. ``skv_i2v`` is benched driving ``skv_thr`` with that
        generator, and its gap is also measured from REF. This adds a pin or a cell to the plan,
-       so the change is reviewed before ``skv_thr`` is drawn.
+       so the changed plan goes to a design review before ``skv_thr`` is drawn.
      - not built yet: steps 2, 3 and 6
    * - C4
      - No greatest VBN load was stated. About 70 units of 0.15 pF in the demo block give 10 pF,

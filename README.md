@@ -8,7 +8,7 @@ the bias rail VBN, which `skv_bias` drives.
 
 ## Commands
 
-    make          # the main job: cells, extraction, views into build/
+    make          # the main job: every cell, its LEF and its extraction, into build/
     make test     # pytest, then make, then signoff run signoff/skv.toml once
 
 `make views` copies the built LEF into `lef/` for a commit. `.ci/run` creates the Python venv

@@ -267,7 +267,7 @@ The schematic figures come from
 ``signoff sim signoff/skv.toml BENCH --schematic --corner CORNER``, run for each bench at both
 corners before the layout was drawn. The extracted figures come from ``signoff run
 signoff/skv.toml`` on the netlist that Magic extracts from ``build/gds/skv_bias.gds`` with its
-wiring capacitance (60 fF in all, no wiring resistance), at commit a674d83.
+wiring capacitance (60 fF in all, no wiring resistance), at commit 0f2fa93.
 
 .. list-table::
    :header-rows: 1
@@ -306,8 +306,8 @@ wiring capacitance (60 fF in all, no wiring resistance), at commit a674d83.
    * - ``bias_start.start_light_ratio``
      - 0.99997
      - 1.0002
-     - run 2
-     - run 2
+     - 0.99998
+     - 1.0002
      - 0.95 to 1.05 (``bias_start_light``)
    * - ``bias_load.settle_min_ns``
      - 29.2

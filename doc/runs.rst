@@ -1,0 +1,26 @@
+Run times
+=========
+
+Each landing that changes the run records here the wall time of ``.ci/run`` on a fresh clone with
+an empty HOME, once on the whole machine (8 cores) and once restricted to two cores with
+``taskset -c 0,1 .ci/run``, and the time of ``signoff run signoff/skv.toml`` alone on the tree that
+the first run built. The budget of CI is 60 minutes on two cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 17 17 16
+
+   * - commit
+     - contents of the run
+     - ``.ci/run``, 8 cores
+     - ``.ci/run``, 2 cores
+     - ``signoff run`` alone
+   * - 0f2fa93
+     - venv, 73 tests, ``skv_bias`` and both fillers built and extracted, sign-off with two
+       faults, ending in SIGNOFF OPEN
+     - 61 s
+     - 81 s
+     - 33 s
+
+The sign-off runs its checks side by side. In the two-core run the longest were spec (34 s),
+logic (30 s), abutment (29 s) and faults (22 s), and pytest took 14 s.

@@ -80,8 +80,12 @@ voltage.
      - bias
      - gate voltage of every unit tail on the rail
 
+The loop is the Wilson form of the plan's reference with the resistor in place of its diode.
 XM1, a unit device, senses the voltage of node ``a`` across the resistor (XR1 to XR5 in series).
-XM2 follows node ``b`` and feeds the resistor from ``a``. The PMOS mirror (XM3 as diode, XM4 as
+XM2, whose gate is XM1's drain ``b``, feeds the resistor from ``a``. The fourth device of the
+improved Wilson mirror, a diode that matches the drain voltages of the mirror pair, has no pair to
+match here, because the resistor takes the diode's place. At the typical corner the PMOS mirror
+pair is matched by the loop itself (XM3 at 451 mV, XM4 at 434 mV). The PMOS mirror (XM3 as diode, XM4 as
 copy) forces the current of XM1 to equal that of the resistor, so the loop settles where the
 gate-source voltage of XM1 at the loop current equals that current times the resistor. XM1 is
 the unit device itself, and at 10 uA it sits at its zero-temperature-coefficient point (table in

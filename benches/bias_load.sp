@@ -30,19 +30,29 @@ let error_min = abs(unit_min / before_min - 1)
 let error_max = abs(unit_max / before_max - 1)
 meas tran peak_min max error_min from=1u to=3u
 meas tran peak_max max error_max from=1u to=3u
-meas tran leave_min when error_min=0.01 fall=last
-meas tran leave_max when error_max=0.01 fall=last
 meas tran end_min find error_min at=3u
 meas tran end_max find error_max at=3u
 
-* a run that ends outside the band reads as the whole window
-let settle_min_ns = (leave_min - 1u) * 1e9
-let settle_max_ns = (leave_max - 1u) * 1e9
+* The last fall through the band exists only if the kick left it and the run came back, so
+* it is measured only then. A run that ends outside reads as the whole window, and a kick
+* that stays inside settles at once.
+let settle_min_ns = 0
+let settle_max_ns = 0
 if end_min > 0.01
   let settle_min_ns = 2000
+else
+  if peak_min > 0.01
+    meas tran leave_min when error_min=0.01 fall=last
+    let settle_min_ns = (leave_min - 1u) * 1e9
+  end
 end
 if end_max > 0.01
   let settle_max_ns = 2000
+else
+  if peak_max > 0.01
+    meas tran leave_max when error_max=0.01 fall=last
+    let settle_max_ns = (leave_max - 1u) * 1e9
+  end
 end
 let excursion_min_pct = 100 * peak_min
 let excursion_max_pct = 100 * peak_max

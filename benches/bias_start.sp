@@ -36,8 +36,6 @@ let unit = -i(Vdrain)
 let unit_light = -i(Vdrain_light)
 meas tran unit_2us find unit at=2u
 meas tran unit_light_2us find unit_light at=2u
-let start_ratio = unit_2us / $unit_dc_value
-let start_light_ratio = unit_light_2us / $unit_dc_value
 let unit_dc_ua = $unit_dc_value * 1e6
 
 * a reference that found no current cannot scale the figure
@@ -45,6 +43,9 @@ if unit_dc_ua < 1
   echo "the dc reference carries no current"
   let start_ratio = 0
   let start_light_ratio = 0
+else
+  let start_ratio = unit_2us / $unit_dc_value
+  let start_light_ratio = unit_light_2us / $unit_dc_value
 end
 print start_ratio start_light_ratio unit_dc_ua
 .endc

@@ -1,0 +1,67 @@
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+SECONDS = 60
+CONTROL = re.compile(r"^[ \t]*\.control[ \t]*\n(.*?)^[ \t]*\.endc[ \t]*$", re.M | re.S | re.I)
+FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s+at=\s*\S+)?\s*")
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+PROBLEM = re.compile(r"^[ \t]*(?:Error\b.*|.*\bfailed!)[ \t]*$", re.M)
+
+
+class BenchError(Exception):
+    pass
+
+
+def control_block(bench):
+    """The one .control block of a testbench, as it stands in the file."""
+    text = Path(bench).read_text()
+    blocks = CONTROL.findall(text)
+    if len(blocks) != 1:
+        raise BenchError(f"{bench} holds {len(blocks)} complete .control blocks, not one")
+    return f".control\n{blocks[0]}.endc\n"
+
+
+def read_figures(output):
+    """{name: value} of every 'name = number' line. A name printed twice or a value that is no finite number fails."""
+    figures = {}
+    for line in output.splitlines():
+        found = FIGURE.fullmatch(line)
+        if not found:
+            continue
+        name, text = found[1], found[2]
+        if not NUMBER.fullmatch(text) or not math.isfinite(float(text)):
+            raise BenchError(f"unparsed figure line: {line.strip()!r}")
+        if name in figures:
+            raise BenchError(f"{name} is printed twice")
+        figures[name] = float(text)
+    return figures
+
+
+def measure(bench, circuit, folder, names, vdd=1.2, seconds=SECONDS):
+    """Run the .control block of bench on a stand-in circuit and return the figures it prints.
+
+    Any ngspice error, failed measure or missing name in names fails the run.
+    """
+    block = control_block(bench)
+    folder = Path(folder)
+    deck = folder / f"{Path(bench).stem}_standin.sp"
+    deck.write_text(f"{Path(bench).stem} control block on a stand-in circuit\n"
+                    f".param vdd={vdd}\n.options seed=1\n{circuit.strip()}\n\n{block}\n.end\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    environment = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                            capture_output=True, text=True, timeout=seconds)
+    (folder / f"{deck.stem}.log").write_text(result.stdout + result.stderr)
+
+    problems = PROBLEM.findall(result.stdout + "\n" + result.stderr)
+    if result.returncode != 0 or problems:
+        shown = "; ".join(line.strip() for line in problems[:4]) or f"exit code {result.returncode}"
+        raise BenchError(f"ngspice run of {deck.name} failed: {shown}")
+    figures = read_figures(result.stdout)
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise BenchError(f"{deck.name} does not print {', '.join(missing)}")
+    return figures

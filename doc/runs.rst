@@ -15,12 +15,12 @@ the first run built. The budget of CI is 60 minutes on two cores.
      - ``.ci/run``, 8 cores
      - ``.ci/run``, 2 cores
      - ``signoff run`` alone
-   * - 0f2fa93
-     - venv, 73 tests, ``skv_bias`` and both fillers built and extracted, sign-off with two
+   * - 44a0fce
+     - venv, 116 tests, ``skv_bias`` and both fillers built and extracted, sign-off with two
        faults, ending in SIGNOFF OPEN
-     - 61 s
-     - 81 s
-     - 33 s
+     - 56 s
+     - 76 s
+     - 34 s
 
-The sign-off runs its checks side by side. In the two-core run the longest were spec (34 s),
-logic (30 s), abutment (29 s) and faults (22 s), and pytest took 14 s.
+The sign-off runs its checks side by side. In the two-core run the longest were spec (29 s),
+logic (26 s), drc (24 s), abutment (23 s) and faults (21 s), and pytest took 13 s.

@@ -4,9 +4,11 @@ Design review
 This is the project's own table of the faults found in the plan. The first table holds findings
 R1 to R17 of "Design review of the plan", which was made before any design work. The second
 holds the cases of a second review of the plan, made by reading the plan and the specification.
-Each row names the run or test that covers it, or, where the part is not built yet, the step of
-the order of work (architecture, section "Order of work") that will cover it and its row in
-``signoff/pending``.
+The third holds findings R18 to R25, which the plan's review (section "Second review: REF, the
+CML level shift and the off-level rows") found in the plan as changed for those cases, together
+with the speed probe and the routing probe that followed it. Each row names the run or test that
+covers it, or, where the part is not built yet, the step of the order of work (architecture,
+section "Order of work") that will cover it and its row in ``signoff/pending``.
 
 Findings of the plan's review
 -----------------------------
@@ -201,3 +203,91 @@ run at one corner or both. The others are kept as rules for their cells in ``doc
        both corners. The block's total against the
        greatest load is checked with the demo block.
      - ``bias_load`` and ``bias_start`` in ``signoff run``; the demo block in step 6
+
+Findings of the plan's second review and probes
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R18
+     - The subtraction node fed M5's diode directly. At 0.3 unit that diode sits at 0.38 V (ss)
+       and 0.37 V (tt), so the 4-unit sink gave 3.88 and 3.82 units, and IN = 4.3 read 0.35 unit
+       at ss and 0.95 at tt against a limit of 0.1.
+     - high
+     - A common-gate device holds the subtraction node at a fixed voltage between it and M5.
+     - not built yet: step 4, ``mod4_dc`` at IN 3.7, 4.0 and 4.3 at both corners, printing the
+       subtraction tail's current and drain voltage (``mod4_off_level``); pending row
+       ``skv:spec:mod4_*``
+   * - R19
+     - With L = 0.5 um mirrors and input diodes of seven 4 um fingers, OUT settled in 40 ns
+       (0 to 1 unit) to 147 ns (3 to 4 units) against ``mod4_delay`` at 5 ns. A 0.65 pF
+       converter input needs 13 ns to move 0.2 V on one unit.
+     - high
+     - Every mirror node is budgeted as C over gm and as slew at one unit before layout. Mirrors
+       take the shortest length that holds the copy within budget, with cascodes where drain
+       voltages differ. The limit stays.
+     - not built yet: the node budgets of ``skv_i2v`` and ``skv_mod4`` in ``doc/spec.rst``
+       (steps 3 and 4) and ``mod4_tr`` at ss for the 0 to 1 and 3 to 4 unit steps
+       (``mod4_delay``); pending row ``skv:spec:mod4_*``
+   * - R20
+     - The unit sinks reach 88% of their current only at 0.23 V, so ``i2v_gap`` needs REF within
+       0.533 to 0.607 V at ss. A PMOS diode from VDD gave 0.46 V at ss, and REF = VBN missed both
+       corners.
+     - medium
+     - REF comes from a ground-referenced stack (two NMOS diodes fed from a unit mirror) inside
+       ``skv_i2v``, near 0.57 V at both corners, with the window at each corner in
+       ``doc/spec.rst``.
+     - not built yet: step 3, ``i2v_dc`` printing T1 to T3 at 0.3 unit either side of each trip
+       and REF at both corners (``i2v_gap``); pending row ``skv:spec:i2v_*``
+   * - R21
+     - The latch's shift stage worked at ss only with a swing of 250 to 300 mV. At 150 mV the
+       lower pair leaked 6% of the tail, at 350 mV the stage leaked 6% itself, and at 250 mV the
+       latch tail sat at 0.33 V, where a unit gives 96% of its current.
+     - medium
+     - The stage swing is 250 to 300 mV, and the tail under the lower pair is longer than the
+       unit. The latch bench prints that tail's drain voltage and the stage's leak.
+     - not built yet: step 7, ``cmllat_tr`` at ss with 250 mV inputs (``cmllat_swing``,
+       ``cmllat_tail``); pending row ``skv:spec:cml*``
+   * - R22
+     - The rule that signal inputs take no DC current also covered IN, A, B and CI, which take 0
+       to 7 units. ``skv_qfa`` had no off-level row over mismatch, and the low case never tested
+       totals 1 and 2 below their level.
+     - low
+     - The rule names CML pins only. ``qfa_off_level_mismatch`` is a locked row, and the low
+       case sets zero inputs to 0.
+     - the locked rows ``qfa_off_level`` and ``qfa_off_level_mismatch``; not built yet: step 5,
+       ``qfa_truth``; pending row ``skv:spec:qfa_*``
+   * - R23
+     - A speed probe (schematic, ideal bias) showed that 5 ns, 0.8 mW and the 15% mismatch row
+       cannot all hold at a 10 uA unit. The fastest sizing settled in 7.3 ns at ss and 6.5 ns at
+       tt, with 4 to 12% copy mismatch per mirror.
+     - high
+     - The levels, off-levels, mismatch and power rows come first. The delay row keeps its limit,
+       is measured on every design and stands pending with the attempts made.
+     - not built yet: step 4, ``mod4_tr`` on every design with its value in the pending row, and
+       the node budget in ``doc/spec.rst``
+   * - R24
+     - A routing probe found no access point on a 0.20 um pin with other Metal2 0.21 um from its
+       side (DRT-0073), because the router's Via2 pad is 0.21 um wide. At 0.22 um each pin had
+       three points.
+     - high
+     - Other Metal2 of a cell keeps at least 0.22 um from a pin's long sides, a rule of the
+       template (``doc/template.rst``) and of the template check.
+     - the template test (``tests/test_template.py``), with Metal2 at 0.22 um and 5 nm inside
+       it on either side of a pin; the pin access test of the demo block in step 6
+   * - R25
+     - In the same probe ``initialize_floorplan`` refused ``skv_cml`` rows beside CoreSite rows
+       (IFP-0054), and a count of access points included off-track points, so it could not tell
+       three free tracks from two.
+     - medium
+     - The block script creates the rows through ODB, and the pin access test counts only points
+       on a Metal2 and a Metal3 track.
+     - not built yet: step 6, the demo block and the pin access test with its fault; pending row
+       ``skv:routed:run``

@@ -82,6 +82,8 @@ def read(path):
                 raise Unreadable(f"{where}: .subckt without a name")
             ports = [word.lower() for word in words[2:] if "=" not in word]
             current = Subcircuit(words[1].lower(), ports)
+            if current.name in subcircuits:
+                raise Unreadable(f"{where}: .subckt {current.name} is defined twice in {path}")
             subcircuits[current.name] = current
         elif card == ".ends":
             if not current:
@@ -181,9 +183,11 @@ def violations(paths):
                     raise Unreadable(f"{where}: {one.name} has no {key}")
             width = value(one.parameters["w"], where)
             length = value(one.parameters["l"], where)
+            for key in ("ng", "m"):
+                count = value(one.parameters.get(key, "1"), where)
+                if count < 1 or count != int(count):
+                    raise Unreadable(f"{where}: {one.name} has {key}={one.parameters[key]}")
             fingers = value(one.parameters.get("ng", "1"), where)
-            if fingers < 1 or fingers != int(fingers):
-                raise Unreadable(f"{where}: {one.name} has ng={one.parameters['ng']}")
             finger = width / fingers
             if not (close(finger, UNIT_FINGER_WIDTH) and close(length, UNIT_LENGTH)):
                 found.append(f"{where}: {name} {one.name} on VBN has fingers of {finger * 1e6:g} um by {length * 1e6:g} um, "

@@ -14,7 +14,7 @@ KICK = 1e-6
 KNOWN_MISSES = []
 
 LOAD_FIGURES = ["settle_min_ns", "settle_max_ns", "excursion_min_pct", "excursion_max_pct"]
-START_FIGURES = ["start_ratio", "start_light_ratio", "unit_dc_ua"]
+START_FIGURES = ["start_ratio", "start_light_ratio", "unit_dc_ua", "start_ns"]
 DC_FIGURES = ["unit_ua", "line_pct", "power_uw", "a_mv", "b_mv", "p_mv", "vbn_mv"]
 
 
@@ -132,6 +132,17 @@ def test_start_ratio_at_two_microseconds(tmp_path, heavy, light):
     assert figures["start_light_ratio"] == pytest.approx(light, rel=1e-5)
     assert figures["unit_dc_ua"] == pytest.approx(UNIT * 1e6, rel=1e-5)
 
+    # 95% lies 0.45 of the way from 0.5 to 1.2 units, which the current crosses between 100 ns and 1.999 us
+    reached_ns = 100 + 0.45 / 0.7 * 1899
+    assert figures["start_ns"] == (2000 if heavy < 0.95 else pytest.approx(reached_ns, abs=0.5))
+
+
+def test_start_time_is_the_last_rise(tmp_path):
+    dip = [(0.0, 0.0), (100e-9, 0.5 * UNIT), (500e-9, UNIT), (600e-9, 0.9 * UNIT), (800e-9, UNIT), (2e-6, UNIT)]
+    circuit = drawn("drain", dip) + start_current("drain_light", UNIT) + held("drain_dc", UNIT)
+    figures = measure(BENCHES / "bias_start.sp", circuit, tmp_path, START_FIGURES)
+    assert figures["start_ns"] == pytest.approx(700, abs=0.5)
+
 
 @pytest.mark.parametrize("reference, guarded", [(0.99e-6, True), (1.01e-6, False)])
 def test_reference_without_current(tmp_path, reference, guarded):
@@ -142,11 +153,15 @@ def test_reference_without_current(tmp_path, reference, guarded):
     assert figures["start_light_ratio"] == (0 if guarded else pytest.approx(light / reference, rel=1e-5))
     assert figures["unit_dc_ua"] == pytest.approx(reference * 1e6, rel=1e-5)
 
+    # unguarded, the heavy current passes 95% of the reference on its first rise to 0.5 units
+    assert figures["start_ns"] == (2000 if guarded else pytest.approx(100 * 0.95 * reference / (0.5 * UNIT), abs=0.05))
+
 
 def test_reference_of_exactly_zero_reads_zero(tmp_path):
     figures = run_start(tmp_path, UNIT, UNIT, 0.0)
     assert figures["start_ratio"] == 0
     assert figures["start_light_ratio"] == 0
+    assert figures["start_ns"] == 2000
 
 
 # bias_dc
@@ -255,5 +270,19 @@ def test_time_out_fails(tmp_path):
         measure(BENCHES / "bias_load.sp", circuit_for("bias_load.sp"), tmp_path, LOAD_FIGURES, seconds=0.001)
 
 
+def refused_misses(misses):
+    return [miss for miss in misses
+            if not (isinstance(miss, tuple) and len(miss) == 2
+                    and str(miss[0]).startswith("test_") and callable(globals().get(miss[0]))
+                    and isinstance(miss[1], str) and miss[1].strip())]
+
+
 def test_known_misses_name_tests():
-    assert all(callable(globals().get(name)) for name, _ in KNOWN_MISSES)
+    assert isinstance(KNOWN_MISSES, list)
+    assert refused_misses(KNOWN_MISSES) == []
+
+
+def test_known_miss_check_refuses():
+    misses = [("test_figure_lines", "reason"), ("test_no_such_test", "reason"),
+              ("test_figure_lines", " "), ("drawn", "reason"), "test_figure_lines"]
+    assert refused_misses(misses) == misses[1:]

@@ -28,6 +28,10 @@ def test_legal_multiples(name):
     ("fingers_just_narrow", "XM1", "3.99 um by 4 um"),
     ("other_length", "XM1", "4 um by 2 um"),
     ("length_just_long", "XM1", "4 um by 4.01 um"),
+    ("finger_5nm_wide", "XM1", "4.005 um by 4 um"),
+    ("fingers_5nm_narrow", "XM1", "3.995 um by 4 um"),
+    ("length_5nm_long", "XM1", "4 um by 4.005 um"),
+    ("fingers_barely_wide", "XM1", "4.0025 um by 4 um"),
     ("hierarchy", "XM1", "8 um by 4 um"),
 ])
 def test_wrong_fingers(name, instance, finger):
@@ -45,6 +49,25 @@ def test_findings_of_several_files():
 def test_garbled_file_fails(name):
     with pytest.raises(Unreadable):
         violations([case(name)])
+
+
+@pytest.mark.parametrize("name, message", [
+    ("primitive", "SPICE primitive"),
+    ("port_count", "has 2 nodes, and sink has 3 ports"),
+    ("twice", "defined twice"),
+    ("no_fingers", "ng=0"),
+    ("half_finger", "ng=2.5"),
+    ("no_devices", "m=0"),
+    ("half_device", "m=1.5"),
+])
+def test_refused_file(name, message):
+    with pytest.raises(Unreadable, match=message):
+        violations([case(name)])
+
+
+def test_subcircuit_in_two_files_fails():
+    with pytest.raises(Unreadable, match="sink is also in"):
+        violations([case("hierarchy"), case("sink_again")])
 
 
 def test_missing_file_fails(tmp_path):

@@ -1,4 +1,4 @@
-skv_bias start-up: unit current 2 us after a 100 ns supply ramp, with 128 and with 1 unit tail on VBN
+skv_bias start-up: unit current 2 us after a 100 ns supply ramp with 128 and with 1 unit tail on VBN, and the start time with 128
 
 Vsupply supply 0 pwl(0 0 100n {vdd})
 Xbias supply 0 vbn skv_bias
@@ -38,7 +38,8 @@ meas tran unit_2us find unit at=2u
 meas tran unit_light_2us find unit_light at=2u
 let unit_dc_ua = $unit_dc_value * 1e6
 
-* a reference that found no current cannot scale the figure
+* a reference that found no current cannot scale the figures
+let start_ns = 2000
 if unit_dc_ua < 1
   echo "the dc reference carries no current"
   let start_ratio = 0
@@ -46,8 +47,16 @@ if unit_dc_ua < 1
 else
   let start_ratio = unit_2us / $unit_dc_value
   let start_light_ratio = unit_light_2us / $unit_dc_value
+
+  * start time: from the ramp's start until the unit with 128 tails stays above 95%; a unit
+  * still below 95% at 2 us reads as the whole window
+  if start_ratio >= 0.95
+    let reached = unit / $unit_dc_value
+    meas tran reach_95 when reached=0.95 cross=last
+    let start_ns = reach_95 * 1e9
+  end
 end
-print start_ratio start_light_ratio unit_dc_ua
+print start_ratio start_light_ratio unit_dc_ua start_ns
 .endc
 
 .end

@@ -313,6 +313,12 @@ wiring capacitance (60 fF in all, no wiring resistance), at commit 0f2fa93.
      - 0.99998
      - 1.0002
      - 0.95 to 1.05 (``bias_start_light``)
+   * - ``bias_start.start_ns``
+     - 980.7
+     - 1263.2
+     - EXTRACTED_TYP
+     - EXTRACTED_SLOW
+     - none
    * - ``bias_load.settle_min_ns``
      - 29.2
      - 35.8
@@ -342,7 +348,10 @@ wiring capacitance (60 fF in all, no wiring resistance), at commit 0f2fa93.
 yardstick at 1.1 x VDD. The supply power excludes the yardstick, whose drain has its own source.
 ``bias_start`` ramps VDD from 0 V in 100 ns with every node at 0 V, once with 128 unit tails on
 VBN and once with one, and divides the unit current at 2 us by the operating point of a third
-instance at full supply. A
+instance at full supply. It also prints ``start_ns``, the time from the start of the ramp after
+which the unit with 128 tails stays above 95% of that operating point (2000 ns where it is still
+below at 2 us). No row binds it. It shows the load, because the output copy charges the 128 tails
+after the loop has started. A
 ``.nodeset`` on ``b``, ``p`` and ``a`` of that instance steers it to the conducting operating
 point, so the layout must label these nets in the top cell.
 
@@ -437,6 +446,97 @@ without undershoot, because the load is outside the loop. With a single tail, th
 lifts VBN by 95 mV at the typical corner and 124 mV at the slow one, and nearly doubles the unit
 current at the end of the kick. That case is kept for its settling time only.
 
+Second methods
+--------------
+
+Every kind of bias figure is compared at one corner with a hand calculation or with a second
+simulation that is written apart from the bench, in ``tests/test_bias_second.py``. The test runs
+each bench with ``signoff sim signoff/skv.toml BENCH --schematic --corner CORNER`` and its own
+decks in ``benches/second/`` with ngspice on the kit's models, both on ``cells/skv_bias.spice`` as
+it stands, so that a change to the cell or to a bench shows. The hand values are these.
+
+- The unit is the loop current V(a)/R, with R the hand value of the five ``rppd`` segments from
+  the kit's sheet resistance, width offset, end resistance and temperature coefficients
+  (45.66 kOhm at the typical corner). The mirror and the yardstick copy it one to one.
+- The supply power is three branches (XM3, XM4 and XM5) of the loop current at VDD.
+- The kick of 10 uA for 10 ns puts 100 fC on VBN, much faster than VBN's time constant, so VBN
+  steps by Q/C and the unit by gm Q/C. The error then decays with C/g into the 1% band, counted
+  from the middle of the kick. C, g and gm are read by an AC analysis of VBN with 128 unit tails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 36 10 10 10
+
+   * - figure
+     - corner
+     - second method
+     - bench
+     - second
+     - tolerance
+   * - yardstick current
+     - typ
+     - V(a)/R, by hand
+     - 10.055
+     - 9.474
+     - 10%
+   * - ``bias_dc.unit_ua``
+     - typ
+     - operating point of the cell with its yardstick at VDD/2
+     - 10.055
+     - 10.055
+     - 0.2%
+   * - ``bias_dc.line_pct``
+     - slow
+     - DC sweep of the supply from VDD to 1.1 x VDD, the drain following at half
+     - 1.8022
+     - 1.8031
+     - 5%
+   * - ``bias_dc.power_uw``
+     - typ
+     - three branches of V(a)/R at VDD, by hand
+     - 34.662
+     - 34.106
+     - 10%
+   * - ``bias_start.start_ratio`` and ``start_light_ratio``
+     - typ
+     - V(a) 2 us after the ramp over its operating point, 128 tails and one
+     - 0.99939, 0.99997
+     - 1.0000, 1.0000
+     - 2%
+   * - ``bias_start.unit_dc_ua``
+     - typ
+     - operating point with 128 tails
+     - 10.056
+     - 10.053
+     - 0.2%
+   * - ``bias_start.start_ns``
+     - typ
+     - the mean current of the 129 tails of a ramped cell against its value at 2 us
+     - 980.7
+     - 978.3
+     - 5%
+   * - ``bias_load.before_max``
+     - typ
+     - operating point with 128 tails
+     - 10.053
+     - 10.053
+     - 0.2%
+   * - ``bias_load.excursion_max_pct``
+     - typ
+     - 100 gm Q / (C I) with C = 16.16 pF, gm = 79.5 uS, by hand
+     - 4.830
+     - 4.895
+     - 10%
+   * - ``bias_load.settle_max_ns``
+     - typ
+     - 5 ns + (C/g) ln(excursion / 1%) with g = 80.6 uS, by hand
+     - 323.2
+     - 323.4
+     - 10%
+
+The values are those of ``tests/test_bias_second.py`` at commit SECOND_COMMIT. Each tolerance
+fails a bench figure that is half or twice its value, and the test shows that too.
+
 Rules for cells not drawn yet
 -----------------------------
 
@@ -450,6 +550,6 @@ and bind the cells when they are drawn.
 - ``skv_mod4`` and ``skv_qfa`` have binding rows of their own, at both corners and over mismatch:
   every output lies within 10% of a unit of its level with the total input 0.3 unit above and
   below every level.
-- REF for a placed ``skv_thr`` comes from a library cell pin, made by the same generator as the
-  REF inside ``skv_mod4``. ``i2v_dc`` drives ``skv_thr`` with that generator and reports the gap
-  from REF as well as from VDD/2.
+- REF for a placed ``skv_thr`` comes from the REF pin of ``skv_i2v``, whose generator is also the
+  one inside ``skv_mod4``. ``i2v_dc`` drives ``skv_thr`` from that pin and measures the trip
+  points and the gap from REF.

@@ -50,11 +50,20 @@ def measure(bench, circuit, folder, names, vdd=1.2, seconds=SECONDS):
     deck = folder / f"{Path(bench).stem}_standin.sp"
     deck.write_text(f"{Path(bench).stem} control block on a stand-in circuit\n"
                     f".param vdd={vdd}\n.options seed=1\n{circuit.strip()}\n\n{block}\n.end\n")
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    return run_deck(deck, names, seconds=seconds)
+
+
+def run_deck(deck, names, init=(), seconds=SECONDS):
+    """Run one deck in batch in its own folder, on one thread, and return the figures it prints.
+
+    init adds lines to the folder's .spiceinit. Any ngspice error, failed measure or missing name fails the run.
+    """
+    deck = Path(deck)
+    (deck.parent / ".spiceinit").write_text("\n".join(["set num_threads=1", *init]) + "\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=environment, stdin=subprocess.DEVNULL,
                             capture_output=True, text=True, timeout=seconds)
-    (folder / f"{deck.stem}.log").write_text(result.stdout + result.stderr)
+    (deck.parent / f"{deck.stem}.log").write_text(result.stdout + result.stderr)
 
     problems = PROBLEM.findall(result.stdout + "\n" + result.stderr)
     if result.returncode != 0 or problems:

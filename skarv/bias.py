@@ -1,4 +1,8 @@
+import math
 import re
+from pathlib import Path
+
+from skarv.kit import CORNERS
 
 # rppd as the kit's model states it: sheet resistance by corner, width offset, end resistance
 SHEET_OHMS = {"tt": 260.0, "ss": 286.0}
@@ -13,7 +17,13 @@ SEGMENTS = 5
 SEGMENT_LENGTH = 17.5
 SEGMENT_WIDTH = 0.5
 
-CORNERS = {"typ_1p20V_25C": ("tt", 25.0), "slow_1p08V_125C": ("ss", 125.0)}
+# XM3, XM4 and the output device XM5 each carry the loop current from VDD
+BRANCHES = 3
+
+# the kick of bias_load: 10 uA for 10 ns, judged against a 1% band
+KICK_CHARGE = 10e-6 * 10e-9
+KICK_LENGTH_NS = 10.0
+BAND_PCT = 1.0
 
 
 def rppd_ohms(length, width, process, temperature):
@@ -25,12 +35,40 @@ def rppd_ohms(length, width, process, temperature):
     return body + ends
 
 
+def loop_ohms(corner):
+    values = CORNERS[corner]
+    return SEGMENTS * rppd_ohms(SEGMENT_LENGTH, SEGMENT_WIDTH, values.process, values.temperature)
+
+
 def unit_estimate_ua(a_mv, corner):
     """The loop current V(a) / R, which the output mirror copies one to one into the unit."""
-    process, temperature = CORNERS[corner]
-    resistance = SEGMENTS * rppd_ohms(SEGMENT_LENGTH, SEGMENT_WIDTH, process, temperature)
-    return a_mv * 1e-3 / resistance * 1e6
+    return a_mv * 1e-3 / loop_ohms(corner) * 1e6
 
+
+def power_estimate_uw(a_mv, corner):
+    return BRANCHES * CORNERS[corner].vdd * unit_estimate_ua(a_mv, corner)
+
+
+def excursion_estimate_pct(gm_us, unit_ua, capacitance_pf):
+    """Peak unit error after the kick. The charge lands on VBN faster than VBN's time constant, so VBN
+    steps by Q / C and the unit by gm Q / C."""
+    return 100 * gm_us * KICK_CHARGE / (capacitance_pf * 1e-12 * unit_ua)
+
+
+def settle_estimate_ns(conductance_us, capacitance_pf, excursion_pct):
+    """Time from the start of the kick until the error decays into the band with VBN's time constant C / g,
+    counted from the middle of the kick."""
+    if excursion_pct <= BAND_PCT:
+        return 0.0
+    tau_ns = capacitance_pf / conductance_us * 1e3
+    return KICK_LENGTH_NS / 2 + tau_ns * math.log(excursion_pct / BAND_PCT)
+
+
+def agrees(measured, estimate, tolerance=0.10):
+    return abs(measured / estimate - 1) < tolerance
+
+
+# output of 'signoff sim'
 
 def read_sim_line(line):
     """(bench, corner, {figure: value}) of one summary line that 'signoff sim' prints."""
@@ -40,17 +78,32 @@ def read_sim_line(line):
     figures = {}
     for pair in found[3].split(", "):
         name, value = pair.split("=")
+        if name in figures:
+            raise ValueError(f"{name} is printed twice in {line.strip()[:80]!r}")
         figures[name] = float(value)
     return found[1], found[2], figures
 
 
-def agrees(measured, estimate, tolerance=0.10):
-    return abs(measured / estimate - 1) < tolerance
+def read_sim(text, bench):
+    """{corner: {figure: value}} of the summary lines of one bench in 'signoff sim' output.
+
+    Row verdicts and the closing 'Not a sign-off' line are passed over. Any other line, a line of another
+    bench, a corner given twice or no summary line at all is an error.
+    """
+    found = {}
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("row ") or line.startswith("Not a sign-off."):
+            continue
+        name, corner, figures = read_sim_line(line)
+        if name != bench:
+            raise ValueError(f"a line of bench {name}, where {bench} was asked for")
+        if corner in found:
+            raise ValueError(f"corner {corner} of {bench} is given twice")
+        found[corner] = figures
+    if not found:
+        raise ValueError(f"no summary line of {bench}")
+    return found
 
 
-def read_sim_file(path):
-    """{corner: {figure: value}} of a file of 'signoff sim' summary lines; an empty file is an error."""
-    lines = [line for line in open(path).read().splitlines() if line.strip()]
-    if not lines:
-        raise ValueError(f"{path} holds no summary line")
-    return {corner: values for _, corner, values in map(read_sim_line, lines)}
+def read_sim_file(path, bench):
+    return read_sim(Path(path).read_text(), bench)

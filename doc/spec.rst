@@ -534,7 +534,7 @@ it stands, so that a change to the cell or to a bench shows. The hand values are
      - 323.4
      - 10%
 
-The values are those of ``tests/test_bias_second.py`` at commit SECOND_COMMIT. Each tolerance
+The values are those of ``tests/test_bias_second.py`` at commit 79529ff. Each tolerance
 fails a bench figure that is half or twice its value, and the test shows that too.
 
 Rules for cells not drawn yet

@@ -44,11 +44,11 @@ No named package has been replaced.
 | `cells/` | schematics, written by hand |
 | `layout/` | one klayout.db script a cell |
 | `magic/` | Magic device generation and LEF writing |
-| `benches/` | ngspice testbenches |
+| `benches/` | ngspice testbenches, and in `benches/second/` the decks that check bench figures a second way |
 | `lef/` | committed LEF views, rebuilt and compared by signoff |
 | `verilog/` | Verilog models |
 | `block/` | OpenROAD files for blocks, such as the track file |
 | `skarv/` | the Python package: template, drawing, checks and measurements |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest tests, own cases in `tests/cases/`, planted faults in `tests/faults/` |
+| `tests/` | pytest tests, own cases in `tests/cases/`, files from signoff's output in `tests/fixtures/`, planted faults in `tests/faults/` |
 | `doc/` | specification, template, design review and run times |

@@ -60,10 +60,17 @@ Routing grid
      - 0.21 from the track wire (M3.b)
    * - free Metal3 tracks that each signal pin crosses
      - at least 3
+   * - gap from each long side of a signal pin to other Metal2
+     - at least 0.22, over the whole height of the pin
 
 A pin crosses a track when it covers the whole width of the track wire. A track is free when no
 Metal3 of the cell, on any net, comes within the spacing of its wire anywhere across the cell,
 because the wire must come in from a side. VBN blocks only the track at 0.84.
+
+Other Metal2 is any Metal2 of the cell that is not part of the pin's own merged shape. The gap is
+wider than the Metal2 spacing because OpenROAD's detailed router lands a 0.21 wide Via2 pad on the
+0.20 wide pin. With other Metal2 0.21 from a long side the router found no access point on the pin,
+and at 0.22 it routed.
 
 The block uses ``block/skv_tracks.tcl``, which puts Metal2 and Metal4 on x = k * 0.48 and Metal1,
 Metal3 and Metal5 on y = k * 0.42, both from the die origin. The core origin must lie on that grid
@@ -251,12 +258,18 @@ Template test
 -------------
 
 ``skarv/template_check.py`` reads the GDS and the LEF of a cell and lists each way in which they
-leave this template: the size, the rails and VBN (cover across the cell and meet the sides at the
-heights above, with no other Metal1, Metal2 or Metal3 at the sides), the labels and pin shapes,
-every signal pin (column, direction and free tracks), the tap rows and their contacts, the NWell
-and pSD edges at the sides, the device regions, and the LEF's class, site, symmetry, size and pins
-against the GDS. ``tests/test_template.py`` runs it on every cell that has a layout script, and on
-cases made from ``skv_fill_2`` just past each limit.
+leave this template. In the GDS it judges the size and origin, the rails and VBN (cover across the
+cell and meet the sides at the heights above, with no other Metal1, Metal2 or Metal3 at the
+sides), the VDD, VSS and VBN labels and every pin shape, every signal pin (column, direction, edges,
+free tracks and the gap to other Metal2), the tap rows and their contacts, the NWell and pSD edges
+at the sides, and the device regions with their side keep-out. In the LEF it judges the class,
+site and symmetry, and a size that is a whole number of sites wide and one row high. A file that is
+missing or cannot be read, or a LEF that does not end with END LIBRARY, is reported as a fault.
+
+The LEF is not compared with the GDS here, because the lef check of the sign-off does that (size,
+pin shapes, labels, USE, and all metal under a PIN or OBS). ``tests/test_template.py`` runs the
+template test on every cell that has a layout script, and on cases made from ``skv_fill_2`` one
+5 nm grid step past each limit and, where a limit allows it, exactly at the limit.
 
 Fillers
 -------

@@ -24,6 +24,9 @@ TRACK_PITCH = 0.42
 TRACK_WIRE_WIDTH = 0.20
 METAL3_SPACING = 0.21
 FREE_TRACKS_PER_PIN = 3
+# least gap from a signal pin's long side to other Metal2, because the detailed router lands a 0.21
+# wide Via2 pad on the 0.20 wide pin and finds no access point with Metal2 0.21 away
+PIN_SIDE_CLEARANCE = 0.22
 PIN_LAYER = "Metal2"
 RAIL_LAYER = "Metal1"
 VBN_LAYER = "Metal3"

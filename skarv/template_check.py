@@ -11,7 +11,6 @@ from skarv.draw import layer_of
 from skarv.template import nm
 
 SUPPLIES = {"VSS": (template.VSS_BOTTOM, template.VSS_TOP), "VDD": (template.VDD_BOTTOM, template.VDD_TOP)}
-USES = {"VDD": "POWER", "VSS": "GROUND"}
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 
 
@@ -186,14 +185,25 @@ def signal_pin_violations(drawn, net, box, width):
         found.append(f"the pin {net} is centred on x {centre2 / 2000:.4f}, off the pin columns at k * {template.PIN_PITCH:g} um inside the cell")
     if box.height() <= box.width():
         found.append(f"the pin {net} is not vertical")
-    if box.bottom < 0 or box.top > nm(template.CELL_HEIGHT):
-        found.append(f"the pin {net} reaches past the top or bottom edge")
+    if box.bottom < 0:
+        found.append(f"the pin {net} reaches past the bottom edge")
+    if box.top > nm(template.CELL_HEIGHT):
+        found.append(f"the pin {net} reaches past the top edge")
     half = nm(template.TRACK_WIRE_WIDTH) // 2
     free = [track for track in map(nm, template.tracks()) if box.bottom <= track - half and track + half <= box.top
             and track_is_free(drawn, track, width)]
     if len(free) < template.FREE_TRACKS_PER_PIN:
         found.append(f"the pin {net} crosses {len(free)} free Metal3 tracks ({', '.join(um(track) for track in free) or 'none'}), "
                      f"fewer than {template.FREE_TRACKS_PER_PIN}")
+
+    # access to the pin
+    metal = drawn.region(template.PIN_LAYER)
+    other = metal - metal.interacting(db.Region(box))
+    clearance = nm(template.PIN_SIDE_CLEARANCE)
+    for side, band in (("left", db.Box(box.left - clearance, box.bottom, box.left, box.top)),
+                       ("right", db.Box(box.right, box.bottom, box.right + clearance, box.top))):
+        if not (other & db.Region(band)).is_empty():
+            found.append(f"other {template.PIN_LAYER} lies within {template.PIN_SIDE_CLEARANCE:g} um of the {side} side of the pin {net}")
     return found
 
 
@@ -206,23 +216,12 @@ def track_is_free(drawn, track, width):
 # reading the abstract
 
 @dataclasses.dataclass
-class Pin:
-    use: str = "SIGNAL"
-    direction: str = ""
-    shapes: list = dataclasses.field(default_factory=list)  # (layer, Box in nm)
-
-
-@dataclasses.dataclass
 class Macro:
     name: str
     kind: str = ""
     site: str = ""
     size: tuple = ()
-    origin: tuple = (0, 0)
     symmetry: tuple = ()
-    foreign: str = ""
-    pins: dict = dataclasses.field(default_factory=dict)
-    obstructions: list = dataclasses.field(default_factory=list)
 
 
 def read_lef(path, cell):
@@ -253,7 +252,8 @@ def _statement(words, at):
     return words[at:end], end + 1
 
 
-def _shapes(words, at, shapes, closing):
+def _shapes(words, at, closing):
+    """Step over the LAYER and RECT statements of a PORT or OBS, which the template does not judge."""
     layer = None
     while words[at] != "END":
         statement, at = _statement(words, at)
@@ -263,7 +263,6 @@ def _shapes(words, at, shapes, closing):
             numbers = [float(word) for word in statement[1:] if word not in ("(", ")")]
             if len(numbers) != 4 or layer is None:
                 raise ValueError(f"a RECT of {closing} is malformed")
-            shapes.append((layer, db.Box(*map(nm, numbers))))
         else:
             raise ValueError(f"{statement[0]} in {closing} is not read here")
     return at + 1
@@ -279,23 +278,18 @@ def _macro(words, at):
                 raise ValueError(f"MACRO {macro.name} ends as {words[at + 1]}")
             return macro, at + 2
         if word == "PIN":
-            name, pin = words[at + 1], Pin()
-            macro.pins[name] = pin
+            name = words[at + 1]
             at += 2
             while words[at] != "END":
                 if words[at] == "PORT":
-                    at = _shapes(words, at + 1, pin.shapes, f"PIN {name}")
-                    continue
-                statement, at = _statement(words, at)
-                if statement[0] == "USE":
-                    pin.use = statement[1]
-                elif statement[0] == "DIRECTION":
-                    pin.direction = statement[1]
+                    at = _shapes(words, at + 1, f"PIN {name}")
+                else:
+                    _, at = _statement(words, at)
             if words[at + 1] != name:
                 raise ValueError(f"PIN {name} ends as {words[at + 1]}")
             at += 2
         elif word == "OBS":
-            at = _shapes(words, at + 1, macro.obstructions, "OBS")
+            at = _shapes(words, at + 1, "OBS")
         else:
             statement, at = _statement(words, at)
             key, values = statement[0], statement[1:]
@@ -307,17 +301,13 @@ def _macro(words, at):
                 if len(values) != 3 or values[1] != "BY":
                     raise ValueError("SIZE is malformed")
                 macro.size = (nm(float(values[0])), nm(float(values[2])))
-            elif key == "ORIGIN":
-                macro.origin = (nm(float(values[0])), nm(float(values[1])))
             elif key == "SYMMETRY":
                 macro.symmetry = tuple(values)
-            elif key == "FOREIGN":
-                macro.foreign = values[0]
 
 
-# the abstract against the layout
+# the abstract against the template
 
-def lef_violations(macro, drawn):
+def lef_violations(macro):
     found = []
     if macro.kind != template.SITE_CLASS:
         found.append(f"LEF CLASS is {macro.kind or 'missing'}, not {template.SITE_CLASS}")
@@ -325,59 +315,28 @@ def lef_violations(macro, drawn):
         found.append(f"LEF SITE is {macro.site or 'missing'}, not {template.SITE}")
     if set(macro.symmetry) != set(template.SYMMETRY):
         found.append(f"LEF SYMMETRY is {' '.join(macro.symmetry) or 'missing'}, not {' '.join(template.SYMMETRY)}")
-    if macro.origin != (0, 0):
-        found.append(f"LEF ORIGIN is {um(macro.origin[0])} {um(macro.origin[1])}, not 0 0")
-    if macro.foreign not in ("", macro.name):
-        found.append(f"LEF FOREIGN names {macro.foreign}")
-    box = drawn.boundary
-    if macro.size != (box.width(), box.height()):
-        size = " BY ".join(map(um, macro.size)) if macro.size else "missing"
-        found.append(f"LEF SIZE is {size}, and the GDS boundary is {um(box.width())} BY {um(box.height())}")
-
-    labels = {}
-    for text, layer, _, _ in drawn.labels:
-        labels.setdefault(text, set()).add(layer)
-    for name in sorted(set(labels) - set(macro.pins)):
-        found.append(f"the GDS label {name} has no LEF PIN")
-    for name, pin in macro.pins.items():
-        if name not in labels:
-            found.append(f"LEF PIN {name} has no label in the GDS")
-            continue
-        wanted = template.RAIL_LAYER if name in SUPPLIES else template.VBN_LAYER if name == "VBN" else template.PIN_LAYER
-        if name in USES and pin.use != USES[name]:
-            found.append(f"LEF PIN {name} has USE {pin.use}, not {USES[name]}")
-        if name not in USES and pin.use in ("POWER", "GROUND"):
-            found.append(f"LEF PIN {name} has USE {pin.use}")
-        layers = {layer for layer, _ in pin.shapes}
-        if wanted not in layers:
-            found.append(f"LEF PIN {name} has no shape on {wanted}")
-        if layers - set(METALS):
-            found.append(f"LEF PIN {name} has shapes on {', '.join(sorted(layers - set(METALS)))}, which is no metal")
-        for layer, shape in pin.shapes:
-            if layer in METALS and not covers(drawn.region(layer), shape):
-                found.append(f"LEF PIN {name} has a {layer} RECT at {span(shape.left, shape.right)} x {span(shape.bottom, shape.top)} off the GDS metal")
-        pins = drawn.region(f"{wanted}.pin")
-        drawn_pins = [piece for text, layer, x, y in drawn.labels if text == name and layer == wanted
-                      for piece in pins.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))).each()]
-        cover = db.Region([shape for layer, shape in pin.shapes if layer == wanted])
-        if any(not covers(cover, piece.bbox()) for piece in drawn_pins):
-            found.append(f"LEF PIN {name} does not cover its GDS pin shape")
+    if not macro.size:
+        found.append("LEF SIZE is missing")
+        return found
+    width, height = macro.size
+    if width <= 0 or width % nm(template.SITE_WIDTH):
+        found.append(f"LEF SIZE is {um(width)} wide, no whole number of {template.SITE_WIDTH:g} um sites")
+    if height != nm(template.CELL_HEIGHT):
+        found.append(f"LEF SIZE is {um(height)} high, not {template.CELL_HEIGHT:g}")
     return found
 
 
 def check(cell, gds, lef):
     """Every way in which the cell's GDS and LEF leave the template; empty when they keep to it."""
+    found = []
     try:
-        drawn = read_gds(gds, cell)
+        found += gds_violations(read_gds(gds, cell))
     except Unreadable as error:
-        return [f"{cell}: {error}"]
-    found = gds_violations(drawn)
+        found.append(str(error))
     try:
-        macro = read_lef(lef, cell)
+        found += lef_violations(read_lef(lef, cell))
     except Unreadable as error:
-        return [f"{cell}: {line}" for line in found + [str(error)]]
-    if not drawn.boundary.empty():
-        found += lef_violations(macro, drawn)
+        found.append(str(error))
     return [f"{cell}: {line}" for line in found]
 
 

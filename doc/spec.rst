@@ -271,7 +271,9 @@ The schematic figures come from
 ``signoff sim signoff/skv.toml BENCH --schematic --corner CORNER``, run for each bench at both
 corners before the layout was drawn. The extracted figures come from ``signoff run
 signoff/skv.toml`` on the netlist that Magic extracts from ``build/gds/skv_bias.gds`` with its
-wiring capacitance (60 fF in all, no wiring resistance), at commit 0f2fa93.
+wiring capacitance (60 fF in all, no wiring resistance), at commit 0f2fa93. ``start_ns`` was
+added later, and its figures come from the same two commands at commits 79529ff (schematic) and
+92e518a (extracted).
 
 .. list-table::
    :header-rows: 1
@@ -316,8 +318,8 @@ wiring capacitance (60 fF in all, no wiring resistance), at commit 0f2fa93.
    * - ``bias_start.start_ns``
      - 980.7
      - 1263.2
-     - EXTRACTED_TYP
-     - EXTRACTED_SLOW
+     - 982.0
+     - 1265.3
      - none
    * - ``bias_load.settle_min_ns``
      - 29.2

@@ -21,6 +21,15 @@ the first run built. The budget of CI is 60 minutes on two cores.
      - 56 s
      - 76 s
      - 34 s
+   * - af6c3ac
+     - venv, 265 tests (the bias benches through ``signoff sim`` against their second methods), the
+       same three cells built and extracted, sign-off with two faults, ending in SIGNOFF OPEN
+     - 37 s
+     - 44 s
+     - 16 s
 
-The sign-off runs its checks side by side. In the two-core run the longest were spec (29 s),
-logic (26 s), drc (24 s), abutment (23 s) and faults (21 s), and pytest took 13 s.
+The sign-off runs its checks side by side. In the two-core run of 44a0fce the longest were spec
+(29 s), logic (26 s), drc (24 s), abutment (23 s) and faults (21 s), and pytest took 13 s. In the
+two-core run of af6c3ac they were logic (21 s), spec (20 s), drc (16 s) and abutment (16 s), faults
+took 5 s and pytest 8 s. The machine was less loaded during the second pair of runs, so the two
+rows differ by more than the change between the commits.

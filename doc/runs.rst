@@ -31,5 +31,4 @@ the first run built. The budget of CI is 60 minutes on two cores.
 The sign-off runs its checks side by side. In the two-core run of 44a0fce the longest were spec
 (29 s), logic (26 s), drc (24 s), abutment (23 s) and faults (21 s), and pytest took 13 s. In the
 two-core run of af6c3ac they were logic (21 s), spec (20 s), drc (16 s) and abutment (16 s), faults
-took 5 s and pytest 8 s. The machine was less loaded during the second pair of runs, so the two
-rows differ by more than the change between the commits.
+took 5 s and pytest 8 s.

@@ -1,5 +1,6 @@
 import dataclasses
 import os
+import tomllib
 from pathlib import Path
 
 from skarv.benchtest import BenchError, run_deck
@@ -7,6 +8,7 @@ from skarv.benchtest import BenchError, run_deck
 MODELS = Path("ihp-sg13g2/libs.tech/ngspice/models")
 PLUGINS = Path("ihp-sg13g2/libs.tech/ngspice/osdi")
 PLUGIN_FILES = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "skv.limits.toml"
 
 
 @dataclasses.dataclass(frozen=True)
@@ -18,11 +20,17 @@ class Corner:
     capacitor: str
 
 
-# the locked corners, in the kit's library sections
-CORNERS = {
-    "typ_1p20V_25C": Corner("tt", 1.2, 25.0, "typ", "typ"),
-    "slow_1p08V_125C": Corner("ss", 1.08, 125.0, "wcs", "wcs"),
-}
+def locked_corners(path=LIMITS):
+    """{name: Corner} of the [[corner]] entries of the locked limits; res and cap are typ where a corner leaves them out."""
+    try:
+        entries = tomllib.loads(Path(path).read_text())["corner"]
+        return {entry["name"]: Corner(entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                                      entry.get("res", "typ"), entry.get("cap", "typ")) for entry in entries}
+    except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"no corners in {path}: {error!r}") from None
+
+
+CORNERS = locked_corners()
 
 
 def root():

@@ -4,7 +4,7 @@ import pytest
 
 from skarv import bias
 from skarv.benchtest import BenchError
-from skarv.kit import simulate
+from skarv.kit import Corner, locked_corners, simulate
 
 TYPICAL, SLOW = "typ_1p20V_25C", "slow_1p08V_125C"
 SCHEMATIC = "cells/skv_bias.spice"
@@ -184,6 +184,24 @@ def test_failed_deck_fails(tmp_path):
                     ".control\nop\nlet unit_ua = -i(Vnone)\nprint unit_ua\n.endc\n.end\n")
     with pytest.raises(BenchError, match="failed"):
         simulate(deck, TYPICAL, [SCHEMATIC], tmp_path, ["unit_ua"])
+
+
+def test_locked_corners():
+    assert locked_corners() == {TYPICAL: Corner("tt", 1.2, 25.0, "typ", "typ"),
+                                SLOW: Corner("ss", 1.08, 125.0, "wcs", "wcs")}
+
+
+@pytest.mark.parametrize("text", ["", "[[corner]]\nname = \"typ\"\n", "[[corner]\n"])
+def test_unreadable_corners_fail(tmp_path, text):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(BenchError, match="no corners"):
+        locked_corners(path)
+
+
+def test_missing_limits_fail(tmp_path):
+    with pytest.raises(BenchError, match="no corners"):
+        locked_corners(tmp_path / "limits.toml")
 
 
 def test_figure_not_printed_fails(tmp_path):

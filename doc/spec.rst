@@ -475,7 +475,7 @@ it stands, so that a change to the cell or to a bench shows. The hand values are
      - bench
      - second
      - tolerance
-   * - yardstick current
+   * - yardstick of ``bias_small_signal`` (in the bench column)
      - typ
      - V(a)/R, by hand
      - 10.055

@@ -1,6 +1,4 @@
 import math
-import re
-from pathlib import Path
 
 from skarv.kit import CORNERS
 
@@ -62,48 +60,3 @@ def settle_estimate_ns(conductance_us, capacitance_pf, excursion_pct):
         return 0.0
     tau_ns = capacitance_pf / conductance_us * 1e3
     return KICK_LENGTH_NS / 2 + tau_ns * math.log(excursion_pct / BAND_PCT)
-
-
-def agrees(measured, estimate, tolerance=0.10):
-    return abs(measured / estimate - 1) < tolerance
-
-
-# output of 'signoff sim'
-
-def read_sim_line(line):
-    """(bench, corner, {figure: value}) of one summary line that 'signoff sim' prints."""
-    found = re.fullmatch(r"(\w+) (\w+): (\w+=[-+.\deE]+(?:, \w+=[-+.\deE]+)*)", line.strip())
-    if not found:
-        raise ValueError(f"not a signoff sim summary line: {line.strip()[:80]!r}")
-    figures = {}
-    for pair in found[3].split(", "):
-        name, value = pair.split("=")
-        if name in figures:
-            raise ValueError(f"{name} is printed twice in {line.strip()[:80]!r}")
-        figures[name] = float(value)
-    return found[1], found[2], figures
-
-
-def read_sim(text, bench):
-    """{corner: {figure: value}} of the summary lines of one bench in 'signoff sim' output.
-
-    Row verdicts and the closing 'Not a sign-off' line are passed over. Any other line, a line of another
-    bench, a corner given twice or no summary line at all is an error.
-    """
-    found = {}
-    for line in text.splitlines():
-        if not line.strip() or line.startswith("row ") or line.startswith("Not a sign-off."):
-            continue
-        name, corner, figures = read_sim_line(line)
-        if name != bench:
-            raise ValueError(f"a line of bench {name}, where {bench} was asked for")
-        if corner in found:
-            raise ValueError(f"corner {corner} of {bench} is given twice")
-        found[corner] = figures
-    if not found:
-        raise ValueError(f"no summary line of {bench}")
-    return found
-
-
-def read_sim_file(path, bench):
-    return read_sim(Path(path).read_text(), bench)

@@ -2,7 +2,7 @@ import subprocess
 
 import pytest
 
-from skarv import bias
+from skarv import benchtest, bias
 from skarv.benchtest import BenchError
 from skarv.kit import Corner, locked_corners, simulate
 
@@ -32,7 +32,7 @@ class Runs:
 
             # exit code 1 is a missed row, whose figures are still compared
             assert result.returncode in (0, 1), f"{' '.join(command)} failed:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}"
-            found = bias.read_sim(result.stdout, name)
+            found = benchtest.read_sim(result.stdout, name)
             assert corner in found, f"{' '.join(command)} printed no figures at {corner}"
             self.found[key] = found[corner]
         return self.found[key]
@@ -78,14 +78,14 @@ FIGURES = ["yardstick against V(a) / R", "unit_ua", "line_pct", "power_uw", "sta
 @pytest.mark.parametrize("figure", FIGURES)
 def test_figure_against_second_method(runs, figure):
     (measured, estimate, tolerance), = [row[1:] for row in comparisons(runs) if row[0] == figure]
-    assert bias.agrees(measured, estimate, tolerance), f"{figure}: {measured:g} against {estimate:g}"
+    assert benchtest.agrees(measured, estimate, tolerance), f"{figure}: {measured:g} against {estimate:g}"
 
 
 @pytest.mark.parametrize("figure", FIGURES)
 @pytest.mark.parametrize("scale", [0.5, 2.0])
 def test_factor_of_two_is_caught(runs, figure, scale):
     (measured, estimate, tolerance), = [row[1:] for row in comparisons(runs) if row[0] == figure]
-    assert not bias.agrees(measured * scale, estimate, tolerance)
+    assert not benchtest.agrees(measured * scale, estimate, tolerance)
 
 
 # hand values
@@ -113,20 +113,20 @@ def test_settling_of_kick(excursion, expected):
 
 @pytest.mark.parametrize("ratio, expected", [(1.099, True), (1.101, False), (0.901, True), (0.899, False)])
 def test_limit(ratio, expected):
-    assert bias.agrees(10 * ratio, 10, 0.10) is expected
+    assert benchtest.agrees(10 * ratio, 10, 0.10) is expected
 
 
 # reading signoff sim output
 
 def test_fixture_holds_both_corners():
-    assert set(bias.read_sim_file(FIXTURE, "bias_dc")) == {TYPICAL, SLOW}
+    assert set(benchtest.read_sim_file(FIXTURE, "bias_dc")) == {TYPICAL, SLOW}
 
 
 def test_verdicts_are_passed_over():
     text = ("bias_dc typ_1p20V_25C: unit_ua=10.055, line_pct=0.0011508\n"
             "row bias_unit, met on the schematic: 10.055 uA (at least 7, at most 13) at typ_1p20V_25C\n"
             "Not a sign-off. Schematic of skv_bias; runs in build/signoff/skv.sim.bias_dc/spec\n")
-    assert bias.read_sim(text, "bias_dc") == {TYPICAL: {"unit_ua": 10.055, "line_pct": 0.0011508}}
+    assert benchtest.read_sim(text, "bias_dc") == {TYPICAL: {"unit_ua": 10.055, "line_pct": 0.0011508}}
 
 
 def test_repeated_corner_fails(tmp_path):
@@ -134,30 +134,30 @@ def test_repeated_corner_fails(tmp_path):
     path = tmp_path / "repeated.txt"
     path.write_text("\n".join([lines[0], lines[0].replace("10.055", "12.5")]) + "\n")
     with pytest.raises(ValueError, match="given twice"):
-        bias.read_sim_file(path, "bias_dc")
+        benchtest.read_sim_file(path, "bias_dc")
 
 
 def test_other_bench_fails():
     with pytest.raises(ValueError, match="bench bias_dc, where bias_load"):
-        bias.read_sim_file(FIXTURE, "bias_load")
+        benchtest.read_sim_file(FIXTURE, "bias_load")
 
 
 def test_missing_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
-        bias.read_sim_file(tmp_path / "bias_dc_schematic.txt", "bias_dc")
+        benchtest.read_sim_file(tmp_path / "bias_dc_schematic.txt", "bias_dc")
 
 
 def test_empty_file_fails(tmp_path):
     (tmp_path / "empty.txt").write_text("\n")
     with pytest.raises(ValueError):
-        bias.read_sim_file(tmp_path / "empty.txt", "bias_dc")
+        benchtest.read_sim_file(tmp_path / "empty.txt", "bias_dc")
 
 
 @pytest.mark.parametrize("line", ["bias_dc typ_1p20V_25C unit_ua=10", "bias_dc typ: unit_ua=ten",
                                   "bias_dc typ: unit_ua=1, unit_ua=2", "note: the bench took 3 s"])
 def test_garbled_line_fails(line):
     with pytest.raises(ValueError):
-        bias.read_sim(line, "bias_dc")
+        benchtest.read_sim(line, "bias_dc")
 
 
 # running the second method

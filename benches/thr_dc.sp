@@ -32,44 +32,40 @@ Xreceiver7_n out7_n out7_n supply supply sg13_lv_pmos w=32u l=0.5u ng=16
 .control
 dc Vin -0.45 0.45 0.001
 let unit = -i(Vyard)
-let share = i(Vout) / unit
-let share_n = i(Vout_n) / unit
-let share3 = i(Vout3) / unit
-let share7 = i(Vout7) / unit
+let share = 100 * i(Vout) / unit
+let share_n = 100 * i(Vout_n) / unit
+let share3 = 100 * i(Vout3) / unit
+let share7 = 100 * i(Vout7) / unit
 let tail = share + share_n
+let tail_mv = 1000 * v(xthr.tail)
+let unit_now = 1e6 * unit
 
 * locked figures, 300 mV either side of REF
-meas dc on find share at=0.3
-meas dc off find share at=-0.3
-meas dc low when share=0.05
-meas dc high when share=0.95
-let on_pct = 100 * on
-let off_pct = 100 * off
+meas dc on_pct find share at=0.3
+meas dc off_pct find share at=-0.3
+* a crossing outside the sweep leaves its end, so the span then reads at least 450 mV
+let low = -0.45
+let high = 0.45
+meas dc low when share=5
+meas dc high when share=95
 let span_mv = 1000 * (high - low)
-print on_pct off_pct span_mv
+let on_error_pct = abs(on_pct - 100)
+print span_mv on_error_pct
 
 * OUT_N, and OUT with more current in its receiver
-meas dc on_n find share_n at=-0.3
-meas dc off_n find share_n at=0.3
-meas dc on3 find share3 at=0.3
-meas dc on7 find share7 at=0.3
-let on_n_pct = 100 * on_n
-let off_n_pct = 100 * off_n
-let on3_pct = 100 * on3
-let on7_pct = 100 * on7
-print on_n_pct off_n_pct on3_pct on7_pct
+meas dc on_n_pct find share_n at=-0.3
+meas dc off_n_pct find share_n at=0.3
+meas dc on3_pct find share3 at=0.3
+meas dc on7_pct find share7 at=0.3
 
 * the tail over the drain range that the sweep gives it
-meas dc tail_low find v(xthr.tail) at=-0.3
-meas dc tail_high find v(xthr.tail) at=0.3
+meas dc tail_low_mv find tail_mv at=-0.3
+meas dc tail_high_mv find tail_mv at=0.3
 meas dc least min tail from=-0.3 to=0.3
 meas dc most max tail from=-0.3 to=0.3
-meas dc unit_at find unit at=0
-let tail_low_mv = 1000 * tail_low
-let tail_high_mv = 1000 * tail_high
-let tail_move_pct = 100 * (most - least)
-let unit_ua = 1e6 * unit_at
-print tail_low_mv tail_high_mv tail_move_pct unit_ua
+meas dc unit_ua find unit_now at=0
+let tail_move_pct = most - least
+print tail_move_pct
 
 * stack of the budget, REF side and then IN side conducting
 alter Vin dc=-0.3
@@ -80,9 +76,9 @@ alter Vin dc=0.3
 op
 let out_mv = 1000 * v(out)
 let out3_mv = 1000 * v(out3)
+let out7_mv = 1000 * v(out7)
 let tail3_mv = 1000 * v(xthr3.tail)
 let tail7_mv = 1000 * v(xthr7.tail)
-let out7_mv = 1000 * v(out7)
 print out_mv out3_mv out7_mv tail3_mv tail7_mv
 .endc
 

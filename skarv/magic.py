@@ -45,6 +45,9 @@ DEVICES = [
     Device("pmos_w2_l1_nf8", "sg13_lv_pmos", {"w": 2, "l": 1, "nf": 8} | MOS | GATE_BELOW),
     Device("pmos_w015_l2", "sg13_lv_pmos", {"w": 0.15, "l": 2, "nf": 1} | MOS | GATE_BELOW),
     Device("rppd_w05_l17p5", "rppd", {"w": 0.5, "l": 17.5} | RESISTOR),
+
+    # skv_thr
+    Device("nmos_w4_l05_nf8", "sg13_lv_nmos", {"w": 4, "l": 0.5, "nf": 8} | MOS | GATE_ABOVE),
 ]
 
 USES = {"VDD": "power", "VSS": "ground"}

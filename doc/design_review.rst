@@ -30,23 +30,33 @@ Findings of the plan's review
      - Converters rise above threshold (a PMOS copy against an NMOS sink) and OUT is taken from
        the converter-driven side. Unit tails are long (L = 4 um) with at most 3% per unit over
        their drain range.
-     - not built yet: steps 2 to 4 (``skv_thr``, ``skv_i2v``, ``skv_mod4``), ``mod4_dc`` at both
-       corners with OUT loaded by a receiver
+     - the cell-level part: ``skv_thr`` takes OUT from XM1, whose gate is IN, on a 4 um unit
+       tail, and ``thr_dc`` loads OUT with a receiver diode. In ``signoff run`` at commit bfbd709
+       the extracted cell read ``thr_on`` 99.26% at ``typ_1p20V_25C`` and 100.44% at
+       ``slow_1p08V_125C``, and ``thr_unit_error`` 0.74% and 0.45%. The 3% move of the tail over
+       its drain range is out of reach (R5). Not built yet: steps 3 and 4, ``mod4_dc`` at both
+       corners
    * - R2
      - One pair cannot steer to 1% at 150 mV and 125 C. The off share was 3.8% at 150 mV and 0.10%
        at 300 mV.
      - high
      - The converter-to-pair overdrive is at least 300 mV (``i2v_gap``) and the thr rows are taken
        at 300 mV.
-     - not built yet: steps 2 and 3, ``thr_dc`` and ``i2v_dc``
+     - ``thr_dc`` at 300 mV either side of REF, in ``signoff run`` at commit bfbd709: ``thr_off``
+       0.0103% (typ) and 0.100% (slow), ``thr_span`` 235.5 and 280.5 mV. Not built yet: step 3,
+       ``i2v_gap`` in ``i2v_dc``
    * - R3
      - A W 8u input diode needed 0.72 V at 7 units at 1.08 V, which left the driving pair about
        50 mV, and the 4-unit detector needed REF above VDD.
      - high
      - A gate-source budget of every stack at ss, written in ``doc/spec.rst`` before layout. Input
        diodes at or below 0.55 V at 7 units, pairs near weak inversion, one stated REF.
-     - ``doc/spec.rst`` holds the budget of ``skv_bias``; the quaternary stacks follow in steps 2
-       to 4 with a bench that drives ``skv_mod4`` from real cell outputs at ss
+     - ``doc/spec.rst`` holds the budgets of ``skv_bias`` and of the ``skv_thr`` stack (section
+       "Budget at the slow corner" of ``skv_thr``), with REF stated once at 570 mV and the
+       receiver diode at 359, 434 and 511 mV for 1, 3 and 7 units at ss, from ``thr_dc`` run
+       with ``signoff sim`` at commit bfbd709; ``thr_on_summing`` holds OUT at 99.7% with seven
+       units in its receiver. Not built yet: steps 3 and 4, and the bench that drives
+       ``skv_mod4`` from real cell outputs at ss
    * - R4
      - Two-level CML with NMOS source followers collapsed its tail at ss (10.6 uA of 40 uA and a
        0.09 V swing in ``skv_cmlnand2``).
@@ -59,13 +69,18 @@ Findings of the plan's review
        unit lost 8% at 0.30 V, up to 23% of a unit at level 3.
      - high
      - The unit tail device is 4 um long, with a per-unit error budget of 3% over its drain range.
-     - the unit device of ``doc/spec.rst``; ``thr_dc`` and ``mod4_dc`` in steps 2 and 4
+     - ``thr_dc`` in ``signoff run`` at commit bfbd709: OUT reads 99.26% (typ) and 100.44%
+       (slow) of a unit with the tail at 557 and 579 mV. Over its whole drain range, down to
+       300 and 329 mV with IN below REF, the tail moves by 5.23% and 4.46%, against 3%. That
+       row (``thr_tail_move``) is out of reach after three attempts (wider pairs, two cascoded
+       tails) and stands in ``signoff/pending``. Not built yet: ``mod4_dc`` in step 4
    * - R6
      - Judging each mismatch sample against a yardstick that has mismatch itself fails
        ``mod4_mismatch`` with about 87% probability for a perfect cell.
      - high
      - Every yardstick device has ``mm_ok=0``, in every bench.
-     - ``bias_dc`` and ``bias_start`` read the unit from such a device; ``mod4_mismatch`` in step 4
+     - ``bias_dc``, ``bias_start`` and ``thr_dc`` read the unit from such a device;
+       ``mod4_mismatch`` in step 4
    * - R7
      - The CI budget of 60 minutes had been set for 8 cores, characterisation was left out, and
        work slows about four times on 2 cores.
@@ -108,14 +123,15 @@ Findings of the plan's review
        ``span_mv``.
      - medium
      - Benches print the locked names and are run once with ``signoff sim`` before layout.
-     - ``bias_dc`` and ``bias_start`` were run with ``signoff sim`` before the layout; later
-       benches follow the same rule
+     - ``bias_dc`` and ``bias_start`` were run with ``signoff sim`` before the layout, and so
+       was ``thr_dc``, which prints ``span_mv`` (commit 49c4945)
    * - R13
      - The planted faults of the requirements were missing from the plan.
      - medium
      - Every fault is a ``[[fault]]`` entry, added with the part that it tests.
-     - ``bias_no_start`` and ``rail_off_template`` now; the four faults of the requirements come
-       with ``skv_thr``, ``skv_i2v``, ``skv_mod4`` and ``skv_cmllat``
+     - ``bias_no_start``, ``rail_off_template`` and ``thr_swapped`` (signal and reference
+       swapped, caught by ``spec:thr_on``); the other three faults of the requirements come with
+       ``skv_i2v``, ``skv_mod4`` and ``skv_cmllat``
    * - R14
      - A delay limit of 2 ns for the adder was below an estimate of three 55 fF nodes at 10 uA.
      - medium
@@ -189,7 +205,8 @@ run at one corner or both. The others are kept as rules for their cells in ``doc
        the demo block connects it. ``skv_i2v`` is benched driving ``skv_thr`` with that
        generator, and its gap is also measured from REF. This adds a pin or a cell to the plan,
        so the changed plan goes to a design review before ``skv_thr`` is drawn.
-     - not built yet: steps 2, 3 and 6
+     - ``skv_thr`` takes REF on a pin, and ``doc/spec.rst`` states REF once (570 mV). Not built
+       yet: steps 3 and 6, the REF pin of ``skv_i2v`` and the block that connects it
    * - C4
      - No greatest VBN load was stated. About 70 units of 0.15 pF in the demo block give 10 pF,
        and a VBN node inside the Wilson loop would leave a phase margin near 8 degrees, so each

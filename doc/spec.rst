@@ -448,6 +448,339 @@ without undershoot, because the load is outside the loop. With a single tail, th
 lifts VBN by 95 mV at the typical corner and 124 mV at the slow one, and nearly doubles the unit
 current at the end of the kick. That case is kept for its settling time only.
 
+skv_thr
+-------
+
+``skv_thr`` is a threshold detector: an NMOS pair on a unit tail. It sinks one unit at OUT while
+IN is above REF and at OUT_N otherwise. The outputs are current sinks for the input diodes of
+other cells, and the inputs drive gates only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - port
+     - direction
+     - function
+   * - IN
+     - input
+     - voltage from a converter, the gate of XM1
+   * - REF
+     - input
+     - reference from the REF pin of ``skv_i2v``, the gate of XM2
+   * - OUT
+     - output
+     - sinks one unit while IN is above REF
+   * - OUT_N
+     - output
+     - sinks one unit while IN is below REF
+   * - VDD
+     - supply
+     - the NWell tap row only
+   * - VSS
+     - ground
+     -
+   * - VBN
+     - bias
+     - gate of the unit tail
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 22 22 30
+
+   * - instance
+     - device
+     - size
+     - d g s b
+     - function
+   * - XM1
+     - sg13_lv_nmos
+     - w=32u l=0.5u ng=8
+     - OUT IN tail VSS
+     - pair device on OUT
+   * - XM2
+     - sg13_lv_nmos
+     - w=32u l=0.5u ng=8
+     - OUT_N REF tail VSS
+     - pair device on OUT_N
+   * - XM3
+     - sg13_lv_nmos
+     - w=4u l=4u ng=1
+     - tail VBN VSS VSS
+     - unit tail
+
+At one unit the pair runs in weak inversion, where the share at OUT goes from 5% to 95% over
+about 2 n kT/q ln 19 of input. The span is 280 mV at the slow corner with eight 4 um fingers a
+side, and it was 296 mV with four. In the layout the two pair devices stand either side of the
+tail, each with its five outer strips on the tail and its four inner strips on its output.
+
+REF
+~~~
+
+REF is 570 mV at both corners. ``thr_dc`` holds REF at this value with an ideal source, and the
+REF generator of ``skv_i2v`` is designed to it, inside the window that the converter levels leave
+(about 533 to 607 mV at the slow corner, design review R20). Every other bench and the adder take
+REF from the REF pin of an ``skv_i2v``, and a placed ``skv_thr`` must do the same. With IN below
+REF the tail sits at REF less the gate-source voltage of XM2, which is 300 mV at the typical
+corner and 329 mV at the slow corner. That keeps the tail above the 250 mV under which it leaves
+saturation.
+
+Receivers
+~~~~~~~~~
+
+Every quaternary input of the library is a diode-connected PMOS from VDD. The benches load each
+output with the library's input diode, ``sg13_lv_pmos w=32u l=0.5u ng=16`` (sixteen 2 um fingers,
+which fit the NWell band). At the slow corner its source-gate voltage is 359 mV at one unit,
+434 mV at three units and 511 mV at seven, within the 550 mV that the plan allows at seven. It
+is the input diode from which the budgets of ``skv_i2v`` and ``skv_mod4`` start.
+
+Budget at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The budget is taken at ss, 1.08 V and 125 C from
+``signoff sim signoff/skv.toml thr_dc --schematic --corner slow_1p08V_125C``. Its deck ends on two
+operating points, IN 300 mV below REF and then 300 mV above it, with the OUT receiver carrying
+one, three and seven units in three instances. Gate-source and drain-source voltages and the
+PSP model's ``vdss`` come from ngspice's ``show`` inserted after each operating point, here after
+the last one::
+
+    cd build/signoff/skv.sim.thr_dc/spec/thr_dc/slow_1p08V_125C
+    cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit .
+    sed '/^\.endc/i show n.xthr7.xm1.nsg13_lv_nmos n.xthr7.xm3.nsg13_lv_nmos' run.sp > show.sp
+    PDK=ihp-sg13g2 ngspice -b show.sp
+
+In the conducting stack VDD is the receiver's source-gate voltage, the pair device's drain-source
+voltage and the tail's drain voltage. The tail's drain is IN less the pair device's gate-source
+voltage, so the receiver takes what is left above it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 15 15 14 18
+
+   * - stack, top to bottom
+     - device
+     - VGS or VSG (mV)
+     - VDS or VSD (mV)
+     - VDsat (mV)
+     - margin (mV)
+   * - IN 870 mV, receiver at 1 unit
+     - receiver
+     - 359
+     - 359
+     - 153
+     - 206
+   * -
+     - XM1
+     - 291
+     - 142
+     - 147
+     - -5
+   * -
+     - XM3
+     - 477
+     - 579
+     - 296
+     - 283
+   * - IN 870 mV, receiver at 3 units
+     - receiver
+     - 434
+     - 434
+     - 177
+     - 257
+   * -
+     - XM1
+     - 301
+     - 77
+     - 148
+     - linear
+   * -
+     - XM3
+     - 477
+     - 569
+     - 296
+     - 273
+   * - IN 870 mV, receiver at 7 units
+     - receiver
+     - 511
+     - 511
+     - 212
+     - 299
+   * -
+     - XM1
+     - 329
+     - 28
+     - 153
+     - linear
+   * -
+     - XM3
+     - 477
+     - 541
+     - 296
+     - 245
+   * - IN 270 mV, REF side
+     - receiver
+     - 356
+     - 356
+     - 152
+     - 204
+   * -
+     - XM2
+     - 241
+     - 394
+     - 145
+     - 249
+   * -
+     - XM3
+     - 477
+     - 329
+     - 296
+     - 33
+
+With three or seven units in the receiver, XM1 is in its linear region and acts as a switch.
+The tail still sets the current, so OUT reads 100.3% and 99.7% of a unit there. The tail is
+lowest with IN below REF, where it keeps 33 mV above ``vdss``.
+
+The tail
+~~~~~~~~
+
+The tail is the unit device itself, 4 um long, with no cascode. In the kit's models its current
+rises with the drain voltage by about 20% per volt between 0.3 and 0.6 V. The tail sits at 300 to
+329 mV with IN 300 mV below REF and at 557 to 579 mV with IN 300 mV above it, so the unit that
+reaches OUT is within 0.8% of the unit of ``skv_bias`` (defined at VDD/2), while the unit at
+OUT_N is 4 to 6% low. The tail current moves by 5.2% of a unit at the typical corner and 4.5% at
+the slow corner between the two, against the plan's 3%.
+
+That row, ``thr_tail_move``, is out of reach and stays in ``signoff/pending``. The three attempts
+are recorded in ``signoff/attempts/thr_tail_move_*.txt``. Wider pairs raise the low end by only
+20 to 30 mV a doubling. A cascoded tail holds its unit device below the tail, where the device
+sinks less than a unit, so at the typical corner every cascode gate voltage that keeps the move
+within 3% puts OUT more than 3% below the unit (``thr_unit_error``). The cell keeps the plain
+tail, which gives the smallest error at OUT, and OUT_N stays within the level tolerance
+(``thr_on_n``).
+
+Rows of the project
+~~~~~~~~~~~~~~~~~~~
+
+Besides the locked rows ``thr_on``, ``thr_off`` and ``thr_span``, ``signoff/skv.toml`` holds
+these rows on the same bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - row
+     - limit
+     - figure
+   * - ``thr_unit_error``
+     - at most 3%
+     - ``on_error_pct``, the distance of OUT from one unit with IN 300 mV above REF
+   * - ``thr_tail_move``
+     - at most 3%
+     - ``tail_move_pct``, the change of OUT plus OUT_N from IN 300 mV below to 300 mV above REF
+   * - ``thr_on_n``
+     - 90 to 110%
+     - ``on_n_pct``, OUT_N with IN 300 mV below REF
+   * - ``thr_off_n``
+     - at most 1%
+     - ``off_n_pct``, OUT_N with IN 300 mV above REF
+   * - ``thr_on_summing``
+     - 95 to 105%
+     - ``on7_pct``, OUT with IN 300 mV above REF and seven units in its receiver
+
+``thr_dc`` sweeps IN - REF from -450 to 450 mV in 1 mV steps and reads the unit from a
+yardstick at every point. A 5% or 95% crossing that the sweep does not reach leaves its end of
+the sweep in place, so the span then reads at least 450 mV and the row fails.
+
+Figures
+~~~~~~~
+
+The schematic figures come from ``signoff sim signoff/skv.toml thr_dc --schematic`` and the
+extracted figures from ``signoff run signoff/skv.toml``, both at commit bfbd709. Magic extracts
+22.6 fF of wiring capacitance from the layout. The locked figures were first printed on the
+schematic at commit 49c4945, before the layout was drawn, with the same values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 12 12 12 26
+
+   * - figure
+     - schematic, typ
+     - schematic, slow
+     - extracted, typ
+     - extracted, slow
+     - limit (row)
+   * - ``thr_dc.on_pct``
+     - 99.26
+     - 100.44
+     - 99.26
+     - 100.44
+     - 95 to 105 (``thr_on``)
+   * - ``thr_dc.off_pct``
+     - 0.0103
+     - 0.1003
+     - 0.0103
+     - 0.1003
+     - at most 1 (``thr_off``)
+   * - ``thr_dc.span_mv``
+     - 235.5
+     - 280.5
+     - 235.5
+     - 280.5
+     - at most 300 (``thr_span``)
+   * - ``thr_dc.on_error_pct``
+     - 0.740
+     - 0.445
+     - 0.740
+     - 0.445
+     - at most 3 (``thr_unit_error``)
+   * - ``thr_dc.tail_move_pct``
+     - 5.230
+     - 4.457
+     - 5.230
+     - 4.457
+     - at most 3 (``thr_tail_move``), out of reach
+   * - ``thr_dc.on_n_pct``
+     - 94.02
+     - 96.00
+     - 94.02
+     - 96.00
+     - 90 to 110 (``thr_on_n``)
+   * - ``thr_dc.off_n_pct``
+     - 0.0122
+     - 0.1239
+     - 0.0122
+     - 0.1239
+     - at most 1 (``thr_off_n``)
+   * - ``thr_dc.on3_pct``
+     - 99.20
+     - 100.28
+     - 99.20
+     - 100.28
+     - none
+   * - ``thr_dc.on7_pct``
+     - 99.13
+     - 99.66
+     - 99.13
+     - 99.66
+     - 95 to 105 (``thr_on_summing``)
+   * - ``thr_dc.tail_low_mv``
+     - 299.6
+     - 329.3
+     - 299.6
+     - 329.3
+     - none
+   * - ``thr_dc.tail_high_mv``
+     - 557.0
+     - 578.6
+     - 557.0
+     - 578.6
+     - none
+
+The planted fault ``tests/faults/thr_swapped.patch`` swaps IN and REF on the pair, in the
+schematic and in the layout. In the faults check of ``signoff run`` at commit bfbd709 the
+extracted netlist read ``on_pct`` 0.0122 at ``typ_1p20V_25C`` and 0.124 at
+``slow_1p08V_125C``, against the row's 95 to 105.
+
 Second methods
 --------------
 
@@ -538,6 +871,41 @@ it stands, so that a change to the cell or to a bench shows. The hand values are
 
 The values are those of ``tests/test_bias_second.py`` at commit 79529ff. Each tolerance
 fails a bench figure that is half or twice its value, and the test shows that too.
+
+``thr_dc.on_pct`` is compared at both corners in ``tests/test_thr_second.py``. The second method
+reads the drain current of the tail device XM3 itself, in an operating point of
+``benches/second/thr_tail.sp`` with IN 300 mV above REF and both outputs in receivers, and
+divides it by ``bias_dc.unit_ua``. The bench value and the unit come from the committed outputs
+of ``signoff sim`` in ``tests/fixtures/``, and the test also runs ``thr_dc`` again at the typical
+corner to show that its fixture still holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 36 10 10 10
+
+   * - figure
+     - corner
+     - second method
+     - bench
+     - second
+     - tolerance
+   * - ``thr_dc.on_pct``
+     - typ
+     - 100 x tail current (9.982 uA) / ``bias_dc.unit_ua`` (10.055 uA)
+     - 99.26
+     - 99.28
+     - 2%
+   * - ``thr_dc.on_pct``
+     - slow
+     - 100 x tail current (9.449 uA) / ``bias_dc.unit_ua`` (9.3955 uA)
+     - 100.44
+     - 100.57
+     - 2%
+
+The tail current also holds the leak into OUT_N, which is 0.12% of a unit at the slow corner.
+The tolerance fails a bench figure that is half or twice its value, and a bench whose OUT and
+OUT_N were swapped, which would read OUT_N's leak of 0.012% and 0.124%. The values are those of
+the test at commit bfbd709.
 
 Rules for cells not drawn yet
 -----------------------------

@@ -689,7 +689,12 @@ these rows on the same bench.
 
 ``thr_dc`` sweeps IN - REF from -450 to 450 mV in 1 mV steps and reads the unit from a
 yardstick at every point. A 5% or 95% crossing that the sweep does not reach leaves its end of
-the sweep in place, so the span then reads at least 450 mV and the row fails.
+the sweep in place, so the span then reads at least 450 mV and the row fails. The bench's entry
+lets only those two measures fail (``may_fail``). ``tests/test_thr_measure.py`` runs the
+bench's control block on stand-in curves: spans of 299 and 301 mV, OUT at 94.9, 95.1, 104.9 and
+105.1% and leaks of 0.99 and 1.01% either side of their limits, a tail whose least and greatest
+lie either way round, a sweep that misses a crossing, and a garbled block or circuit, which
+must fail.
 
 Figures
 ~~~~~~~

@@ -9,6 +9,7 @@ CONTROL = re.compile(r"^[ \t]*\.control[ \t]*\n(.*?)^[ \t]*\.endc[ \t]*$", re.M 
 FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s+at=\s*\S+)?\s*")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 PROBLEM = re.compile(r"^[ \t]*(?:Error\b.*|.*\bfailed!)[ \t]*$", re.M)
+FAILED_MEASURE = re.compile(r"(?:Error: measure\s+(\w+)\s.*|meas\w*\s+\w+\s+(\w+)\s.*\bfailed!)", re.I)
 
 
 class BenchError(Exception):
@@ -40,7 +41,7 @@ def read_figures(output):
     return figures
 
 
-def measure(bench, circuit, folder, names, vdd=1.2, seconds=SECONDS):
+def measure(bench, circuit, folder, names, vdd=1.2, seconds=SECONDS, may_fail=()):
     """Run the .control block of bench on a stand-in circuit and return the figures it prints.
 
     Any ngspice error, failed measure or missing name in names fails the run.
@@ -50,13 +51,14 @@ def measure(bench, circuit, folder, names, vdd=1.2, seconds=SECONDS):
     deck = folder / f"{Path(bench).stem}_standin.sp"
     deck.write_text(f"{Path(bench).stem} control block on a stand-in circuit\n"
                     f".param vdd={vdd}\n.options seed=1\n{circuit.strip()}\n\n{block}\n.end\n")
-    return run_deck(deck, names, seconds=seconds)
+    return run_deck(deck, names, seconds=seconds, may_fail=may_fail)
 
 
-def run_deck(deck, names, init=(), seconds=SECONDS):
+def run_deck(deck, names, init=(), seconds=SECONDS, may_fail=()):
     """Run one deck in batch in its own folder, on one thread, and return the figures it prints.
 
-    init adds lines to the folder's .spiceinit. Any ngspice error, failed measure or missing name fails the run.
+    init adds lines to the folder's .spiceinit. Any ngspice error, failed measure or missing name fails the run,
+    except a failed measure named in may_fail, as in the bench's entry in signoff/skv.toml.
     """
     deck = Path(deck)
     (deck.parent / ".spiceinit").write_text("\n".join(["set num_threads=1", *init]) + "\n")
@@ -65,7 +67,8 @@ def run_deck(deck, names, init=(), seconds=SECONDS):
                             capture_output=True, text=True, timeout=seconds)
     (deck.parent / f"{deck.stem}.log").write_text(result.stdout + result.stderr)
 
-    problems = PROBLEM.findall(result.stdout + "\n" + result.stderr)
+    problems = [line for line in PROBLEM.findall(result.stdout + "\n" + result.stderr)
+                if not _allowed(line, may_fail)]
     if result.returncode != 0 or problems:
         shown = "; ".join(line.strip() for line in problems[:4]) or f"exit code {result.returncode}"
         raise BenchError(f"ngspice run of {deck.name} failed: {shown}")
@@ -119,3 +122,8 @@ def read_sim(text, bench):
 
 def read_sim_file(path, bench):
     return read_sim(Path(path).read_text(), bench)
+
+
+def _allowed(problem, may_fail):
+    found = FAILED_MEASURE.fullmatch(problem.strip())
+    return bool(found) and (found[1] or found[2]) in may_fail

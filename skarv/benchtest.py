@@ -44,7 +44,7 @@ def read_figures(output):
 def measure(bench, circuit, folder, names, vdd=1.2, seconds=SECONDS, may_fail=()):
     """Run the .control block of bench on a stand-in circuit and return the figures it prints.
 
-    Any ngspice error, failed measure or missing name in names fails the run.
+    Any ngspice error, failed measure or missing name in names fails the run, except a failed measure in may_fail.
     """
     block = control_block(bench)
     folder = Path(folder)

@@ -75,6 +75,13 @@ def test_fixture_holds_both_corners():
     assert set(benchtest.read_sim_file(THR_FIXTURE, "thr_dc")) == {TYPICAL, SLOW}
 
 
+def test_truncated_summary_line_fails():
+    # signoff sim shortens a line of more than 30 figures, which would hide some of them
+    line = open(THR_FIXTURE).readline().strip() + " and 1 more"
+    with pytest.raises(ValueError, match="not a signoff sim summary line"):
+        benchtest.read_sim(line, "thr_dc")
+
+
 def test_bias_fixture_is_no_thr_fixture():
     with pytest.raises(ValueError, match="bench bias_dc, where thr_dc"):
         benchtest.read_sim_file(BIAS_FIXTURE, "thr_dc")

@@ -27,8 +27,16 @@ the first run built. The budget of CI is 60 minutes on two cores.
      - 37 s
      - 44 s
      - 16 s
+   * - d28b510
+     - venv, 308 tests (with ``thr_dc`` through ``signoff sim`` and its control block on stand-in
+       curves), ``skv_bias``, ``skv_thr`` and both fillers built and extracted, sign-off with three
+       faults, ending in SIGNOFF OPEN
+     - 35 s
+     - 56 s
+     - 14 s
 
 The sign-off runs its checks side by side. In the two-core run of 44a0fce the longest were spec
 (29 s), logic (26 s), drc (24 s), abutment (23 s) and faults (21 s), and pytest took 13 s. In the
 two-core run of af6c3ac they were logic (21 s), spec (20 s), drc (16 s) and abutment (16 s), faults
-took 5 s and pytest 8 s.
+took 5 s and pytest 8 s. In the two-core run of d28b510 they were logic (26 s),
+spec (26 s), drc (22 s) and abutment (17 s), faults took 8 s and pytest 13 s.

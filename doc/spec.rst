@@ -518,12 +518,12 @@ REF
 ~~~
 
 REF is 570 mV at both corners. ``thr_dc`` holds REF at this value with an ideal source, and the
-REF generator of ``skv_i2v`` is designed to it, inside the window that the converter levels leave
-(about 533 to 607 mV at the slow corner, design review R20). Every other bench and the adder take
-REF from the REF pin of an ``skv_i2v``, and a placed ``skv_thr`` must do the same. With IN below
-REF the tail sits at REF less the gate-source voltage of XM2, which is 300 mV at the typical
-corner and 329 mV at the slow corner. That keeps the tail above the 250 mV under which it leaves
-saturation.
+REF generator of ``skv_i2v`` must give it, inside the window that the converter levels leave
+(about 533 to 607 mV at the slow corner, finding R20 of the design review). Every other bench and
+the adder take REF from the REF pin of an ``skv_i2v``, and a placed ``skv_thr`` must do the same.
+With IN below REF the tail sits at REF less the gate-source voltage of XM2, which is 300 mV at
+the typical corner and 329 mV at the slow corner. That is above the 250 mV that the plan sets
+for a tail, and 33 mV above the model's saturation voltage of the tail at the slow corner.
 
 Receivers
 ~~~~~~~~~
@@ -649,6 +649,11 @@ rises with the drain voltage by about 20% per volt between 0.3 and 0.6 V. The ta
 reaches OUT is within 0.8% of the unit of ``skv_bias`` (defined at VDD/2), while the unit at
 OUT_N is 4 to 6% low. The tail current moves by 5.2% of a unit at the typical corner and 4.5% at
 the slow corner between the two, against the plan's 3%.
+
+With IN further above REF the tail rises with it. A run of the ``thr_dc`` deck on the schematic
+with its sweep taken on to IN = VDD read OUT at 103.0% of a unit there at the typical corner and
+102.2% at the slow corner, so the high level of the converter that drives IN counts in the
+adder's level budget.
 
 That row, ``thr_tail_move``, is out of reach and stays in ``signoff/pending``. The three attempts
 are recorded in ``signoff/attempts/thr_tail_move_*.txt``. Wider pairs raise the low end by only

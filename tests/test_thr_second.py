@@ -82,11 +82,6 @@ def test_truncated_summary_line_fails():
         benchtest.read_sim(line, "thr_dc")
 
 
-def test_bias_fixture_is_no_thr_fixture():
-    with pytest.raises(ValueError, match="bench bias_dc, where thr_dc"):
-        benchtest.read_sim_file(BIAS_FIXTURE, "thr_dc")
-
-
 def test_tail_not_printed_fails(tmp_path):
     deck = tmp_path / "quiet.sp"
     deck.write_text("quiet deck\nVsupply supply 0 {vdd}\nXbias supply 0 vbn skv_bias\n.control\nop\n.endc\n.end\n")

@@ -550,8 +550,9 @@ the last one::
     PDK=ihp-sg13g2 ngspice -b show.sp
 
 In the conducting stack VDD is the receiver's source-gate voltage, the pair device's drain-source
-voltage and the tail's drain voltage. The tail's drain is IN less the pair device's gate-source
-voltage, so the receiver takes what is left above it.
+voltage and the tail's drain voltage. The receiver's current sets its source-gate voltage, and
+the tail's drain is IN less the pair device's gate-source voltage, so the pair device takes what
+is left between them.
 
 .. list-table::
    :header-rows: 1
@@ -650,11 +651,6 @@ reaches OUT is within 0.8% of the unit of ``skv_bias`` (defined at VDD/2), while
 OUT_N is 4 to 6% low. The tail current moves by 5.2% of a unit at the typical corner and 4.5% at
 the slow corner between the two, against the plan's 3%.
 
-With IN further above REF the tail rises with it. A run of the ``thr_dc`` deck on the schematic
-with its sweep taken on to IN = VDD read OUT at 103.0% of a unit there at the typical corner and
-102.2% at the slow corner, so the high level of the converter that drives IN counts in the
-adder's level budget.
-
 That row, ``thr_tail_move``, is out of reach and stays in ``signoff/pending``. The three attempts
 are recorded in ``signoff/attempts/thr_tail_move_*.txt``. Wider pairs raise the low end by only
 20 to 30 mV a doubling. A cascoded tail holds its unit device below the tail, where the device
@@ -662,6 +658,11 @@ sinks less than a unit, so at the typical corner every cascode gate voltage that
 within 3% puts OUT more than 3% below the unit (``thr_unit_error``). The cell keeps the plain
 tail, which gives the smallest error at OUT, and OUT_N stays within the level tolerance
 (``thr_on_n``).
+
+With IN further above REF the tail rises with it. A run of the ``thr_dc`` deck on the schematic
+with its sweep taken on to IN = VDD read OUT at 103.0% of a unit there at the typical corner and
+102.2% at the slow corner, so the high level of the converter that drives IN counts in the
+adder's level budget.
 
 Rows of the project
 ~~~~~~~~~~~~~~~~~~~

@@ -1,0 +1,163 @@
+import argparse
+import math
+import os
+import sys
+import tomllib
+from pathlib import Path
+
+CURVES = {"i2v_dc": "i2v_dc.txt"}
+OUTPUTS = ("t1", "t2", "t3")
+SHARES = ("share1", "share2", "share3")
+COLUMNS = ("units", *(f"v({name})" for name in OUTPUTS), "v(ref)", *SHARES)
+AWAY = 0.3
+LEAST_POINTS = 10
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "skv.limits.toml"
+
+
+class CurveError(Exception):
+    pass
+
+
+def read_curve(path, columns=COLUMNS):
+    """{column: values} of a file that ngspice's wrdata wrote with one scale and vector names.
+
+    Every column named must be there, every row must hold a finite number in every column, and the
+    scale must rise at every row.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise CurveError(f"missing {path}")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise CurveError(f"{path} is empty")
+    names = lines[0]
+    missing = [name for name in columns[1:] if name not in names[1:]]
+    if missing:
+        raise CurveError(f"{path} has no column {', '.join(missing)}")
+    rows = []
+    for number, words in enumerate(lines[1:], 2):
+        if len(words) != len(names):
+            raise CurveError(f"{path}:{number}: {len(words)} values under {len(names)} names")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise CurveError(f"{path}:{number}: a value that is no number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise CurveError(f"{path}:{number}: a value that is not finite")
+        rows.append(values)
+    if len(rows) < LEAST_POINTS:
+        raise CurveError(f"{path} holds {len(rows)} points, fewer than {LEAST_POINTS}")
+    scale = [row[0] for row in rows]
+    if any(later <= earlier for earlier, later in zip(scale, scale[1:])):
+        raise CurveError(f"{path}: the scale does not rise at every row")
+    curve = {columns[0]: scale}
+    for name in columns[1:]:
+        index = names.index(name)
+        curve[name] = [row[index] for row in rows]
+    return curve
+
+
+def at(scale, values, where):
+    """values at where, read linearly between the two points around it."""
+    if not scale[0] <= where <= scale[-1]:
+        raise CurveError(f"{where:g} lies outside the sweep, {scale[0]:g} to {scale[-1]:g}")
+    for index in range(1, len(scale)):
+        if scale[index] >= where:
+            low, high = scale[index - 1], scale[index]
+            share = (where - low) / (high - low)
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    raise CurveError(f"{where:g} not found in the sweep")
+
+
+def trip(scale, output, ref, name="output"):
+    """The input at which output rises through ref. It must cross exactly once, from below."""
+    above = [high >= low for high, low in zip(output, ref)]
+    changes = [index for index in range(1, len(above)) if above[index] != above[index - 1]]
+    if above[0]:
+        raise CurveError(f"{name} starts at or above REF")
+    if not changes:
+        raise CurveError(f"{name} never reaches REF")
+    if len(changes) > 1:
+        raise CurveError(f"{name} crosses REF {len(changes)} times")
+    index = changes[0]
+    before = output[index - 1] - ref[index - 1]
+    after = output[index] - ref[index]
+    low, high = scale[index - 1], scale[index]
+    return low + (high - low) * before / (before - after)
+
+
+def distances(scale, output, ref, trip_point, away=AWAY):
+    """(least distance of output below REF, least distance above REF) in V, taken where the input
+    lies at least away from trip_point, the two edges read between points."""
+    below_edge, above_edge = trip_point - away, trip_point + away
+    below = [reference - value for point, value, reference in zip(scale, output, ref) if point <= below_edge]
+    above = [value - reference for point, value, reference in zip(scale, output, ref) if point >= above_edge]
+    below.append(at(scale, ref, below_edge) - at(scale, output, below_edge))
+    above.append(at(scale, output, above_edge) - at(scale, ref, above_edge))
+    return min(below), min(above)
+
+
+def least_gap(path=LIMITS):
+    """The locked least gap of i2v_gap, in V."""
+    try:
+        rows = tomllib.loads(Path(path).read_text())["spec"]
+        return [row["min"] for row in rows if row["name"] == "i2v_gap"][0] / 1000
+    except (OSError, KeyError, IndexError, TypeError, tomllib.TOMLDecodeError) as error:
+        raise CurveError(f"no i2v_gap row in {path}: {error!r}") from None
+
+
+def i2v(curve, away=AWAY, gap=None):
+    """The figures of i2v_dc from its curves: trips in % of a unit, levels and gap in mV, and the chain.
+
+    away is in units of the input and gap in V. The window is where REF keeps that gap from every level."""
+    gap = least_gap() if gap is None else gap
+    scale, ref = curve["units"], curve["v(ref)"]
+    figures, lows, highs, distance, ons, offs = {}, [], [], [], [], []
+    for number, (name, share) in enumerate(zip(OUTPUTS, SHARES), 1):
+        output = curve[f"v({name})"]
+        point = trip(scale, output, ref, name.upper())
+        figures[f"trip{number}_pct"] = 100 * point
+        distance.extend(distances(scale, output, ref, point, away))
+
+        # greatest level below the trip and least above it
+        below = [value for place, value in zip(scale, output) if place <= point - away]
+        above = [value for place, value in zip(scale, output) if place >= point + away]
+        lows.append(max(below + [at(scale, output, point - away)]))
+        highs.append(min(above + [at(scale, output, point + away)]))
+        figures[f"low{number}_mv"] = 1000 * lows[-1]
+        figures[f"high{number}_mv"] = 1000 * highs[-1]
+
+        # the pair that this output drives
+        ons.append(at(scale, curve[share], point + away))
+        offs.append(at(scale, curve[share], point - away))
+        figures[f"chain_on{number}_pct"] = ons[-1]
+        figures[f"chain_off{number}_pct"] = offs[-1]
+    figures["gap_mv"] = 1000 * min(distance)
+    figures["window_low_mv"] = 1000 * (max(lows) + gap)
+    figures["window_high_mv"] = 1000 * (min(highs) - gap)
+    figures["chain_on_error_pct"] = max(abs(on - 100) for on in ons)
+    figures["chain_off_pct"] = max(offs)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m skarv.measure")
+    parser.add_argument("bench", choices=sorted(CURVES))
+    parser.add_argument("folder", nargs="?", help="default: $SIGNOFF_DIR")
+    args = parser.parse_args(argv)
+    folder = args.folder or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("measure: no folder given and SIGNOFF_DIR is not set")
+        return 1
+    try:
+        figures = i2v(read_curve(Path(folder) / CURVES[args.bench]))
+    except CurveError as error:
+        print(f"measure: {error}")
+        return 1
+    for name, figure in figures.items():
+        print(f"{name} = {figure:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -21,13 +21,14 @@ class CurveError(Exception):
 def read_curve(path, columns=COLUMNS):
     """{column: values} of a file that ngspice's wrdata wrote with one scale and vector names.
 
-    Every column named must be there, every row must hold a finite number in every column, and the
+    Lines that start with # are passed over. Every column named must be there, every row must hold a finite number in every column, and the
     scale must rise at every row.
     """
     path = Path(path)
     if not path.exists():
         raise CurveError(f"missing {path}")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines()
+             if line.strip() and not line.lstrip().startswith("#")]
     if not lines:
         raise CurveError(f"{path} is empty")
     names = lines[0]

@@ -5,7 +5,7 @@ RUN = PYTHONPATH=$(CURDIR) $(PYTHON)
 SIGNOFF ?= signoff
 export PDK = ihp-sg13g2
 
-CELLS = skv_bias skv_thr skv_fill_1 skv_fill_2
+CELLS = skv_bias skv_i2v skv_thr skv_fill_1 skv_fill_2
 GDS = $(CELLS:%=build/gds/%.gds)
 LEF = $(CELLS:%=build/lef/%.lef)
 

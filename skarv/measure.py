@@ -27,16 +27,20 @@ def read_curve(path, columns=COLUMNS):
     path = Path(path)
     if not path.exists():
         raise CurveError(f"missing {path}")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines()
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise CurveError(f"{path} cannot be read: {error}") from None
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)
              if line.strip() and not line.lstrip().startswith("#")]
     if not lines:
         raise CurveError(f"{path} is empty")
-    names = lines[0]
+    names = lines[0][1]
     missing = [name for name in columns[1:] if name not in names[1:]]
     if missing:
         raise CurveError(f"{path} has no column {', '.join(missing)}")
     rows = []
-    for number, words in enumerate(lines[1:], 2):
+    for number, words in lines[1:]:
         if len(words) != len(names):
             raise CurveError(f"{path}:{number}: {len(words)} values under {len(names)} names")
         try:
@@ -137,7 +141,7 @@ def i2v(curve, away=AWAY, gap=None):
     figures["window_low_mv"] = 1000 * (max(lows) + gap)
     figures["window_high_mv"] = 1000 * (min(highs) - gap)
     figures["chain_on_error_pct"] = max(abs(on - 100) for on in ons)
-    figures["chain_off_pct"] = max(offs)
+    figures["chain_off_pct"] = max(abs(off) for off in offs)
     return figures
 
 

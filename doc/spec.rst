@@ -517,13 +517,13 @@ tail, each with its five outer strips on the tail and its four inner strips on i
 REF
 ~~~
 
-REF is 570 mV at both corners. ``thr_dc`` holds REF at this value with an ideal source, and the
-REF generator of ``skv_i2v`` must give it, inside the window that the converter levels leave
-(about 533 to 607 mV at the slow corner, finding R20 of the design review). Every other bench and
-the adder take REF from the REF pin of an ``skv_i2v``, and a placed ``skv_thr`` must do the same.
-With IN below REF the tail sits at REF less the gate-source voltage of XM2, which is 300 mV at
-the typical corner and 329 mV at the slow corner. That is above the 250 mV that the plan sets
-for a tail, and 33 mV above the model's saturation voltage of the tail at the slow corner.
+REF is the output of the generator in ``skv_i2v``, 612 mV at the typical corner and 571 mV at the
+slow corner (section REF of ``skv_i2v``). ``thr_dc`` holds REF at these values with an ideal
+source, which tells the corners apart by the supply. Every other bench and the adder take REF from
+the REF pin of an ``skv_i2v``, and a placed ``skv_thr`` must do the same. With IN below REF the
+tail sits at REF less the gate-source voltage of XM2, which is 336 mV at the typical corner and
+330 mV at the slow corner. That is above the 250 mV that the plan sets for a tail, and 34 mV above
+the model's saturation voltage of the tail at the slow corner.
 
 Receivers
 ~~~~~~~~~
@@ -564,7 +564,7 @@ is left between them.
      - VDS or VSD (mV)
      - VDsat (mV)
      - margin (mV)
-   * - IN 870 mV, receiver at 1 unit
+   * - IN 871 mV, receiver at 1 unit
      - receiver
      - 359
      - 359
@@ -572,7 +572,7 @@ is left between them.
      - 206
    * -
      - XM1
-     - 291
+     - 292
      - 142
      - 147
      - -5
@@ -582,7 +582,7 @@ is left between them.
      - 579
      - 296
      - 283
-   * - IN 870 mV, receiver at 3 units
+   * - IN 871 mV, receiver at 3 units
      - receiver
      - 434
      - 434
@@ -591,16 +591,16 @@ is left between them.
    * -
      - XM1
      - 301
-     - 77
+     - 76
      - 148
      - linear
    * -
      - XM3
      - 477
-     - 569
+     - 570
      - 296
-     - 273
-   * - IN 870 mV, receiver at 7 units
+     - 274
+   * - IN 871 mV, receiver at 7 units
      - receiver
      - 511
      - 511
@@ -608,7 +608,7 @@ is left between them.
      - 299
    * -
      - XM1
-     - 329
+     - 330
      - 28
      - 153
      - linear
@@ -618,7 +618,7 @@ is left between them.
      - 541
      - 296
      - 245
-   * - IN 270 mV, REF side
+   * - IN 271 mV, REF side
      - receiver
      - 356
      - 356
@@ -633,23 +633,23 @@ is left between them.
    * -
      - XM3
      - 477
-     - 329
+     - 330
      - 296
-     - 33
+     - 34
 
 With three or seven units in the receiver, XM1 is in its linear region and acts as a switch.
 The tail still sets the current, so OUT reads 100.3% and 99.7% of a unit there. The tail is
-lowest with IN below REF, where it keeps 33 mV above ``vdss``.
+lowest with IN below REF, where it keeps 34 mV above ``vdss``.
 
 The tail
 ~~~~~~~~
 
 The tail is the unit device itself, 4 um long, with no cascode. In the kit's models its current
-rises with the drain voltage by about 20% per volt between 0.3 and 0.6 V. The tail sits at 300 to
-329 mV with IN 300 mV below REF and at 557 to 579 mV with IN 300 mV above it, so the unit that
-reaches OUT is within 0.8% of the unit of ``skv_bias`` (defined at VDD/2), while the unit at
-OUT_N is 4 to 6% low. The tail current moves by 5.2% of a unit at the typical corner and 4.5% at
-the slow corner between the two, against the plan's 3%.
+rises with the drain voltage by about 20% per volt between 0.3 and 0.6 V. The tail sits at 330 to
+336 mV with IN 300 mV below REF and at 579 to 593 mV with IN 300 mV above it, so the unit that
+reaches OUT is within 0.5% of the unit of ``skv_bias`` (defined at VDD/2), while the unit at
+OUT_N is 4 to 5% low. The tail current moves by 4.97% of a unit at the typical corner and 4.45%
+at the slow corner between the two, against the plan's 3%.
 
 That row, ``thr_tail_move``, is out of reach and stays in ``signoff/pending``. The three attempts
 are recorded in ``signoff/attempts/thr_tail_move_*.txt``. Wider pairs raise the low end by only
@@ -661,7 +661,7 @@ tail, which gives the smallest error at OUT, and OUT_N stays within the level to
 
 With IN further above REF the tail rises with it. A run of the ``thr_dc`` deck on the schematic
 with its sweep taken on to IN = VDD read OUT at 103.0% of a unit there at the typical corner and
-102.2% at the slow corner, so the high level of the converter that drives IN counts in the
+102.2% at the slow corner (at commit 160bfcf with REF at both corners' values), so the high level of the converter that drives IN counts in the
 adder's level budget.
 
 Rows of the project

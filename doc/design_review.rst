@@ -31,32 +31,37 @@ Findings of the plan's review
        the converter-driven side. Unit tails are long (L = 4 um) with at most 3% per unit over
        their drain range.
      - the cell-level part: ``skv_thr`` takes OUT from XM1, whose gate is IN, on a 4 um unit
-       tail, and ``thr_dc`` loads OUT with a receiver diode. In ``signoff run`` at commit bfbd709
-       the extracted cell read ``thr_on`` 99.26% at ``typ_1p20V_25C`` and 100.44% at
-       ``slow_1p08V_125C``, and ``thr_unit_error`` 0.74% and 0.45%. The 3% move of the tail over
-       its drain range is out of reach (R5). Not built yet: steps 3 and 4, ``mod4_dc`` at both
-       corners
+       tail, and ``thr_dc`` loads OUT with a receiver diode. In ``signoff run`` at commit 1f3ab04
+       the extracted cell read ``thr_on`` 99.87% at ``typ_1p20V_25C`` and 100.46% at
+       ``slow_1p08V_125C``, and ``thr_unit_error`` 0.13% and 0.46%. The 3% move of the tail over
+       its drain range is not met yet (R5). The converter part: ``skv_i2v`` drives each Tk above
+       REF with a PMOS replica against an NMOS sink, and in the same run an ``skv_thr`` on each Tk
+       and the cell's REF sank at OUT within 2.81% of a unit at 0.3 unit above its trip
+       (``i2v_chain_on``) and at most 0.048% at 0.3 unit below (``i2v_chain_off``). Not built
+       yet: step 4, ``mod4_dc`` at both corners
    * - R2
      - One pair cannot steer to 1% at 150 mV and 125 C. The off share was 3.8% at 150 mV and 0.10%
        at 300 mV.
      - high
      - The converter-to-pair overdrive is at least 300 mV (``i2v_gap``) and the thr rows are taken
        at 300 mV.
-     - ``thr_dc`` at 300 mV either side of REF, in ``signoff run`` at commit bfbd709: ``thr_off``
-       0.0103% (typ) and 0.100% (slow), ``thr_span`` 235.5 and 280.5 mV. Not built yet: step 3,
-       ``i2v_gap`` in ``i2v_dc``
+     - ``thr_dc`` at 300 mV either side of REF, in ``signoff run`` at commit 1f3ab04: ``thr_off``
+       0.0105% (typ) and 0.100% (slow), ``thr_span`` 227.0 and 280.4 mV. ``i2v_dc`` in the same
+       run: ``i2v_gap`` 351.9 mV (typ) and 330.9 mV (slow) from the cell's own REF, with every Tk
+       loaded by an ``skv_thr``
    * - R3
      - A W 8u input diode needed 0.72 V at 7 units at 1.08 V, which left the driving pair about
        50 mV, and the 4-unit detector needed REF above VDD.
      - high
      - A gate-source budget of every stack at ss, written in ``doc/spec.rst`` before layout. Input
        diodes at or below 0.55 V at 7 units, pairs near weak inversion, one stated REF.
-     - ``doc/spec.rst`` holds the budgets of ``skv_bias`` and of the ``skv_thr`` stack (section
-       "Budget at the slow corner" of ``skv_thr``), with REF stated once at 570 mV and the
-       receiver diode at 359, 434 and 511 mV for 1, 3 and 7 units at ss, from ``thr_dc`` run
-       with ``signoff sim`` at commit bfbd709; ``thr_on_summing`` holds OUT at 99.7% with seven
-       units in its receiver. Not built yet: steps 3 and 4, and the bench that drives
-       ``skv_mod4`` from real cell outputs at ss
+     - ``doc/spec.rst`` holds the budgets of ``skv_bias``, of the ``skv_thr`` stack and of the
+       ``skv_i2v`` stacks (sections "Budget at the slow corner"), written from ``signoff sim``
+       runs before each layout. REF is stated once (612 mV at typ, 571 mV at slow), the receiver
+       diode sits at 359, 434 and 511 mV for 1, 3 and 7 units at ss, and ``i2v_input`` holds the
+       input diode of ``skv_i2v`` at 510.6 mV at 7 units at ss in ``signoff run`` at commit
+       1f3ab04. Not built yet: step 4, and the bench that drives ``skv_mod4`` from real cell
+       outputs at ss
    * - R4
      - Two-level CML with NMOS source followers collapsed its tail at ss (10.6 uA of 40 uA and a
        0.09 V swing in ``skv_cmlnand2``).
@@ -69,11 +74,12 @@ Findings of the plan's review
        unit lost 8% at 0.30 V, up to 23% of a unit at level 3.
      - high
      - The unit tail device is 4 um long, with a per-unit error budget of 3% over its drain range.
-     - ``thr_dc`` in ``signoff run`` at commit bfbd709: OUT reads 99.26% (typ) and 100.44%
-       (slow) of a unit with the tail at 557 and 579 mV. Over its whole drain range, down to
-       300 and 329 mV with IN below REF, the tail moves by 5.23% and 4.46%, against 3%. That
-       row (``thr_tail_move``) is out of reach after three attempts (wider pairs, two cascoded
-       tails) and stands in ``signoff/pending``. Not built yet: ``mod4_dc`` in step 4
+     - ``thr_dc`` in ``signoff run`` at commit 1f3ab04: OUT reads 99.87% (typ) and 100.46%
+       (slow) of a unit with the tail at 593 and 579 mV. Over its whole drain range, down to
+       336 and 330 mV with IN below REF, the tail moves by 4.97% and 4.45%, against 3%. That
+       row (``thr_tail_move``) stands in ``signoff/pending``. Of four attempts (wider pairs and
+       three cascoded tails), the last meets it at both corners with a cascode gate held at
+       0.71 V by an ideal source, which no cell makes yet. Not built yet: ``mod4_dc`` in step 4
    * - R6
      - Judging each mismatch sample against a yardstick that has mismatch itself fails
        ``mod4_mismatch`` with about 87% probability for a perfect cell.
@@ -205,8 +211,10 @@ run at one corner or both. The others are kept as rules for their cells in ``doc
        the demo block connects it. ``skv_i2v`` is benched driving ``skv_thr`` with that
        generator, and its gap is also measured from REF. This adds a pin or a cell to the plan,
        so the changed plan goes to a design review before ``skv_thr`` is drawn.
-     - ``skv_thr`` takes REF on a pin, and ``doc/spec.rst`` states REF once (570 mV). Not built
-       yet: steps 3 and 6, the REF pin of ``skv_i2v`` and the block that connects it
+     - ``skv_thr`` takes REF on a pin, ``skv_i2v`` makes REF on its pin REF, and ``doc/spec.rst``
+       states it once. ``i2v_dc`` drives three ``skv_thr`` from that pin, and the rows
+       ``i2v_chain_on`` and ``i2v_chain_off`` pass at both corners in ``signoff run`` at commit
+       1f3ab04. Not built yet: step 6, the block that connects it
    * - C4
      - No greatest VBN load was stated. About 70 units of 0.15 pF in the demo block give 10 pF,
        and a VBN node inside the Wilson loop would leave a phase margin near 8 degrees, so each
@@ -250,9 +258,11 @@ Findings of the plan's second review and probes
      - Every mirror node is budgeted as C over gm and as slew at one unit before layout. Mirrors
        take the shortest length that holds the copy within budget, with cascodes where drain
        voltages differ. The limit stays.
-     - not built yet: the node budgets of ``skv_i2v`` and ``skv_mod4`` in ``doc/spec.rst``
-       (steps 3 and 4) and ``mod4_tr`` at ss for the 0 to 1 and 3 to 4 unit steps
-       (``mod4_delay``); pending row ``skv:spec:mod4_*``
+     - the node budget of ``skv_i2v`` in ``doc/spec.rst`` (section "Nodes"), from ``i2v_nodes``
+       on the schematic and on the extracted netlist at commit 1f3ab04: the input node settles
+       with 3.5 ns at half a unit and a T node crosses 300 mV in 3.2 ns on one unit at ss,
+       extracted. Not built yet: the node budget of ``skv_mod4`` (step 4) and ``mod4_tr`` at ss
+       for the 0 to 1 and 3 to 4 unit steps (``mod4_delay``); pending row ``skv:spec:mod4_*``
    * - R20
      - The unit sinks reach 88% of their current only at 0.23 V, so ``i2v_gap`` needs REF within
        0.533 to 0.607 V at ss. A PMOS diode from VDD gave 0.46 V at ss, and REF = VBN missed both
@@ -261,8 +271,10 @@ Findings of the plan's second review and probes
      - REF comes from a ground-referenced stack (two NMOS diodes fed from a unit mirror) inside
        ``skv_i2v``, near 0.57 V at both corners, with the window at each corner in
        ``doc/spec.rst``.
-     - not built yet: step 3, ``i2v_dc`` printing T1 to T3 at 0.3 unit either side of each trip
-       and REF at both corners (``i2v_gap``); pending row ``skv:spec:i2v_*``
+     - ``i2v_dc`` in ``signoff run`` at commit 1f3ab04 prints the levels of T1 to T3 at 0.3 unit
+       either side of each trip, REF and the window that the levels leave it. REF read 612.1 mV
+       in a window of 516 to 664 mV at typ and 571.1 mV in 540 to 604 mV at slow
+       (``i2v_ref_typ``, ``i2v_ref_slow``), and ``i2v_gap`` 351.9 and 330.9 mV
    * - R21
      - The latch's shift stage worked at ss only with a swing of 250 to 300 mV. At 150 mV the
        lower pair leaked 6% of the tail, at 350 mV the stage leaked 6% itself, and at 250 mV the

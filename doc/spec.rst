@@ -21,6 +21,8 @@ The unit
      - 10 uA at ``typ_1p20V_25C``, drain at VDD/2
    * - multiples of the unit
      - more fingers (``ng``) or more devices (``m``) of exactly 4 um by 4 um, never wider fingers
+   * - half a unit
+     - two unit devices in series, both gates on VBN
    * - yardstick in the testbenches
      - one unit device with ``mm_ok=0``, gate on VBN, drain at VDD/2
 
@@ -651,13 +653,15 @@ reaches OUT is within 0.5% of the unit of ``skv_bias`` (defined at VDD/2), while
 OUT_N is 4 to 5% low. The tail current moves by 4.97% of a unit at the typical corner and 4.45%
 at the slow corner between the two, against the plan's 3%.
 
-That row, ``thr_tail_move``, is out of reach and stays in ``signoff/pending``. The three attempts
-are recorded in ``signoff/attempts/thr_tail_move_*.txt``. Wider pairs raise the low end by only
-20 to 30 mV a doubling. A cascoded tail holds its unit device below the tail, where the device
-sinks less than a unit, so at the typical corner every cascode gate voltage that keeps the move
-within 3% puts OUT more than 3% below the unit (``thr_unit_error``). The cell keeps the plain
-tail, which gives the smallest error at OUT, and OUT_N stays within the level tolerance
-(``thr_on_n``).
+That row, ``thr_tail_move``, is not met and stays in ``signoff/pending``. The attempts are
+recorded in ``signoff/attempts/thr_tail_move_*.txt``. Wider pairs raise the low end by only 20 to
+30 mV a doubling. A cascoded tail holds its unit device below the tail, where the device sinks
+less than a unit, so the move and the error at OUT (``thr_unit_error``) trade against each other
+through the cascode's gate voltage. With REF at 570 mV at both corners (attempts 2 and 3) no gate
+voltage kept both within 3% at the typical corner. With REF at each corner's value (attempt 4) a
+gate held at 0.71 V by an ideal source keeps both within 3% at both corners, by 0.06 and 0.08% of
+a unit. No cell makes that bias yet, so the cell keeps the plain tail, which gives the smallest
+error at OUT, and OUT_N stays within the level tolerance (``thr_on_n``).
 
 With IN further above REF the tail rises with it. A run of the ``thr_dc`` deck on the schematic
 with its sweep taken on to IN = VDD read OUT at 103.0% of a unit there at the typical corner and
@@ -706,9 +710,10 @@ Figures
 ~~~~~~~
 
 The schematic figures come from ``signoff sim signoff/skv.toml thr_dc --schematic`` and the
-extracted figures from ``signoff run signoff/skv.toml``, both at commit bfbd709. Magic extracts
-22.6 fF of wiring capacitance from the layout. The locked figures were first printed on the
-schematic at commit 49c4945, before the layout was drawn, with the same values.
+extracted figures from ``signoff run signoff/skv.toml``, both at commit 1f3ab04, with REF at the
+value of each corner. Magic extracts 22.6 fF of wiring capacitance from the layout. The locked
+figures were first printed on the schematic at commit 49c4945, before the layout was drawn, with
+REF at 570 mV at both corners.
 
 .. list-table::
    :header-rows: 1
@@ -721,76 +726,556 @@ schematic at commit 49c4945, before the layout was drawn, with the same values.
      - extracted, slow
      - limit (row)
    * - ``thr_dc.on_pct``
-     - 99.26
-     - 100.44
-     - 99.26
-     - 100.44
+     - 99.87
+     - 100.46
+     - 99.87
+     - 100.46
      - 95 to 105 (``thr_on``)
    * - ``thr_dc.off_pct``
-     - 0.0103
+     - 0.0105
      - 0.1003
-     - 0.0103
+     - 0.0104
      - 0.1003
      - at most 1 (``thr_off``)
    * - ``thr_dc.span_mv``
-     - 235.5
-     - 280.5
-     - 235.5
-     - 280.5
+     - 227.0
+     - 280.4
+     - 227.0
+     - 280.4
      - at most 300 (``thr_span``)
    * - ``thr_dc.on_error_pct``
-     - 0.740
-     - 0.445
-     - 0.740
-     - 0.445
+     - 0.132
+     - 0.457
+     - 0.132
+     - 0.457
      - at most 3 (``thr_unit_error``)
    * - ``thr_dc.tail_move_pct``
-     - 5.230
-     - 4.457
-     - 5.230
-     - 4.457
-     - at most 3 (``thr_tail_move``), out of reach
+     - 4.971
+     - 4.445
+     - 4.971
+     - 4.445
+     - at most 3 (``thr_tail_move``), not met
    * - ``thr_dc.on_n_pct``
-     - 94.02
-     - 96.00
-     - 94.02
-     - 96.00
+     - 94.88
+     - 96.02
+     - 94.88
+     - 96.02
      - 90 to 110 (``thr_on_n``)
    * - ``thr_dc.off_n_pct``
-     - 0.0122
-     - 0.1239
-     - 0.0122
-     - 0.1239
+     - 0.0126
+     - 0.1240
+     - 0.0126
+     - 0.1240
      - at most 1 (``thr_off_n``)
    * - ``thr_dc.on3_pct``
-     - 99.20
-     - 100.28
-     - 99.20
-     - 100.28
+     - 99.81
+     - 100.29
+     - 99.81
+     - 100.29
      - none
    * - ``thr_dc.on7_pct``
-     - 99.13
+     - 99.73
      - 99.66
-     - 99.13
+     - 99.73
      - 99.66
      - 95 to 105 (``thr_on_summing``)
    * - ``thr_dc.tail_low_mv``
-     - 299.6
-     - 329.3
-     - 299.6
-     - 329.3
+     - 335.8
+     - 330.1
+     - 335.8
+     - 330.1
      - none
    * - ``thr_dc.tail_high_mv``
-     - 557.0
-     - 578.6
-     - 557.0
-     - 578.6
+     - 592.8
+     - 579.4
+     - 592.8
+     - 579.4
      - none
 
 The planted fault ``tests/faults/thr_swapped.patch`` swaps IN and REF on the pair, in the
-schematic and in the layout. In the faults check of ``signoff run`` at commit bfbd709 the
-extracted netlist read ``on_pct`` 0.0122 at ``typ_1p20V_25C`` and 0.124 at
+schematic and in the layout. In the faults check of ``signoff run`` at commit 1f3ab04 the
+extracted netlist read ``on_pct`` 0.0126 at ``typ_1p20V_25C`` and 0.124 at
 ``slow_1p08V_125C``, against the row's 95 to 105.
+
+skv_i2v
+-------
+
+``skv_i2v`` turns a quaternary input current into three thermometer levels. IN is sourced by
+the input diode XM1, and three replicas (XM2 to XM4) copy its current into the nodes T1 to T3.
+Each node meets an NMOS sink on VBN of 0.5, 1.5 or 2.5 units, so Tk rises towards VDD once the
+input exceeds k - 0.5 units and falls towards VSS below it. The cell also makes REF, the
+reference of the pairs that the T outputs drive, so that the levels and the reference that judges
+them come from one cell and track each other. The trip points and the gap are measured from the
+cell's own REF, so REF for an ``skv_thr`` must come from an ``skv_i2v``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - port
+     - direction
+     - function
+   * - IN
+     - input
+     - current input, 0 to 7 units, sourced by the input diode from VDD
+   * - T1, T2, T3
+     - output
+     - level above REF while IN exceeds 0.5, 1.5 or 2.5 units, below it otherwise; drives gates only
+   * - REF
+     - output
+     - reference for the pairs driven by T1 to T3; drives gates only, at most eight pairs
+   * - VDD
+     - supply
+     -
+   * - VSS
+     - ground
+     -
+   * - VBN
+     - bias
+     - gate of the sinks and of the unit that feeds the REF generator
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 22 22 30
+
+   * - instance
+     - device
+     - size
+     - d g s b
+     - function
+   * - XM1
+     - sg13_lv_pmos
+     - w=32u l=0.5u ng=16
+     - IN IN VDD VDD
+     - input diode
+   * - XM2, XM3, XM4
+     - sg13_lv_pmos
+     - w=32u l=0.5u ng=16
+     - Tk IN VDD VDD
+     - replicas of the input
+   * - XM5, XM6
+     - sg13_lv_nmos
+     - w=4u l=4u, in series
+     - T1 to VSS through ``half1``
+     - half a unit on T1
+   * - XM7, XM8, XM9
+     - sg13_lv_nmos
+     - w=4u l=4u
+     - T2 to VSS
+     - 1.5 units on T2, half a unit in series beside one unit
+   * - XM10, XM11, XM12
+     - sg13_lv_nmos
+     - w=4u l=4u, XM12 ng=2
+     - T3 to VSS
+     - 2.5 units on T3
+   * - XM13
+     - sg13_lv_nmos
+     - w=4u l=4u
+     - ``mirror`` VBN VSS VSS
+     - one unit for the REF generator
+   * - XM14, XM15
+     - sg13_lv_pmos
+     - w=8u l=0.5u ng=4
+     - ``mirror`` and REF from VDD
+     - mirror that copies the unit into the stack
+   * - XM16, XM17
+     - sg13_lv_nmos
+     - w=16u l=2u ng=4
+     - REF to VSS through ``stack``
+     - two diodes in series, which set REF
+
+Half a unit is two unit devices in series, which keeps the unit's finger and length, so the rule
+of the unit holds. The input diode is the library's receiver, and the replicas copy it at the
+same size. In the layout every half-unit pair is two fingers of one device about a shared
+strip, the sinks of T1 and the unit of XM13 share one device, and each replica is drawn as two
+eight-finger devices.
+
+REF
+~~~
+
+XM13 sinks one unit from the PMOS diode XM14, and XM15 copies it into the stack of XM16 and
+XM17, whose top is REF. A stack of two diodes referred to ground tracks the NMOS levels of the
+converter, where a PMOS diode from VDD gave 460 mV at the slow corner and VBN itself missed both
+corners (finding R20 of the design review). REF does not depend on IN.
+
+The window for REF is where it keeps ``i2v_gap`` (300 mV) from every T level at 0.3 unit or
+more from that output's trip. ``i2v_dc`` prints its edges as ``window_low_mv`` (the highest low
+level plus 300 mV) and ``window_high_mv`` (the lowest high level less 300 mV).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - corner
+     - REF (mV)
+     - window (mV)
+     - row
+   * - ``typ_1p20V_25C``
+     - 612
+     - 516 to 664
+     - ``i2v_ref_typ``, 517 to 663
+   * - ``slow_1p08V_125C``
+     - 571
+     - 540 to 604
+     - ``i2v_ref_slow``, 541 to 603
+
+These are the values of REF in the library, stated here once. The review found about 533 to
+607 mV at the slow corner for plain unit sinks. The window is narrowest at the slow corner, where
+it is set by T3 at both ends, and REF sits 31 mV from its low edge and 33 mV from its high edge.
+
+Budget at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The budget is taken at ss, 1.08 V and 125 C from
+``signoff sim signoff/skv.toml i2v_dc --schematic --corner slow_1p08V_125C`` at commit 160bfcf.
+The deck ends on operating points at 7 units and at 0.3 unit either side of each nominal trip,
+and ``show`` gives the device voltages after each::
+
+    cd build/signoff/skv.sim.i2v_dc/spec/i2v_dc/slow_1p08V_125C
+    cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit .
+    sed '/^op$/a show n.xi2v.xm4.nsg13_lv_pmos n.xi2v.xm12.nsg13_lv_nmos : vgs vds vdss ids' run.sp > show.sp
+    PDK=ihp-sg13g2 ngspice -b show.sp
+
+At 7 units the input diode XM1 needs 511 mV of source-gate voltage (``i2v_input``, at most
+550 mV), with 212 mV of saturation voltage. A converter node sits between a replica and its sink,
+and only one of them is saturated at a time away from the trip. Below the trip the sink is
+forced into its linear region, so the low level is the drain voltage at which the sink passes
+the replica's current. Above the trip the replica is forced into its linear region, and the high
+level is VDD less its drain-source voltage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 18 16 18 18
+
+   * - node
+     - input (units)
+     - level (mV)
+     - device in its linear region
+     - VDS or VSD (mV)
+     - VDsat (mV)
+   * - T1
+     - 0.2
+     - 71
+     - XM5 and XM6
+     - 39 and 33
+     - 274 and 296
+   * - T1
+     - 0.8
+     - 1034
+     - XM2
+     - 46
+     - 150
+   * - T2
+     - 1.2
+     - 195
+     - XM9
+     - 195
+     - 296
+   * - T2
+     - 1.8
+     - 973
+     - XM3
+     - 107
+     - 163
+   * - T3
+     - 2.2
+     - 248
+     - XM12
+     - 248
+     - 296
+   * - T3
+     - 2.8
+     - 913
+     - XM4
+     - 167
+     - 175
+
+T3 sets both edges of the window, because its sink is the largest against the smallest
+distance in the input (0.3 of 2.5 units). The unit sinks reach 88% of their current only at
+about 0.23 V (finding R20), so the low level of T3 cannot fall much further with plain unit
+sinks. At
+2.2 units the replica XM4 passes 4.2% more than the input diode, because its source-drain
+voltage is 832 mV against the diode's 410 mV. That puts every trip a little below its nominal
+value, most at T3 and at the typical corner (``trip3_pct`` 244.0%).
+
+In the REF generator every device is saturated with room to spare. XM13 has 622 mV across it
+against 296 mV of saturation voltage, XM15 has 509 mV against 187 mV, and the diodes XM16 and
+XM17 sit at 303 and 268 mV, which add up to REF (571 mV).
+
+Nodes
+~~~~~
+
+The adder's delay budget adds up the mirror and detector nodes. ``i2v_nodes`` reads each node
+with a 1 A probe at 1 MHz, from the admittance 1/v: the real part is its conductance and the
+imaginary part over the angular frequency its capacitance. IN is read on a second copy of the
+cell whose T nodes are held by 1 uF, so that the Miller gain of a T node near its trip does not
+enter it. A T node is read at its trip, with the input at 0.5, 1.5 or 2.5 units and its
+``skv_thr`` load in place. The time to move a T node by 300 mV (from REF to the edge of the gap)
+on one unit of current is C times 300 mV over the unit. The replica that drives a T node has
+the transconductance of the input diode at the same current, which is the conductance of IN.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - figure of ``i2v_nodes``
+     - schematic, typ
+     - schematic, slow
+     - extracted, typ
+     - extracted, slow
+   * - ``in_c_ff``
+     - 394
+     - 362
+     - 400
+     - 372
+   * - ``in_g_us``, at one unit
+     - 213.7
+     - 159.9
+     - 213.7
+     - 159.9
+   * - ``in_tau_ns``, at one unit
+     - 1.84
+     - 2.27
+     - 1.87
+     - 2.33
+   * - ``in_half_g_us``, at half a unit
+     - 124.2
+     - 90.7
+     - 124.2
+     - 90.7
+   * - ``in_half_tau_ns``, at half a unit
+     - 2.63
+     - 3.32
+     - 2.70
+     - 3.46
+   * - ``t1_c_ff``
+     - 67.9
+     - 70.3
+     - 78.7
+     - 82.3
+   * - ``t1_g_us``
+     - 1.20
+     - 0.93
+     - 1.20
+     - 0.93
+   * - ``t1_300mv_ns``
+     - 2.03
+     - 2.24
+     - 2.35
+     - 2.63
+   * - ``t2_c_ff``
+     - 73.1
+     - 80.2
+     - 82.2
+     - 91.0
+   * - ``t2_g_us``
+     - 4.27
+     - 3.44
+     - 4.27
+     - 3.44
+   * - ``t2_300mv_ns``
+     - 2.18
+     - 2.56
+     - 2.45
+     - 2.90
+   * - ``t3_c_ff``
+     - 77.0
+     - 85.1
+     - 89.0
+     - 99.3
+   * - ``t3_g_us``
+     - 7.30
+     - 5.99
+     - 7.30
+     - 5.99
+   * - ``t3_300mv_ns``
+     - 2.30
+     - 2.72
+     - 2.66
+     - 3.17
+
+The schematic columns come from ``signoff sim signoff/skv.toml i2v_nodes --schematic`` and the
+extracted ones from ``signoff sim signoff/skv.toml i2v_nodes``, at commit 1f3ab04. No row holds
+these figures, so ``signoff run`` does not run the bench. At the slow corner on the extracted
+netlist the input node settles with 3.5 ns at half a unit, and a T node needs 3.2 ns to cross
+300 mV on one unit. Near a trip, where only 0.3 unit drives it, the same move takes about
+10.6 ns. The converter therefore adds about 6.6 ns to a full-unit step and up to 14 ns to an
+input that ends 0.3 unit from a trip.
+
+Rows of the project
+~~~~~~~~~~~~~~~~~~~
+
+Besides the locked rows ``i2v_trip1`` to ``i2v_trip3`` and ``i2v_gap``, ``signoff/skv.toml``
+holds these rows on ``i2v_dc``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - row
+     - limit
+     - figure
+   * - ``i2v_input``
+     - at most 550 mV
+     - ``input7_mv``, the source-gate voltage of the input diode at 7 units
+   * - ``i2v_ref_typ``, ``i2v_ref_slow``
+     - the window at each corner
+     - ``ref_mv``, REF at IN = 0, each row at its own corner only
+   * - ``i2v_chain_on``
+     - at most 5%
+     - ``chain_on_error_pct``, the worst distance from one unit of the current that an
+       ``skv_thr`` on Tk and REF sinks at OUT with the input 0.3 unit above Tk's trip (the
+       ``thr_on`` limits)
+   * - ``i2v_chain_off``
+     - at most 1%
+     - ``chain_off_pct``, the greatest current of those pairs at OUT with the input 0.3 unit
+       below the trip (the ``thr_off`` limit)
+
+The chain rows are the case that a placed ``skv_thr`` with a floating REF would fail.
+
+Measurement
+~~~~~~~~~~~
+
+``i2v_dc`` sweeps the input from 0 to 7.3 units in steps of 0.01 unit, with the input current a
+multiple of the yardstick's at every point. Each Tk drives IN of an ``skv_thr`` whose REF is the
+cell's own REF pin, and the pairs' outputs go into the library's input diode. The deck writes the
+curves of T1 to T3, REF and the three OUT currents to ``i2v_dc.txt``, and ``python3 -m
+skarv.measure i2v_dc``, the bench's ``post`` command, reads them in the run's folder.
+
+A trip is the input at which Tk rises through REF, read linearly between the two points around
+it. An output that starts above REF, never reaches it or crosses it more than once fails the
+run, as does a missing, short or garbled curve. The gap is the least distance of any Tk from
+REF, on the correct side, over every point 0.3 unit or more from that output's trip, with both
+edges read between points. ``low1_mv`` to ``high3_mv`` are the greatest level below and the
+least level above each trip over the same ranges. The chain figures are read at exactly 0.3 unit
+above and below each trip, and a dip of an OUT current further from the trip would not be seen
+by them.
+
+``tests/test_i2v_measure.py`` runs the measurement on stand-in curves in ``tests/cases``, made by
+``tests/cases/make_i2v_curves.py``: trip1 at 41 and 39% (one step inside and outside its row),
+T2 crossing REF twice, unequal gaps, levels and chain currents with the worst on T1 in one curve
+and on T3 in the other, a trip whose upper edge lies past the sweep, a garbled value, a short
+row, an unreadable and a missing curve. Every failing case must fail.
+
+Figures
+~~~~~~~
+
+The schematic figures come from ``signoff sim signoff/skv.toml i2v_dc --schematic`` at commit
+927be45, before the layout was drawn, and the extracted figures from ``signoff run
+signoff/skv.toml`` at commit 1f3ab04. Magic extracts 90.9 fF of wiring capacitance from
+the layout, and the cell is 71.04 um wide (716.1 um2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 12 12 12 26
+
+   * - figure
+     - schematic, typ
+     - schematic, slow
+     - extracted, typ
+     - extracted, slow
+     - limit (row)
+   * - ``i2v_dc.trip1_pct``
+     - 47.74
+     - 48.77
+     - 47.74
+     - 48.77
+     - 40 to 60 (``i2v_trip1``)
+   * - ``i2v_dc.trip2_pct``
+     - 145.41
+     - 147.88
+     - 145.41
+     - 147.88
+     - 140 to 160 (``i2v_trip2``)
+   * - ``i2v_dc.trip3_pct``
+     - 244.00
+     - 247.80
+     - 244.00
+     - 247.80
+     - 240 to 260 (``i2v_trip3``)
+   * - ``i2v_dc.gap_mv``
+     - 351.9
+     - 330.9
+     - 351.9
+     - 330.9
+     - at least 300 (``i2v_gap``)
+   * - ``i2v_dc.input7_mv``
+     - 513.9
+     - 510.6
+     - 513.9
+     - 510.6
+     - at most 550 (``i2v_input``)
+   * - ``i2v_dc.ref_mv``
+     - 612.1
+     - 571.1
+     - 612.1
+     - 571.1
+     - 517 to 663 at typ, 541 to 603 at slow (``i2v_ref_typ``, ``i2v_ref_slow``)
+   * - ``i2v_dc.window_low_mv``
+     - 516.3
+     - 540.3
+     - 516.3
+     - 540.3
+     - none
+   * - ``i2v_dc.window_high_mv``
+     - 664.0
+     - 603.9
+     - 664.0
+     - 603.9
+     - none
+   * - ``i2v_dc.low1_mv``
+     - 49.0
+     - 66.2
+     - 49.0
+     - 66.2
+     - none
+   * - ``i2v_dc.high1_mv``
+     - 1159.0
+     - 1032.7
+     - 1159.0
+     - 1032.7
+     - none
+   * - ``i2v_dc.low2_mv``
+     - 153.4
+     - 188.3
+     - 153.4
+     - 188.3
+     - none
+   * - ``i2v_dc.high2_mv``
+     - 1080.0
+     - 968.9
+     - 1080.0
+     - 968.9
+     - none
+   * - ``i2v_dc.low3_mv``
+     - 216.3
+     - 240.3
+     - 216.3
+     - 240.3
+     - none
+   * - ``i2v_dc.high3_mv``
+     - 964.0
+     - 903.9
+     - 964.0
+     - 903.9
+     - none
+   * - ``i2v_dc.chain_on_error_pct``
+     - 2.811
+     - 2.063
+     - 2.811
+     - 2.063
+     - at most 5 (``i2v_chain_on``)
+   * - ``i2v_dc.chain_off_pct``
+     - 0.0007
+     - 0.0482
+     - 0.0006
+     - 0.0482
+     - at most 1 (``i2v_chain_off``)
+
+The planted fault ``tests/faults/i2v_replica_half.patch`` halves the W of XM2, the replica on
+T1, in the schematic and in the layout. In the faults check of ``signoff run`` at commit
+1f3ab04 the extracted netlist read ``trip1_pct`` 95.48 at ``typ_1p20V_25C`` and
+97.70 at ``slow_1p08V_125C``, against the row's 40 to 60.
 
 Second methods
 --------------
@@ -902,21 +1387,57 @@ corner to show that its fixture still holds.
      - tolerance
    * - ``thr_dc.on_pct``
      - typ
-     - 100 x tail current (9.982 uA) / ``bias_dc.unit_ua`` (10.055 uA)
-     - 99.26
-     - 99.28
+     - 100 x tail current (10.043 uA) / ``bias_dc.unit_ua`` (10.055 uA)
+     - 99.87
+     - 99.88
      - 2%
    * - ``thr_dc.on_pct``
      - slow
-     - 100 x tail current (9.449 uA) / ``bias_dc.unit_ua`` (9.3955 uA)
-     - 100.44
-     - 100.57
+     - 100 x tail current (9.450 uA) / ``bias_dc.unit_ua`` (9.3955 uA)
+     - 100.46
+     - 100.58
      - 2%
 
 The tail current also holds the leak into OUT_N, which is 0.12% of a unit at the slow corner.
 The tolerance fails a bench figure that is half or twice its value, and a bench whose OUT and
-OUT_N were swapped, which would read OUT_N's leak of 0.012% and 0.124%. The values are those of
-the test at commit bfbd709.
+OUT_N were swapped, which would read OUT_N's leak of 0.013% and 0.124%. The values are those of
+the test at commit 1f3ab04.
+
+The figures of ``i2v_dc`` are compared at the typical corner in ``tests/test_i2v_measure.py`` and
+``tests/test_i2v_second.py``, against the committed output of ``signoff sim`` in
+``tests/fixtures/i2v_dc_schematic.txt``. ``trip3_pct`` is compared with a reading of the two rows
+of the committed curve ``tests/cases/i2v_dc_typ_trip3.txt`` around the crossing, interpolated
+between 2.43 and 2.44 units. ``gap_mv`` lies on the high side of T3 at this corner, and
+``benches/second/i2v_gap.sp`` is an operating point of the same circuit at trip3 + 0.3 unit,
+which reads T3 less REF directly. A test checks that the second deck's circuit is the bench's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 36 10 10 10
+
+   * - figure
+     - corner
+     - second method
+     - bench
+     - second
+     - tolerance
+   * - ``i2v_dc.trip3_pct``
+     - typ
+     - the crossing of T3 and REF between the rows at 2.43 and 2.44 units, by hand
+     - 244.0
+     - 243.995
+     - 0.01% of a unit
+   * - ``i2v_dc.gap_mv``
+     - typ
+     - operating point at 2.74 units, T3 less REF
+     - 351.94
+     - 351.83
+     - 1%
+
+The gap's tolerance fails half and twice the bench value, and a gap read on the wrong side of the
+trip (REF less T3 at trip3 - 0.3 unit, 395.7 mV). The values are those of the tests at commit
+1f3ab04, and the tests also run ``i2v_dc`` again at the typical corner to show that the fixture
+still holds.
 
 Rules for cells not drawn yet
 -----------------------------
@@ -932,5 +1453,4 @@ and bind the cells when they are drawn.
   every output lies within 10% of a unit of its level with the total input 0.3 unit above and
   below every level.
 - REF for a placed ``skv_thr`` comes from the REF pin of ``skv_i2v``, whose generator is also the
-  one inside ``skv_mod4``. ``i2v_dc`` drives ``skv_thr`` from that pin and measures the trip
-  points and the gap from REF.
+  one inside ``skv_mod4``, and the demo block connects it.

@@ -49,6 +49,6 @@ No named package has been replaced.
 | `verilog/` | Verilog models |
 | `block/` | OpenROAD files for blocks, such as the track file |
 | `skarv/` | the Python package: template, drawing, checks and measurements |
-| `signoff/` | the sign-off configuration, the locked limits, the pending list, and in `signoff/attempts/` the records of the attempts at rows out of reach |
+| `signoff/` | the sign-off configuration, the locked limits, the pending list, and in `signoff/attempts/` the records of the attempts at rows not met |
 | `tests/` | pytest tests, own cases in `tests/cases/`, files from signoff's output in `tests/fixtures/`, planted faults in `tests/faults/` |
 | `doc/` | specification, template, design review and run times |

@@ -218,7 +218,7 @@ a row to the table.
      - w 4, l 1, nf 3, gate contacts above (``skv_bias`` XM2)
    * - ``nmos_w4_l4_nf4``
      - ``sg13_lv_nmos``
-     - w 4, l 4, nf 4, gate contacts above (``skv_bias`` XC1)
+     - w 4, l 4, nf 4, gate contacts above (``skv_bias`` XC1, ``skv_i2v`` XM10 to XM12)
    * - ``nmos_w1_l1``
      - ``sg13_lv_nmos``
      - w 1, l 1, gate contacts above (``skv_bias`` XM7)
@@ -231,6 +231,21 @@ a row to the table.
    * - ``rppd_w05_l17p5``
      - ``rppd``
      - w 0.5, l 17.5, bar 0 (``skv_bias`` XR1 to XR5)
+   * - ``nmos_w4_l05_nf8``
+     - ``sg13_lv_nmos``
+     - w 4, l 0.5, nf 8, gate contacts above (``skv_thr`` XM1, XM2)
+   * - ``nmos_w4_l4_nf3``
+     - ``sg13_lv_nmos``
+     - w 4, l 4, nf 3, gate contacts above (``skv_i2v`` XM5, XM6 and XM13, and XM7 to XM9)
+   * - ``nmos_w4_l2_nf4``
+     - ``sg13_lv_nmos``
+     - w 4, l 2, nf 4, gate contacts above (``skv_i2v`` XM16, XM17)
+   * - ``pmos_w2_l05_nf8``
+     - ``sg13_lv_pmos``
+     - w 2, l 0.5, nf 8, gate contacts below (``skv_i2v`` XM1 to XM4, two for each)
+   * - ``pmos_w2_l05_nf4``
+     - ``sg13_lv_pmos``
+     - w 2, l 0.5, nf 4, gate contacts below (``skv_i2v`` XM14, XM15)
 
 Guard rings are off, because the tap rows tie the wells. Vias are off, so a device brings only
 Metal1 and leaves Metal2 to the pins and the wiring of the cell. The generators draw a device
@@ -238,7 +253,9 @@ centred on its origin over its whole outline, with source and drain to the left 
 gate contacts at top and bottom, or on one side only where the table says so. NMOS gates are then
 contacted above the channel and PMOS gates below it, so that sources reach their rails on Metal1.
 Because the outline is then lopsided, a layout reads ``outline`` before placing such a device. A
-rotation of 90 or 270 degrees turns the source and drain to the top and bottom.
+rotation of 90 or 270 degrees turns the source and drain to the top and bottom. The strips of a
+multi-finger device need not alternate between two nets: two fingers about a strip that nothing
+else touches are two devices in series, as in the half units of ``skv_i2v``.
 Magic leaves EXTBlock (111/0) out of an ``rppd``, so ``place`` draws it over the resistor's pSD.
 A PMOS brings its own NWell and pSD, which merge with the bands of the frame.
 

@@ -1,8 +1,5 @@
-import klayout.db as db
-
 from skarv import template
 from skarv.draw import VIA_ENCLOSURE, VIA_SIZE, Cell, outline
-from skarv.template import nm
 
 SITES = 148
 PAD = VIA_SIZE / 2 + VIA_ENCLOSURE
@@ -16,12 +13,12 @@ PIN_TOP = 9.50
 NMOS_GAP = 0.30
 PMOS_GAP = 0.48
 
-HALF = "pmos_w2_l05_nf8"
-SMALL = "pmos_w2_l05_nf4"
-SINKS = "nmos_w4_l4_nf3"
-SINKS3 = "nmos_w4_l4_nf4"
+REPLICA = "pmos_w2_l05_nf8"
+MIRROR = "pmos_w2_l05_nf4"
+THREE_FINGERS = "nmos_w4_l4_nf3"
+FOUR_FINGERS = "nmos_w4_l4_nf4"
 STACK = "nmos_w4_l2_nf4"
-FINGERS = {HALF: 8, SMALL: 4, SINKS: 3, SINKS3: 4, STACK: 4}
+FINGERS = {REPLICA: 8, MIRROR: 4, THREE_FINGERS: 3, FOUR_FINGERS: 4, STACK: 4}
 
 # horizontal Metal2 across the NMOS strips and the PMOS drains
 MIRROR_Y = 5.40
@@ -90,13 +87,12 @@ def up(x, device, top):
 
 
 # PMOS row: REF copy, mirror diode, input diode and the three replicas, each replica in two halves
-row = [("REF", SMALL), ("mirror", SMALL), ("IN", HALF), ("IN", HALF), ("T1", HALF), ("T1", HALF),
-       ("T2", HALF), ("T2", HALF), ("T3", HALF), ("T3", HALF)]
+row = [("REF", MIRROR), ("mirror", MIRROR)] + [(net, REPLICA) for net in ("IN", "T1", "T2", "T3") for _ in range(2)]
 lefts, x = [], template.SIDE_KEEPOUT
 for _, device in row:
     lefts.append(x)
     x += width(device) + PMOS_GAP
-pmos_bottom = template.PMOS_ACTIV_TOP - (outline(HALF)[3] - outline(HALF)[1])
+pmos_bottom = template.PMOS_ACTIV_TOP - (outline(REPLICA)[3] - outline(REPLICA)[1])
 pmos = [(net, put(device, left, pmos_bottom)) for (net, device), left in zip(row, lefts)]
 
 
@@ -108,9 +104,9 @@ def pmos_of(net):
 nmos_bottom = template.NMOS_ACTIV_TOP - (outline(STACK)[3] - outline(STACK)[1])
 xm17 = put(STACK, template.SIDE_KEEPOUT, nmos_bottom)
 xm16 = put(STACK, xm17.outline()[2] + NMOS_GAP, nmos_bottom)
-first = put(SINKS, xm16.outline()[2] + NMOS_GAP, nmos_bottom)
-second = put(SINKS, first.outline()[2] + NMOS_GAP, nmos_bottom)
-third = put(SINKS3, second.outline()[2] + NMOS_GAP, nmos_bottom)
+first = put(THREE_FINGERS, xm16.outline()[2] + NMOS_GAP, nmos_bottom)
+second = put(THREE_FINGERS, first.outline()[2] + NMOS_GAP, nmos_bottom)
+third = put(FOUR_FINGERS, second.outline()[2] + NMOS_GAP, nmos_bottom)
 
 # strips of the sinks; a half unit is two fingers in series about one strip
 mirror_strip, first_ground, _, t1_strip = strips(first)
@@ -154,7 +150,7 @@ cell.rect("Metal1", vbn_x - PAD, template.VBN_CENTRE, vbn_x + PAD, vbn_top)
 cell.rect("Metal1", third.terminal("G3")[2] - OVERLAP, vbn_bottom, vbn_x, vbn_top)
 cell.stack(vbn_x, template.VBN_CENTRE, "Metal1", "Metal3", top_pad=False)
 
-# replica drains on Metal2
+# drains of the replicas and of the REF copy on Metal2
 for net in ("REF", "T1", "T2", "T3"):
     lane([x for device in pmos_of(net) for x in strips(device)[0::2]], PMOS_DRAIN_Y)
 

@@ -34,9 +34,18 @@ the first run built. The budget of CI is 60 minutes on two cores.
      - 35 s
      - 56 s
      - 14 s
+   * - 22d58d1
+     - venv, 339 tests (with ``i2v_dc`` through ``signoff sim`` and its measurement on stand-in
+       curves), ``skv_bias``, ``skv_i2v``, ``skv_thr`` and both fillers built and extracted,
+       sign-off with four faults, ending in SIGNOFF OPEN
+     - 68 s
+     - 105 s
+     - 31 s
 
 The sign-off runs its checks side by side. In the two-core run of 44a0fce the longest were spec
 (29 s), logic (26 s), drc (24 s), abutment (23 s) and faults (21 s), and pytest took 13 s. In the
 two-core run of af6c3ac they were logic (21 s), spec (20 s), drc (16 s) and abutment (16 s), faults
 took 5 s and pytest 8 s. In the two-core run of d28b510 they were logic (26 s),
-spec (26 s), drc (22 s) and abutment (17 s), faults took 8 s and pytest 13 s.
+spec (26 s), drc (22 s) and abutment (17 s), faults took 8 s and pytest 13 s. In the two-core run of
+22d58d1 they were spec (47 s), logic (42 s), abutment (39 s) and drc (28 s), faults took 21 s and
+pytest 22 s.

@@ -143,3 +143,15 @@ def test_cases_are_generated_as_committed(tmp_path):
     assert made == committed
     for name in made:
         assert (tmp_path / name).read_bytes() == (CASES / name).read_bytes(), name
+
+
+@pytest.mark.parametrize("kept, fails", [(9, True), (10, False)])
+def test_least_number_of_points(tmp_path, kept, fails):
+    lines = [line for line in case("nominal").read_text().splitlines() if not line.startswith("#")]
+    short = tmp_path / "i2v_dc.txt"
+    short.write_text("\n".join(lines[:kept + 1]) + "\n")
+    if fails:
+        with pytest.raises(CurveError, match="9 points, fewer than 10"):
+            read_curve(short)
+    else:
+        assert len(read_curve(short)["units"]) == 10

@@ -820,10 +820,10 @@ cell's own REF, so REF for an ``skv_thr`` must come from an ``skv_i2v``.
      - current input, 0 to 7 units, sourced by the input diode from VDD
    * - T1, T2, T3
      - output
-     - level above REF while IN exceeds 0.5, 1.5 or 2.5 units, below it otherwise; drives gates only
+     - level above REF while IN exceeds 0.5, 1.5 or 2.5 units and below it otherwise, into gates only
    * - REF
      - output
-     - reference for the pairs driven by T1 to T3; drives gates only, at most eight pairs
+     - reference for the pairs driven by T1 to T3, into the gates of at most eight pairs
    * - VDD
      - supply
      -
@@ -865,7 +865,7 @@ cell's own REF, so REF for an ``skv_thr`` must come from an ``skv_i2v``.
      - 1.5 units on T2, half a unit in series beside one unit
    * - XM10, XM11, XM12
      - sg13_lv_nmos
-     - w=4u l=4u, XM12 ng=2
+     - w=4u l=4u, XM12 w=8u ng=2
      - T3 to VSS
      - 2.5 units on T3
    * - XM13
@@ -993,10 +993,9 @@ level is VDD less its drain-source voltage.
 T3 sets both edges of the window, because its sink is the largest against the smallest
 distance in the input (0.3 of 2.5 units). The unit sinks reach 88% of their current only at
 about 0.23 V (finding R20), so the low level of T3 cannot fall much further with plain unit
-sinks. At
-2.2 units the replica XM4 passes 4.2% more than the input diode, because its source-drain
-voltage is 832 mV against the diode's 410 mV. That puts every trip a little below its nominal
-value, most at T3 and at the typical corner (``trip3_pct`` 244.0%).
+sinks. At 2.2 units the replica XM4 passes 4.2% more than the input diode, because its
+source-drain voltage is 832 mV against the diode's 410 mV. That puts every trip a little below
+its nominal value, most at T3 and at the typical corner (``trip3_pct`` 244.0%).
 
 In the REF generator every device is saturated with room to spare. XM13 has 622 mV across it
 against 296 mV of saturation voltage, XM15 has 509 mV against 187 mV, and the diodes XM16 and
@@ -1155,7 +1154,8 @@ by them.
 ``tests/cases/make_i2v_curves.py``: trip1 at 41 and 39% (one step inside and outside its row),
 T2 crossing REF twice, unequal gaps, levels and chain currents with the worst on T1 in one curve
 and on T3 in the other, a trip whose upper edge lies past the sweep, a garbled value, a short
-row, an unreadable and a missing curve. Every failing case must fail.
+row, a curve of nine points (the reader takes ten or more), an unreadable and a missing curve.
+Every failing case must fail.
 
 Figures
 ~~~~~~~

@@ -21,8 +21,8 @@ class CurveError(Exception):
 def read_curve(path, columns=COLUMNS):
     """{column: values} of a file that ngspice's wrdata wrote with one scale and vector names.
 
-    Lines that start with # are passed over. Every column named must be there, every row must hold a finite number in every column, and the
-    scale must rise at every row.
+    Lines that start with # are passed over. Every column named must be there, every row must hold
+    a finite number in every column, and the scale must rise at every row.
     """
     path = Path(path)
     if not path.exists():

@@ -29,8 +29,9 @@ The unit
 The kit's models carry a strong narrow-width effect, so a wide finger does not sink its width's
 share of current (design review, R17). ``python -m skarv.schematic`` reads every
 ``cells/*.spice`` and lists each ``sg13_lv_nmos`` on VBN whose finger width (``w/ng``) or length
-differs from the unit's. A port that a parent ties to VBN counts as VBN. An unreadable schematic
-fails the check.
+differs from the unit's by more than 1 ppm, which allows for rounding only. A port that a parent
+ties to VBN counts as VBN. An unreadable schematic fails the check, and so does a kit device with
+the wrong number of nodes.
 
 Corners
 -------
@@ -693,6 +694,9 @@ these rows on the same bench.
    * - ``thr_off_n``
      - at most 1%
      - ``off_n_pct``, OUT_N with IN 300 mV above REF
+   * - ``thr_on_three``
+     - 95 to 105%
+     - ``on3_pct``, OUT with IN 300 mV above REF and three units in its receiver
    * - ``thr_on_summing``
      - 95 to 105%
      - ``on7_pct``, OUT with IN 300 mV above REF and seven units in its receiver
@@ -704,7 +708,8 @@ lets only those two measures fail (``may_fail``). ``tests/test_thr_measure.py`` 
 bench's control block on stand-in curves: spans of 299 and 301 mV, OUT at 94.9, 95.1, 104.9 and
 105.1% and leaks of 0.99 and 1.01% either side of their limits, a tail whose least and greatest
 lie either way round, a sweep that misses a crossing, and a garbled block or circuit, which
-must fail.
+must fail. The stand-in receivers move with IN - REF, so that a budget voltage read at the wrong
+operating point shows, and the sweep's ends and step are held by a test.
 
 Figures
 ~~~~~~~
@@ -772,7 +777,7 @@ REF at 570 mV at both corners.
      - 100.29
      - 99.81
      - 100.29
-     - none
+     - 95 to 105 (``thr_on_three``)
    * - ``thr_dc.on7_pct``
      - 99.73
      - 99.66
@@ -1150,12 +1155,23 @@ least level above each trip over the same ranges. The chain figures are read at 
 above and below each trip, and a dip of an OUT current further from the trip would not be seen
 by them.
 
+The first column must be the sweep's scale (``v-sweep``), and a sweep that steps by more than 0.01
+unit anywhere fails.
+
 ``tests/test_i2v_measure.py`` runs the measurement on stand-in curves in ``tests/cases``, made by
-``tests/cases/make_i2v_curves.py``: trip1 at 41 and 39% (one step inside and outside its row),
-T2 crossing REF twice, unequal gaps, levels and chain currents with the worst on T1 in one curve
-and on T3 in the other, a trip whose upper edge lies past the sweep, a garbled value, a short
-row, a curve of nine points (the reader takes ten or more), an unreadable and a missing curve.
-Every failing case must fail.
+``tests/cases/make_i2v_curves.py``. Their trips lie between points. Each level leaves REF at
+2.5 V a unit near its trip and keeps moving away at 0.08 V a unit beyond a knee, and each OUT
+current keeps creeping beyond its ramp, so that a figure read at the wrong point, from the wrong
+end of a range or 0.01 unit off shows. The cases are trip1 at 41 and 39% (one step inside and
+outside its row), T2 crossing REF twice, unequal gaps, levels and chain currents with the worst
+on T1 in one curve and on T3 in the other, a bump of T1 toward REF far below its trip and a dip
+of T3 far above its trip, and a trip whose upper edge lies past the sweep. The failing cases are
+an output that starts above REF, a garbled value, a NaN, an infinity, a short row, a scale that
+falls or repeats, a missing column, a wrong name of the scale, an empty file and one of comments
+only, a curve of nine points (the reader takes ten or more), a step of 0.01001 unit and a single
+missing row, an unreadable and a missing curve. Every failing case must fail, with a
+``measure:`` line and exit code 1 from the command. A test holds the bench's sweep to 0 to 7.3
+units in steps of 0.01.
 
 Figures
 ~~~~~~~
@@ -1366,14 +1382,14 @@ it stands, so that a change to the cell or to a bench shows. The hand values are
      - 10%
 
 The values are those of ``tests/test_bias_second.py`` at commit 79529ff. Each tolerance
-fails a bench figure that is half or twice its value, and the test shows that too.
+fails a bench figure that is half or twice its value, because ``skarv.benchtest.agrees`` refuses
+any tolerance of a third or more.
 
 ``thr_dc.on_pct`` is compared at both corners in ``tests/test_thr_second.py``. The second method
 reads the drain current of the tail device XM3 itself, in an operating point of
 ``benches/second/thr_tail.sp`` with IN 300 mV above REF and both outputs in receivers, and
 divides it by ``bias_dc.unit_ua``. The bench value and the unit come from the committed outputs
-of ``signoff sim`` in ``tests/fixtures/``, and the test also runs ``thr_dc`` again at the typical
-corner to show that its fixture still holds.
+of ``signoff sim`` in ``tests/fixtures/``.
 
 .. list-table::
    :header-rows: 1
@@ -1403,13 +1419,29 @@ The tolerance fails a bench figure that is half or twice its value, and a bench 
 OUT_N were swapped, which would read OUT_N's leak of 0.013% and 0.124%. The values are those of
 the test at commit 1f3ab04.
 
-The figures of ``i2v_dc`` are compared at the typical corner in ``tests/test_i2v_measure.py`` and
-``tests/test_i2v_second.py``, against the committed output of ``signoff sim`` in
-``tests/fixtures/i2v_dc_schematic.txt``. ``trip3_pct`` is compared with a reading of the two rows
-of the committed curve ``tests/cases/i2v_dc_typ_trip3.txt`` around the crossing, interpolated
-between 2.43 and 2.44 units. ``gap_mv`` lies on the high side of T3 at this corner, and
-``benches/second/i2v_gap.sp`` is an operating point of the same circuit at trip3 + 0.3 unit,
-which reads T3 less REF directly. A test checks that the second deck's circuit is the bench's.
+The figures of ``i2v_dc`` are compared in ``tests/test_i2v_measure.py`` and
+``tests/test_i2v_second.py`` against the committed output of ``signoff sim`` at commit 927be45 in
+``tests/fixtures/i2v_dc_schematic.txt``, each kind of figure at one corner. ``trip3_pct`` is
+compared with a reading of the two rows of the committed curve ``tests/cases/i2v_dc_typ_trip3.txt``
+around the crossing, interpolated between 2.43 and 2.44 units. The other kinds are compared with
+decks in ``benches/second/``, run with ngspice on the kit's models and on the cells as they stand.
+
+- ``i2v_point.sp`` is an operating point of the bench's circuit at one input, which reads T1 to
+  T3 less REF directly. ``gap_mv`` lies on the high side of T3 at the typical corner, so it is
+  compared with T3 less REF at trip3 + 0.3 unit. Each of the trips of T1 and T2 is bracketed: its
+  output must lie below REF at 0.98 times the fixture's trip and above REF at 1.02 times.
+- ``i2v_chain.sp`` holds IN of three ``skv_thr`` at the fixture's levels of T1 to T3 and their REF
+  at its ``ref_mv``, all from ideal sources, and loads each OUT with the bench's receiver. The on
+  currents are read at ``high1_mv`` to ``high3_mv`` at the typical corner, where the on row's
+  figure is greatest, and the off currents at ``low1_mv`` to ``low3_mv`` at the slow corner, where
+  the off row's figure is greatest. OUT's current is divided by ``bias_dc.unit_ua`` from
+  ``tests/fixtures/bias_dc_schematic.txt``, so that the bench's own unit is not used again.
+- ``i2v_input.sp`` is the input diode alone, an ``sg13_lv_pmos`` of w=32u l=0.5u ng=16 as XM1,
+  sourcing 7 times ``bias_dc.unit_ua``.
+
+Tests check that the circuit of ``i2v_point.sp`` is the bench's, that the
+pairs and receivers of ``i2v_chain.sp`` are the bench's, and that the diode of ``i2v_input.sp``
+is XM1 of the cell.
 
 .. list-table::
    :header-rows: 1
@@ -1429,15 +1461,66 @@ which reads T3 less REF directly. A test checks that the second deck's circuit i
      - 0.01% of a unit
    * - ``i2v_dc.gap_mv``
      - typ
-     - operating point at 2.74 units, T3 less REF
+     - ``i2v_point.sp`` at 2.74 units, T3 less REF
      - 351.94
      - 351.83
      - 1%
+   * - ``i2v_dc.trip1_pct``
+     - typ
+     - ``i2v_point.sp`` at 0.4678 and 0.4869 units, T1 less REF in mV
+     - 47.737
+     - -95.2, +92.9
+     - 2% of the trip
+   * - ``i2v_dc.trip2_pct``
+     - typ
+     - ``i2v_point.sp`` at 1.4250 and 1.4832 units, T2 less REF in mV
+     - 145.41
+     - -74.6, +72.4
+     - 2% of the trip
+   * - ``i2v_dc.chain_on1_pct`` to ``chain_on3_pct``
+     - typ
+     - ``i2v_chain.sp``, IN at 1159.0, 1080.0 and 964.01 mV, REF at 612.07 mV, OUT's current over 10.055 uA
+     - 102.81, 102.09, 100.6
+     - 102.82, 102.09, 100.60
+     - 1%
+   * - ``i2v_dc.chain_on_error_pct``
+     - typ
+     - the greatest distance of those three from 100
+     - 2.8111
+     - 2.8151
+     - 1%
+   * - ``i2v_dc.chain_off1_pct`` to ``chain_off3_pct``
+     - slow
+     - ``i2v_chain.sp``, IN at 66.188, 188.29 and 240.28 mV, REF at 571.14 mV, OUT's current over 9.3955 uA
+     - 0.00096745, 0.013955, 0.048204
+     - 0.00097017, 0.013953, 0.048178
+     - 1%
+   * - ``i2v_dc.chain_off_pct``
+     - slow
+     - the greatest of those three
+     - 0.048204
+     - 0.048178
+     - 1%
+   * - ``i2v_dc.input7_mv``
+     - typ
+     - ``i2v_input.sp`` at 70.385 uA
+     - 513.92
+     - 513.92
+     - 1%
 
-The gap's tolerance fails half and twice the bench value, and a gap read on the wrong side of the
-trip (REF less T3 at trip3 - 0.3 unit, 395.7 mV). The values are those of the tests at commit
-1f3ab04, and the tests also run ``i2v_dc`` again at the typical corner to show that the fixture
-still holds.
+Each tolerance fails a bench figure that is half or twice its value. The tests also show that the
+comparisons fail a gap read on the wrong side of the trip (REF less T3 at trip3 - 0.3 unit,
+395.7 mV), an on current read 0.3 unit below the trip and an off current read 0.3 unit above it,
+T2's off current taken for the greatest (0.013955%), an input voltage read at 3 units
+(448.59 mV), and a trip of T2 taken for T1's or the reverse. The planted fault
+``tests/faults/i2v_replica_half.patch`` moves the schematic's ``trip1_pct`` to 95.48, where T1 lies
+above REF at both ends of the bracket. The values of the first two rows are those of the tests at
+commit 1f3ab04, and the others those of the cells at commit f6262e1.
+
+The committed outputs of ``bias_dc``, ``thr_dc`` and ``i2v_dc`` are themselves held by
+``tests/test_fixtures.py``. It runs each bench again with ``signoff sim --schematic`` at both
+corners and fails when any figure differs from the fixture by more than 2 parts in 10,000, so a
+comparison above can never rest on a stale figure.
 
 Rules for cells not drawn yet
 -----------------------------

@@ -80,6 +80,10 @@ def run_deck(deck, names, init=(), seconds=SECONDS, may_fail=()):
 
 
 def agrees(measured, estimate, tolerance=0.10):
+    """measured lies within tolerance of estimate, relatively. A tolerance of a third or more is refused, because
+    a figure off by a factor of 2 either way could then still agree."""
+    if not 0 < tolerance < 1 / 3:
+        raise ValueError(f"a tolerance of {tolerance:g} cannot tell a factor of 2")
     return abs(measured / estimate - 1) < tolerance
 
 

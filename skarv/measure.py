@@ -9,7 +9,9 @@ CURVES = {"i2v_dc": "i2v_dc.txt"}
 OUTPUTS = ("t1", "t2", "t3")
 SHARES = ("share1", "share2", "share3")
 COLUMNS = ("units", *(f"v({name})" for name in OUTPUTS), "v(ref)", *SHARES)
+SCALE = "v-sweep"
 AWAY = 0.3
+STEP = 0.01
 LEAST_POINTS = 10
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "skv.limits.toml"
 
@@ -18,11 +20,11 @@ class CurveError(Exception):
     pass
 
 
-def read_curve(path, columns=COLUMNS):
+def read_curve(path, columns=COLUMNS, scale_name=SCALE):
     """{column: values} of a file that ngspice's wrdata wrote with one scale and vector names.
 
-    Lines that start with # are passed over. Every column named must be there, every row must hold
-    a finite number in every column, and the scale must rise at every row.
+    Lines that start with # are passed over. The first column must be the scale, every column named must be
+    there, every row must hold a finite number in every column, and the scale must rise at every row.
     """
     path = Path(path)
     if not path.exists():
@@ -36,6 +38,8 @@ def read_curve(path, columns=COLUMNS):
     if not lines:
         raise CurveError(f"{path} is empty")
     names = lines[0][1]
+    if names[0] != scale_name:
+        raise CurveError(f"{path}: the first column is {names[0]!r}, not the scale {scale_name!r}")
     missing = [name for name in columns[1:] if name not in names[1:]]
     if missing:
         raise CurveError(f"{path} has no column {', '.join(missing)}")
@@ -117,6 +121,9 @@ def i2v(curve, away=AWAY, gap=None):
     away is in units of the input and gap in V. The window is where REF keeps that gap from every level."""
     gap = least_gap() if gap is None else gap
     scale, ref = curve["units"], curve["v(ref)"]
+    coarsest = max(later - earlier for earlier, later in zip(scale, scale[1:]))
+    if coarsest > STEP * (1 + 1e-6):
+        raise CurveError(f"the sweep steps by up to {coarsest:g} unit, coarser than {STEP:g}")
     figures, lows, highs, distance, ons, offs = {}, [], [], [], [], []
     for number, (name, share) in enumerate(zip(OUTPUTS, SHARES), 1):
         output = curve[f"v({name})"]

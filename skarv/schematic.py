@@ -190,7 +190,7 @@ def violations(paths):
             fingers = value(one.parameters.get("ng", "1"), where)
             finger = width / fingers
             if not (close(finger, UNIT_FINGER_WIDTH) and close(length, UNIT_LENGTH)):
-                found.append(f"{where}: {name} {one.name} on VBN has fingers of {finger * 1e6:g} um by {length * 1e6:g} um, "
+                found.append(f"{where}: {name} {one.name} on VBN has fingers of {finger * 1e6:.7g} um by {length * 1e6:.7g} um, "
                              f"not the unit's {UNIT_FINGER_WIDTH * 1e6:g} um by {UNIT_LENGTH * 1e6:g} um")
     return found
 

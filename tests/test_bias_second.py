@@ -81,13 +81,6 @@ def test_figure_against_second_method(runs, figure):
     assert benchtest.agrees(measured, estimate, tolerance), f"{figure}: {measured:g} against {estimate:g}"
 
 
-@pytest.mark.parametrize("figure", FIGURES)
-@pytest.mark.parametrize("scale", [0.5, 2.0])
-def test_factor_of_two_is_caught(runs, figure, scale):
-    (measured, estimate, tolerance), = [row[1:] for row in comparisons(runs) if row[0] == figure]
-    assert not benchtest.agrees(measured * scale, estimate, tolerance)
-
-
 # hand values
 
 def test_hand_resistor_near_nominal():
@@ -116,11 +109,17 @@ def test_limit(ratio, expected):
     assert benchtest.agrees(10 * ratio, 10, 0.10) is expected
 
 
+@pytest.mark.parametrize("tolerance, refused", [(0.3333, False), (1 / 3, True), (0.0, True)])
+def test_loose_tolerance_is_refused(tolerance, refused):
+    if refused:
+        with pytest.raises(ValueError, match="cannot tell a factor of 2"):
+            benchtest.agrees(20, 10, tolerance)
+    else:
+        assert not benchtest.agrees(20, 10, tolerance)
+        assert not benchtest.agrees(5, 10, tolerance)
+
+
 # reading signoff sim output
-
-def test_fixture_holds_both_corners():
-    assert set(benchtest.read_sim_file(FIXTURE, "bias_dc")) == {TYPICAL, SLOW}
-
 
 def test_verdicts_are_passed_over():
     text = ("bias_dc typ_1p20V_25C: unit_ua=10.055, line_pct=0.0011508\n"

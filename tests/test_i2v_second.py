@@ -1,5 +1,4 @@
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -7,28 +6,55 @@ import pytest
 from skarv import benchtest
 from skarv.kit import simulate
 
-TYPICAL = "typ_1p20V_25C"
-DECK = Path("benches/second/i2v_gap.sp")
+TYPICAL, SLOW = "typ_1p20V_25C", "slow_1p08V_125C"
+POINT = Path("benches/second/i2v_point.sp")
+CHAIN = Path("benches/second/i2v_chain.sp")
+INPUT = Path("benches/second/i2v_input.sp")
 BENCH = Path("benches/i2v_dc.sp")
 CELLS = ["cells/skv_bias.spice", "cells/skv_i2v.spice", "cells/skv_thr.spice"]
 FIXTURE = "tests/fixtures/i2v_dc_schematic.txt"
+BIAS_FIXTURE = "tests/fixtures/bias_dc_schematic.txt"
+OUTPUTS = (1, 2, 3)
 AWAY = 0.3
 
 CLOSE = 0.01
-SAME = 0.002
+
+# a trip must lie within 2% of the bench's: T below REF at trip x 0.98, above it at trip x 1.02
+BRACKET = 0.02
 
 
-def fixed():
-    return benchtest.read_sim_file(FIXTURE, "i2v_dc")[TYPICAL]
+def fixed(corner=TYPICAL):
+    return benchtest.read_sim_file(FIXTURE, "i2v_dc")[corner]
 
 
-def distance_mv(folder, units):
-    """T3 less REF in mV from an operating point of the deck at the given input."""
-    text, count = re.subn(r"^\.param units=.*$", f".param units={units:.6g}", DECK.read_text(), flags=re.M)
-    assert count == 1, f"{DECK} sets units {count} times"
-    deck = Path(folder) / DECK.name
-    deck.write_text(text)
-    return simulate(deck, TYPICAL, CELLS, folder, ["distance_mv"])["distance_mv"]
+def unit_ua(corner):
+    return benchtest.read_sim_file(BIAS_FIXTURE, "bias_dc")[corner]["unit_ua"]
+
+
+def run(deck, corner, folder, values, names):
+    """Figures of a second deck at one corner, with its one .param line set to values."""
+    text = deck.read_text()
+    lines = re.findall(r"^\.param (.*)$", text, flags=re.M)
+    assert len(lines) == 1, f"{deck} holds {len(lines)} .param lines"
+    assert [pair.split("=")[0] for pair in lines[0].split()] == list(values), f"{deck} sets {lines[0]}"
+    line = ".param " + " ".join(f"{name}={value:.6g}" for name, value in values.items())
+    path = Path(folder) / deck.name
+    path.write_text(re.sub(r"^\.param .*$", line, text, flags=re.M))
+    return simulate(path, corner, CELLS, folder, names)
+
+
+def share_pct(current_ua, unit):
+    return 100 * current_ua / unit
+
+
+def bracket(trip_pct, away=BRACKET):
+    """The inputs in units just below and just above a trip."""
+    return trip_pct / 100 * (1 - away), trip_pct / 100 * (1 + away)
+
+
+def rises_through(below_mv, above_mv):
+    """Whether an output less REF is negative below the trip and positive above it."""
+    return below_mv < 0 < above_mv
 
 
 def circuit(path):
@@ -38,17 +64,63 @@ def circuit(path):
 
 @pytest.fixture(scope="module")
 def high_side(tmp_path_factory):
-    return distance_mv(tmp_path_factory.mktemp("i2v"), fixed()["trip3_pct"] / 100 + AWAY)
+    units = fixed()["trip3_pct"] / 100 + AWAY
+    return run(POINT, TYPICAL, tmp_path_factory.mktemp("gap"), {"units": units}, ["t3_mv"])["t3_mv"]
 
+
+def chain(folder, corner, side):
+    """Each pair's OUT current in % of the bias bench's unit, IN held at the fixture's level on one side."""
+    figures = fixed(corner)
+    levels = {"ref": figures["ref_mv"] / 1000}
+    levels.update({f"level{k}": figures[f"{side}{k}_mv"] / 1000 for k in OUTPUTS})
+    found = run(CHAIN, corner, folder, levels, [f"out{k}_ua" for k in OUTPUTS])
+    return {k: share_pct(found[f"out{k}_ua"], unit_ua(corner)) for k in OUTPUTS}
+
+
+@pytest.fixture(scope="module")
+def chain_on(tmp_path_factory):
+    shares = chain(tmp_path_factory.mktemp("chain_on"), TYPICAL, "high")
+    estimates = {f"chain_on{k}_pct": shares[k] for k in OUTPUTS}
+    estimates["chain_on_error_pct"] = max(abs(share - 100) for share in shares.values())
+    return estimates
+
+
+@pytest.fixture(scope="module")
+def chain_off(tmp_path_factory):
+    shares = chain(tmp_path_factory.mktemp("chain_off"), SLOW, "low")
+    estimates = {f"chain_off{k}_pct": shares[k] for k in OUTPUTS}
+    estimates["chain_off_pct"] = max(abs(share) for share in shares.values())
+    return estimates
+
+
+@pytest.fixture(scope="module")
+def diode_mv(tmp_path_factory):
+    """Source-gate voltage of the input diode alone at 7 and at 3 units of the bias bench."""
+    return {units: run(INPUT, TYPICAL, tmp_path_factory.mktemp("input"), {"input_ua": units * unit_ua(TYPICAL)},
+                       ["input_mv"])["input_mv"] for units in (7, 3)}
+
+
+@pytest.fixture(scope="module")
+def distances(tmp_path_factory):
+    """{(trip number, input): {"t1_mv": ..., "t2_mv": ...}} at the bracket of trip1 and of trip2."""
+    found = {}
+    for number in (1, 2):
+        for units in bracket(fixed()[f"trip{number}_pct"]):
+            folder = tmp_path_factory.mktemp(f"trip{number}")
+            found[number, units] = run(POINT, TYPICAL, folder, {"units": units}, ["t1_mv", "t2_mv"])
+    return found
+
+
+def around(distances, number, output):
+    """T less REF just below and just above trip number, for one output."""
+    return [distances[number, units][f"t{output}_mv"] for units in bracket(fixed()[f"trip{number}_pct"])]
+
+
+# gap
 
 def test_gap_against_second_run(high_side):
     gap = fixed()["gap_mv"]
     assert benchtest.agrees(gap, high_side, CLOSE), f"gap_mv {gap:g} against {high_side:g}"
-
-
-@pytest.mark.parametrize("scale", [0.5, 2.0])
-def test_factor_of_two_is_caught(high_side, scale):
-    assert not benchtest.agrees(fixed()["gap_mv"] * scale, high_side, CLOSE)
 
 
 def test_swapped_edge_is_caught(high_side):
@@ -58,19 +130,99 @@ def test_swapped_edge_is_caught(high_side):
     assert not benchtest.agrees(swapped, high_side, CLOSE)
 
 
+# chain
+
+@pytest.mark.parametrize("figure", ["chain_on1_pct", "chain_on2_pct", "chain_on3_pct", "chain_on_error_pct"])
+def test_chain_on_against_held_levels(chain_on, figure):
+    measured = fixed()[figure]
+    assert benchtest.agrees(measured, chain_on[figure], CLOSE), f"{figure} {measured:g} against {chain_on[figure]:g}"
+
+
+@pytest.mark.parametrize("output", OUTPUTS)
+def test_chain_on_read_below_trip_is_caught(chain_on, output):
+    assert not benchtest.agrees(fixed()[f"chain_off{output}_pct"], chain_on[f"chain_on{output}_pct"], CLOSE)
+
+
+@pytest.mark.parametrize("figure", ["chain_off1_pct", "chain_off2_pct", "chain_off3_pct", "chain_off_pct"])
+def test_chain_off_against_held_levels(chain_off, figure):
+    measured = fixed(SLOW)[figure]
+    assert benchtest.agrees(measured, chain_off[figure], CLOSE), f"{figure} {measured:g} against {chain_off[figure]:g}"
+
+
+@pytest.mark.parametrize("output", OUTPUTS)
+def test_chain_off_read_above_trip_is_caught(chain_off, output):
+    assert not benchtest.agrees(fixed(SLOW)[f"chain_on{output}_pct"], chain_off[f"chain_off{output}_pct"], CLOSE)
+
+
+def test_chain_off_of_another_output_is_caught(chain_off):
+    assert not benchtest.agrees(fixed(SLOW)["chain_off2_pct"], chain_off["chain_off_pct"], CLOSE)
+
+
+def test_hand_share():
+    # 10.338 uA at OUT on a 10.055 uA unit
+    assert share_pct(10.338, 10.055) == pytest.approx(102.815, abs=0.001)
+
+
+# input diode
+
+def test_input_against_diode_alone(diode_mv):
+    measured = fixed()["input7_mv"]
+    assert benchtest.agrees(measured, diode_mv[7], CLOSE), f"input7_mv {measured:g} against {diode_mv[7]:g}"
+
+
+def test_input_at_three_units_is_caught(diode_mv):
+    # a bench that read input_mv at 3 units printed 448.59 mV
+    assert diode_mv[3] == pytest.approx(448.59, abs=0.5)
+    assert not benchtest.agrees(diode_mv[3], diode_mv[7], CLOSE)
+
+
+# trips
+
+@pytest.mark.parametrize("number", [1, 2])
+def test_trip_against_operating_points(distances, number):
+    below, above = around(distances, number, number)
+    assert rises_through(below, above), f"T{number} less REF {below:g} mV below trip{number}_pct, {above:g} mV above"
+
+
+@pytest.mark.parametrize("number, output", [(2, 1), (1, 2)])
+def test_trip_of_other_output_is_caught(distances, number, output):
+    assert not rises_through(*around(distances, number, output))
+
+
+def test_hand_bracket():
+    assert bracket(50) == pytest.approx((0.49, 0.51))
+    assert bracket(145.41) == pytest.approx((1.425018, 1.483182))
+
+
+@pytest.mark.parametrize("below, above, expected", [(-95.2, 92.9, True), (92.9, -95.2, False),
+                                                    (-95.2, -3.0, False), (3.0, 92.9, False), (0.0, 92.9, False)])
+def test_rising_crossing(below, above, expected):
+    assert rises_through(below, above) is expected
+
+
+# tolerances and decks
+
 @pytest.mark.parametrize("ratio, expected", [(1.0099, True), (1.0101, False), (0.9901, True), (0.9899, False)])
 def test_tolerance_edges(ratio, expected):
     assert benchtest.agrees(350.0 * ratio, 350.0, CLOSE) is expected
 
 
 def test_circuit_matches_bench():
-    assert circuit(DECK) == circuit(BENCH)
+    assert circuit(POINT) == circuit(BENCH)
 
 
-def test_fixture_is_current():
-    command = ["signoff", "sim", "signoff/skv.toml", "i2v_dc", "--corner", TYPICAL, "--schematic"]
-    result = subprocess.run(command, capture_output=True, text=True, timeout=600)
-    assert result.returncode in (0, 1), f"{' '.join(command)} failed:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}"
-    live = benchtest.read_sim(result.stdout, "i2v_dc")[TYPICAL]
-    for name in ("trip3_pct", "gap_mv", "ref_mv"):
-        assert benchtest.agrees(live[name], fixed()[name], SAME), f"{name}: {live[name]:g} now, {fixed()[name]:g} in {FIXTURE}"
+def test_chain_pairs_match_bench():
+    # the pairs and receivers as the bench has them, with IN on a held level in place of Tk
+    lines = {re.sub(r"^(Xthr\d) t(\d) ref", r"\1 in\2 ref", line) for line in circuit(BENCH)}
+    assert {line for line in lines if line.startswith(("Xthr", "Vout", "Xreceiver"))} <= circuit(CHAIN)
+
+
+def test_input_diode_matches_cell():
+    diode = re.search(r"^XM1 IN IN VDD VDD (.*)$", Path("cells/skv_i2v.spice").read_text(), flags=re.M)
+    assert diode, "no input diode XM1 in cells/skv_i2v.spice"
+    assert f"Xdiode in in supply supply {diode[1].strip()}" in circuit(INPUT)
+
+
+def test_other_parameter_fails(tmp_path):
+    with pytest.raises(AssertionError, match="sets input_ua"):
+        run(INPUT, TYPICAL, tmp_path, {"units": 7}, ["input_mv"])

@@ -17,7 +17,7 @@ def test_committed_schematics():
     assert violations(paths) == []
 
 
-@pytest.mark.parametrize("name", ["legal_ng", "legal_m"])
+@pytest.mark.parametrize("name", ["legal_ng", "legal_m", "fingers_rounding"])
 def test_legal_multiples(name):
     assert violations([case(name)]) == []
 
@@ -32,6 +32,7 @@ def test_legal_multiples(name):
     ("fingers_5nm_narrow", "XM1", "3.995 um by 4 um"),
     ("length_5nm_long", "XM1", "4 um by 4.005 um"),
     ("fingers_barely_wide", "XM1", "4.0025 um by 4 um"),
+    ("fingers_ppm_wide", "XM1", "4.000005 um by 4 um"),
     ("hierarchy", "XM1", "8 um by 4 um"),
 ])
 def test_wrong_fingers(name, instance, finger):
@@ -54,6 +55,7 @@ def test_garbled_file_fails(name):
 @pytest.mark.parametrize("name, message", [
     ("primitive", "SPICE primitive"),
     ("port_count", "has 2 nodes, and sink has 3 ports"),
+    ("three_nodes", "XM1 has 3 nodes, and sg13_lv_nmos takes 4"),
     ("twice", "defined twice"),
     ("no_fingers", "ng=0"),
     ("half_finger", "ng=2.5"),

@@ -1,3 +1,4 @@
+import re
 import tomllib
 from pathlib import Path
 
@@ -12,10 +13,18 @@ FIGURES = ["on_pct", "off_pct", "span_mv", "on_error_pct", "on_n_pct", "off_n_pc
            "tail3_mv", "tail7_mv"]
 RECEIVERS = {"": 0.81, "_n": 0.82, "3": 0.75, "7": 0.69}
 
+# each receiver node moves 0.1 V per volt of IN - REF, so that an operating point read on the wrong side shows
+RECEIVER_SLOPE = 0.1
+
 # OUT rises straight from 0 to 100% of a unit over 320 mV about REF, OUT_N falls the same way
 RISE = [(-0.16, 0), (0.16, 100)]
 FALL = [(-0.16, 100), (0.16, 0)]
 TAIL = [(-0.3, 0.30), (0.3, 0.56)]
+
+
+def rows():
+    return [row for path in ("signoff/skv.toml", "signoff/skv.limits.toml")
+            for row in tomllib.loads(Path(path).read_text()).get("spec", [])]
 
 
 def may_fail():
@@ -30,9 +39,10 @@ def table(points):
 
 
 def output(name, share):
-    """Receiver node at a fixed voltage, a 0 V source V<name> into the output and a sink of share % of a unit."""
+    """Receiver node that follows IN - REF, a 0 V source V<name> into the output and a sink of share % of a unit."""
     node = f"out{name}"
-    return (f"Vreceiver{name} receiver{name} 0 {RECEIVERS[name]}\nVout{name} receiver{name} {node} 0\n"
+    return (f"Breceiver{name} receiver{name} 0 V = {RECEIVERS[name]} + {RECEIVER_SLOPE} * v(in,ref)\n"
+            f"Vout{name} receiver{name} {node} 0\n"
             f"Bout{name} {node} 0 I = {UNIT / 100:.9g} * {table(share)}\n")
 
 
@@ -70,8 +80,10 @@ def test_span_either_side_of_its_limit(tmp_path, span):
 
 @pytest.mark.parametrize("level", [94.9, 95.1, 104.9, 105.1])
 def test_on_either_side_of_its_limits(tmp_path, level):
-    figures = run(tmp_path, out=[(-0.16, 0), (0.16, level)], out7=[(-0.16, 0), (0.16, level)])
+    rise = [(-0.16, 0), (0.16, level)]
+    figures = run(tmp_path, out=rise, out3=rise, out7=rise)
     assert figures["on_pct"] == pytest.approx(level, abs=1e-6)
+    assert figures["on3_pct"] == pytest.approx(level, abs=1e-6)
     assert figures["on7_pct"] == pytest.approx(level, abs=1e-6)
     assert figures["on_error_pct"] == pytest.approx(abs(level - 100), abs=1e-6)
 
@@ -96,9 +108,11 @@ def test_tail_move_is_greatest_less_least(tmp_path, low_side):
 
 
 def test_budget_voltages(tmp_path):
+    # OUT_N is read with IN 300 mV below REF, the other outputs 300 mV above it
     figures = run(tmp_path)
-    for name, figure in (("", "out_mv"), ("_n", "out_n_mv"), ("3", "out3_mv"), ("7", "out7_mv")):
-        assert figures[figure] == pytest.approx(RECEIVERS[name] * 1000, abs=1e-3)
+    for name, figure, side in (("", "out_mv", 1), ("_n", "out_n_mv", -1), ("3", "out3_mv", 1), ("7", "out7_mv", 1)):
+        expected = 1000 * (RECEIVERS[name] + RECEIVER_SLOPE * 0.3 * side)
+        assert figures[figure] == pytest.approx(expected, abs=1e-3), figure
     assert figures["tail3_mv"] == pytest.approx(560, abs=0.01)
     assert figures["tail7_mv"] == pytest.approx(560, abs=0.01)
 
@@ -140,6 +154,20 @@ def test_garbled_block_fails(tmp_path, old, new, says):
     garbled.write_text(text.replace(old, new))
     with pytest.raises(BenchError, match=says):
         measure(garbled, circuit(), tmp_path, FIGURES, may_fail=may_fail())
+
+
+def test_sweep_of_the_bench():
+    sweeps = re.findall(r"^dc\s+(.*)$", BENCH.read_text(), re.M)
+    assert [sweep.split() for sweep in sweeps] == [["Vin", "-0.45", "0.45", "0.001"]]
+
+
+def test_every_printed_figure_is_held():
+    # a figure that the bench prints and that no row holds is named here with the test that reads it
+    held = {row["figure"].split(".")[1] for row in rows() if row["figure"].startswith("thr_dc.")}
+    read_only = {"low", "high", "least", "most", "tail_low_mv", "tail_high_mv", "unit_ua", "out_n_mv", "out_mv",
+                 "out3_mv", "out7_mv", "tail3_mv", "tail7_mv"}
+    assert set(FIGURES) <= held | read_only
+    assert not held & read_only
 
 
 def test_bench_lets_only_the_crossings_fail():

@@ -1,5 +1,3 @@
-import subprocess
-
 import pytest
 
 from skarv import benchtest
@@ -12,7 +10,6 @@ BIAS_FIXTURE = "tests/fixtures/bias_dc_schematic.txt"
 
 # the tail current also holds the leak into OUT_N, 0.12% of a unit at the slow corner
 CLOSE = 0.02
-SAME = 0.002
 
 
 @pytest.fixture(scope="module")
@@ -38,27 +35,11 @@ def test_on_against_tail_current(tails, corner):
     assert benchtest.agrees(on, estimate(tails, corner), CLOSE), f"on_pct {on:g} against {estimate(tails, corner):g}"
 
 
-@pytest.mark.parametrize("scale", [0.5, 2.0])
-def test_factor_of_two_is_caught(tails, scale):
-    on = benchtest.read_sim_file(THR_FIXTURE, "thr_dc")[TYPICAL]["on_pct"]
-    assert not benchtest.agrees(on * scale, estimate(tails, TYPICAL), CLOSE)
-
-
 @pytest.mark.parametrize("corner", [TYPICAL, SLOW])
 def test_swapped_outputs_are_caught(tails, corner):
     # with OUT and OUT_N swapped the bench would read OUT_N's share as on_pct: its leak with IN above REF
     swapped = benchtest.read_sim_file(THR_FIXTURE, "thr_dc")[corner]["off_n_pct"]
     assert not benchtest.agrees(swapped, estimate(tails, corner), CLOSE)
-
-
-def test_fixture_is_current():
-    command = ["signoff", "sim", "signoff/skv.toml", "thr_dc", "--corner", TYPICAL, "--schematic"]
-    result = subprocess.run(command, capture_output=True, text=True, timeout=600)
-    assert result.returncode in (0, 1), f"{' '.join(command)} failed:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}"
-    live = benchtest.read_sim(result.stdout, "thr_dc")[TYPICAL]
-    fixed = benchtest.read_sim_file(THR_FIXTURE, "thr_dc")[TYPICAL]
-    for name in ("on_pct", "off_n_pct", "unit_ua"):
-        assert benchtest.agrees(live[name], fixed[name], SAME), f"{name}: {live[name]:g} now, {fixed[name]:g} in {THR_FIXTURE}"
 
 
 def test_hand_share():
@@ -69,10 +50,6 @@ def test_hand_share():
 @pytest.mark.parametrize("ratio, expected", [(1.0199, True), (1.0201, False), (0.9801, True), (0.9799, False)])
 def test_tolerance_edges(ratio, expected):
     assert benchtest.agrees(99.0 * ratio, 99.0, CLOSE) is expected
-
-
-def test_fixture_holds_both_corners():
-    assert set(benchtest.read_sim_file(THR_FIXTURE, "thr_dc")) == {TYPICAL, SLOW}
 
 
 def test_truncated_summary_line_fails():

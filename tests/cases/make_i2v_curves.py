@@ -1,74 +1,148 @@
 import sys
 from pathlib import Path
 
-STEP = 0.05
-POINTS = 71
+STEP = 0.01
+POINTS = 351
+SHORT = 20
 REF = 0.6
-
-# every level is clipped within 0.16 unit of its trip and every share within 0.1, so the
-# crossings and the figures at trip +- 0.3 unit are exact when read linearly between points
-SLOPE = 2.5
-RAMP = 0.2
+AWAY = 0.3
 NAMES = ["v-sweep", "v(t1)", "v(t2)", "v(t3)", "v(ref)", "share1", "share2", "share3"]
+
+# Each level runs at SLOPE through REF at its trip and at TILT beyond a knee, placed so that the level
+# lies exactly low below REF at trip - 0.3 unit and high above it at trip + 0.3. Each share ramps
+# between 0.1 unit either side of the trip and creeps on both sides, so that it is on at trip + 0.3
+# and off at trip - 0.3. The trips lie between points, and every point near trip +- 0.3 lies on a
+# straight piece, so the figures read linearly between points are exact.
+SLOPE = 2.5
+TILT = 0.08
+RAMP = 0.1
+ON_CREEP = 5.0
+OFF_CREEP = 0.05
+
 NOMINAL = {
-    "trips": (0.5, 1.5, 2.5),
+    "trips": (0.473, 1.527, 2.444),
     "lows": (0.4, 0.4, 0.4),
     "highs": (0.35, 0.35, 0.35),
     "ons": (101.5, 101.5, 101.5),
     "offs": (0.02, 0.02, 0.02),
     "falls": (None, None, None),
+    "bumps": (),
+    "points": POINTS,
+    "spoil": None,
 }
+
+# a bump is (output, first, last, distance): between first and last the level is pulled to that
+# distance from REF, on the side where it lies
 CASES = {
     "nominal": {},
-    "trip1_inside": {"trips": (0.41, 1.5, 2.5)},
-    "trip1_outside": {"trips": (0.39, 1.5, 2.5)},
+    "trip1_inside": {"trips": (0.41, 1.527, 2.444)},
+    "trip1_outside": {"trips": (0.39, 1.527, 2.444)},
     "t2_twice": {"falls": (None, 2.0, None)},
     "worst_on_t1": {"lows": (0.32, 0.38, 0.4), "highs": (0.34, 0.37, 0.39),
                     "ons": (96, 101, 102.5), "offs": (0.8, 0.1, 0.3)},
     "worst_on_t3": {"lows": (0.4, 0.38, 0.34), "highs": (0.39, 0.37, 0.32),
                     "ons": (99, 101, 104), "offs": (0.3, 0.1, 0.8)},
-    "trip3_late": {"trips": (0.5, 1.5, 3.3)},
-    "garbled": {},
-    "short_row": {},
+    "bump_below_t1": {"bumps": ((1, 0.04, 0.08, 0.25),)},
+    "dip_above_t3": {"bumps": ((3, 3.2, 3.25, 0.33),)},
+    "trip3_late": {"trips": (0.473, 1.527, 3.3)},
+    "garbled": {"spoil": "garbled"},
+    "short_row": {"spoil": "short_row"},
+    "t1_starts_high": {"trips": (-0.5, 1.527, 2.444), "falls": (0.1, None, None), "points": SHORT},
+    "nan": {"spoil": "nan", "points": SHORT},
+    "inf": {"spoil": "inf", "points": SHORT},
+    "scale_falls": {"spoil": "scale_falls", "points": SHORT},
+    "scale_repeats": {"spoil": "scale_repeats", "points": SHORT},
+    "no_share2": {"spoil": "no_share2", "points": SHORT},
+    "scale_name": {"spoil": "scale_name", "points": SHORT},
+    "empty": {"spoil": "empty"},
+    "comments_only": {"spoil": "comments_only"},
 }
-SPOILED_ROW = 30
-
-
-def clip(value, low, high):
-    return min(max(value, low), high)
+SPOILED_ROW = 12
 
 
 def level(x, trip, low, high, fall):
-    rise = clip(SLOPE * (x - trip), -low, high)
-    if fall is not None:
-        rise = min(rise, clip(SLOPE * (fall - x), -low, high))
+    """REF plus a rise that turns from SLOPE to TILT at a knee on either side of the trip."""
+    distance = x - trip
+    below_knee = (low - TILT * AWAY) / (1 - TILT / SLOPE)
+    above_knee = (high - TILT * AWAY) / (1 - TILT / SLOPE)
+    if SLOPE * distance < -below_knee:
+        rise = -below_knee + TILT * (distance + below_knee / SLOPE)
+    elif SLOPE * distance > above_knee:
+        rise = above_knee + TILT * (distance - above_knee / SLOPE)
+    else:
+        rise = SLOPE * distance
+    if fall is not None and x > fall:
+        rise = min(rise, SLOPE * (fall - x))
     return REF + rise
 
 
 def share(x, trip, on, off):
-    return off + (on - off) * clip((x - trip) / RAMP + 0.5, 0, 1)
+    distance = x - trip
+
+    def off_side(place):
+        return max(off + OFF_CREEP * (place + AWAY), 0.0)
+
+    def on_side(place):
+        return on + ON_CREEP * (place - AWAY)
+
+    if distance <= -RAMP:
+        return off_side(distance)
+    if distance >= RAMP:
+        return on_side(distance)
+    start, end = off_side(-RAMP), on_side(RAMP)
+    return start + (end - start) * (distance + RAMP) / (2 * RAMP)
 
 
-def rows(case):
-    values = {**NOMINAL, **case}
+def bumped(x, value, number, bumps):
+    for output, first, last, distance in bumps:
+        if output == number and first <= x <= last:
+            value = REF - distance if value < REF else REF + distance
+    return value
+
+
+def rows(values):
     outputs = list(zip(values["trips"], values["lows"], values["highs"], values["falls"]))
     chain = list(zip(values["trips"], values["ons"], values["offs"]))
     table = []
-    for index in range(POINTS):
+    for index in range(values["points"]):
         x = round(index * STEP, 2)
-        row = [x, *(level(x, *output) for output in outputs), REF, *(share(x, *pair) for pair in chain)]
-        table.append([f"{value:.6g}" for value in row])
+        levels = [bumped(x, level(x, *output), number, values["bumps"]) for number, output in enumerate(outputs, 1)]
+        row = [x, *levels, REF, *(share(x, *pair) for pair in chain)]
+        table.append([f"{value:.9g}" for value in row])
+    return table
+
+
+def spoiled(table, spoil):
+    names, body = table[0], table[1:]
+    if spoil == "garbled":
+        body[SPOILED_ROW][4] = "0.6x"
+    elif spoil == "short_row":
+        body[SPOILED_ROW].pop()
+    elif spoil in ("nan", "inf"):
+        body[SPOILED_ROW][2] = spoil
+    elif spoil == "scale_falls":
+        body[SPOILED_ROW][0] = f"{float(body[SPOILED_ROW - 1][0]) - STEP / 2:.9g}"
+    elif spoil == "scale_repeats":
+        body[SPOILED_ROW][0] = body[SPOILED_ROW - 1][0]
+    elif spoil == "no_share2":
+        index = names.index("share2")
+        for row in table:
+            del row[index]
+    elif spoil == "scale_name":
+        names[0] = "v(units)"
     return table
 
 
 def text(name):
-    table = [NAMES.copy(), *rows(CASES[name])]
-    if name == "garbled":
-        table[SPOILED_ROW][4] = "0.6x"
-    if name == "short_row":
-        table[SPOILED_ROW].pop()
-    lines = [" ".join(f"{word:>8}" for word in row) for row in table]
-    return "\n".join([f"# generated by tests/cases/make_i2v_curves.py, case {name}", *lines]) + "\n"
+    values = {**NOMINAL, **CASES[name]}
+    title = f"# generated by tests/cases/make_i2v_curves.py, case {name}"
+    if values["spoil"] == "empty":
+        return ""
+    if values["spoil"] == "comments_only":
+        return title + "\n"
+    table = spoiled([NAMES.copy(), *rows(values)], values["spoil"])
+    lines = [" ".join(f"{word:>11}" for word in row) for row in table]
+    return "\n".join([title, *lines]) + "\n"
 
 
 def main(folder):

@@ -1,4 +1,4 @@
-skv_i2v T3 against REF at one input in units, each Tk driving an skv_thr on the cell's REF
+skv_i2v T1 to T3 against REF at one input in units, each Tk driving an skv_thr on the cell's REF
 
 * tests/test_i2v_second.py rewrites this line with the input that it needs
 .param units=2.74
@@ -28,8 +28,10 @@ Xreceiver3_n out3_n out3_n supply supply sg13_lv_pmos w=32u l=0.5u ng=16
 
 .control
 op
-let distance_mv = 1000 * (v(t3) - v(ref))
-print distance_mv
+let t1_mv = 1000 * (v(t1) - v(ref))
+let t2_mv = 1000 * (v(t2) - v(ref))
+let t3_mv = 1000 * (v(t3) - v(ref))
+print t1_mv t2_mv t3_mv
 .endc
 
 .end

@@ -1,0 +1,46 @@
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from skarv import benchtest
+from skarv.kit import CORNERS
+
+BENCHES = ["bias_dc", "thr_dc", "i2v_dc"]
+
+# signoff sim prints five significant figures, and a re-run on the same schematic prints the same digits
+SAME = 2e-4
+
+
+def fixture(bench):
+    return Path(f"tests/fixtures/{bench}_schematic.txt")
+
+
+@pytest.fixture(scope="module")
+def live():
+    found = {}
+    for bench in BENCHES:
+        command = ["signoff", "sim", "signoff/skv.toml", bench, "--schematic"]
+        result = subprocess.run(command, capture_output=True, text=True, timeout=600)
+
+        # exit code 1 is a missed row, whose figures are still compared
+        assert result.returncode in (0, 1), f"{' '.join(command)} failed:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}"
+        found[bench] = benchtest.read_sim(result.stdout, bench)
+    return found
+
+
+@pytest.mark.parametrize("bench", BENCHES)
+def test_fixture_holds_every_locked_corner(bench):
+    assert set(benchtest.read_sim_file(fixture(bench), bench)) == set(CORNERS)
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+@pytest.mark.parametrize("bench", BENCHES)
+def test_fixture_is_current(live, bench, corner):
+    fixed = benchtest.read_sim_file(fixture(bench), bench)[corner]
+    now = live[bench][corner]
+    assert now.keys() == fixed.keys(), f"{bench} at {corner} prints {sorted(now.keys() ^ fixed.keys())} differently"
+    changed = [f"{name}: {now[name]:g} now, {fixed[name]:g} in {fixture(bench)}" for name in fixed
+               if now[name] != pytest.approx(fixed[name], rel=SAME)]
+    assert not changed, f"{bench} at {corner}: " + "; ".join(changed)
+

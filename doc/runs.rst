@@ -41,6 +41,13 @@ the first run built. The budget of CI is 60 minutes on two cores.
      - 68 s
      - 105 s
      - 31 s
+   * - f2aa73d
+     - venv, 385 tests (every committed ``signoff sim`` output run again at both corners, and the
+       second methods of the ``i2v_dc`` figures), the same five cells built and extracted,
+       sign-off with four faults, ending in SIGNOFF OPEN
+     - 103 s
+     - 137 s
+     - 44 s
 
 The sign-off runs its checks side by side. In the two-core run of 44a0fce the longest were spec
 (29 s), logic (26 s), drc (24 s), abutment (23 s) and faults (21 s), and pytest took 13 s. In the
@@ -48,4 +55,5 @@ two-core run of af6c3ac they were logic (21 s), spec (20 s), drc (16 s) and abut
 took 5 s and pytest 8 s. In the two-core run of d28b510 they were logic (26 s),
 spec (26 s), drc (22 s) and abutment (17 s), faults took 8 s and pytest 13 s. In the two-core run of
 22d58d1 they were spec (47 s), logic (42 s), abutment (39 s) and drc (28 s), faults took 21 s and
-pytest 22 s.
+pytest 22 s. In the two-core run of f2aa73d they were spec (60 s), logic (56 s), abutment
+(50 s) and drc (23 s), faults took 25 s and pytest 35 s.

@@ -1439,9 +1439,8 @@ decks in ``benches/second/``, run with ngspice on the kit's models and on the ce
 - ``i2v_input.sp`` is the input diode alone, an ``sg13_lv_pmos`` of w=32u l=0.5u ng=16 as XM1,
   sourcing 7 times ``bias_dc.unit_ua``.
 
-Tests check that the circuit of ``i2v_point.sp`` is the bench's, that the
-pairs and receivers of ``i2v_chain.sp`` are the bench's, and that the diode of ``i2v_input.sp``
-is XM1 of the cell.
+Tests check that the circuit of ``i2v_point.sp`` is the bench's, that the pairs and receivers of
+``i2v_chain.sp`` are the bench's, and that the diode of ``i2v_input.sp`` is XM1 of the cell.
 
 .. list-table::
    :header-rows: 1
@@ -1512,15 +1511,17 @@ Each tolerance fails a bench figure that is half or twice its value. The tests a
 comparisons fail a gap read on the wrong side of the trip (REF less T3 at trip3 - 0.3 unit,
 395.7 mV), an on current read 0.3 unit below the trip and an off current read 0.3 unit above it,
 T2's off current taken for the greatest (0.013955%), an input voltage read at 3 units
-(448.59 mV), and a trip of T2 taken for T1's or the reverse. The planted fault
-``tests/faults/i2v_replica_half.patch`` moves the schematic's ``trip1_pct`` to 95.48, where T1 lies
-above REF at both ends of the bracket. The values of the first two rows are those of the tests at
-commit 1f3ab04, and the others those of the cells at commit f6262e1.
+(448.59 mV), and a trip of T2 taken for T1's or the reverse. A fixture printed by a cell with the
+planted fault ``tests/faults/i2v_replica_half.patch`` reads ``trip1_pct`` 95.48, and the cell as
+it stands lies above REF at both ends of that bracket. With the fault in the cell as well, the
+second deck follows the cell and agrees, and the fault is caught by the fixture test below and by
+the row ``i2v_trip1``. The values of the first two rows are those of the tests at commit 1f3ab04,
+and the others those of the cells at commit f6262e1.
 
 The committed outputs of ``bias_dc``, ``thr_dc`` and ``i2v_dc`` are themselves held by
 ``tests/test_fixtures.py``. It runs each bench again with ``signoff sim --schematic`` at both
-corners and fails when any figure differs from the fixture by more than 2 parts in 10,000, so a
-comparison above can never rest on a stale figure.
+corners and fails when any figure differs from the fixture by more than 2 parts in 10,000, so the
+comparisons above read the figures that the current schematics print.
 
 Rules for cells not drawn yet
 -----------------------------

@@ -43,4 +43,3 @@ def test_fixture_is_current(live, bench, corner):
     changed = [f"{name}: {now[name]:g} now, {fixed[name]:g} in {fixture(bench)}" for name in fixed
                if now[name] != pytest.approx(fixed[name], rel=SAME)]
     assert not changed, f"{bench} at {corner}: " + "; ".join(changed)
-

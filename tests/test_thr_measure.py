@@ -162,7 +162,7 @@ def test_sweep_of_the_bench():
 
 
 def test_every_printed_figure_is_held():
-    # a figure that the bench prints and that no row holds is named here with the test that reads it
+    # figures that no row holds: steps of a held figure, or values that the tests above read
     held = {row["figure"].split(".")[1] for row in rows() if row["figure"].startswith("thr_dc.")}
     read_only = {"low", "high", "least", "most", "tail_low_mv", "tail_high_mv", "unit_ua", "out_n_mv", "out_mv",
                  "out3_mv", "out7_mv", "tail3_mv", "tail7_mv"}

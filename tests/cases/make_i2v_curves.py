@@ -8,11 +8,9 @@ REF = 0.6
 AWAY = 0.3
 NAMES = ["v-sweep", "v(t1)", "v(t2)", "v(t3)", "v(ref)", "share1", "share2", "share3"]
 
-# Each level runs at SLOPE through REF at its trip and at TILT beyond a knee, placed so that the level
-# lies exactly low below REF at trip - 0.3 unit and high above it at trip + 0.3. Each share ramps
-# between 0.1 unit either side of the trip and creeps on both sides, so that it is on at trip + 0.3
-# and off at trip - 0.3. The trips lie between points, and every point near trip +- 0.3 lies on a
-# straight piece, so the figures read linearly between points are exact.
+# each level crosses REF at SLOPE and turns to TILT at a knee, placed so that it lies exactly its low
+# below REF at trip - 0.3 unit and its high above REF at trip + 0.3. Every point near trip +- 0.3 sits
+# on a straight piece, so the figures read between points are exact although the trips lie between them.
 SLOPE = 2.5
 TILT = 0.08
 RAMP = 0.1

@@ -90,8 +90,10 @@ def agrees(measured, estimate, tolerance=0.10):
 # output of 'signoff sim'
 
 def read_sim_line(line):
-    """(bench, corner, {figure: value}) of one summary line that 'signoff sim' prints."""
-    found = re.fullmatch(r"(\w+) (\w+): (\w+=[-+.\deE]+(?:, \w+=[-+.\deE]+)*)", line.strip())
+    """(bench, corner, {figure: value}) of one summary line that 'signoff sim' prints.
+
+    A run at other conditions than the corner's own keeps them in its corner, as in 'typ_1p20V_25C temp=-40.0'."""
+    found = re.fullmatch(r"(\w+) (\w+(?: \w+=[-+.\deE]+)*): (\w+=[-+.\deE]+(?:, \w+=[-+.\deE]+)*)", line.strip())
     if not found:
         raise ValueError(f"not a signoff sim summary line: {line.strip()[:80]!r}")
     figures = {}

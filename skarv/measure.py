@@ -118,13 +118,14 @@ def least_gap(path=LIMITS):
 def i2v(curve, away=AWAY, gap=None):
     """The figures of i2v_dc from its curves: trips in % of a unit, levels and gap in mV, and the chain.
 
-    away is in units of the input and gap in V. The window is where REF keeps that gap from every level."""
+    away is in units of the input and gap in V. The window is where REF keeps that gap from every level. The chain
+    is read at away from each trip, and its whole figures over every input at least away from it."""
     gap = least_gap() if gap is None else gap
     scale, ref = curve["units"], curve["v(ref)"]
     coarsest = max(later - earlier for earlier, later in zip(scale, scale[1:]))
     if coarsest > STEP * (1 + 1e-6):
         raise CurveError(f"the sweep steps by up to {coarsest:g} unit, coarser than {STEP:g}")
-    figures, lows, highs, distance, ons, offs = {}, [], [], [], [], []
+    figures, lows, highs, distance, ons, offs, whole_ons, whole_offs = {}, [], [], [], [], [], [], []
     for number, (name, share) in enumerate(zip(OUTPUTS, SHARES), 1):
         output = curve[f"v({name})"]
         point = trip(scale, output, ref, name.upper())
@@ -144,11 +145,19 @@ def i2v(curve, away=AWAY, gap=None):
         offs.append(at(scale, curve[share], point - away))
         figures[f"chain_on{number}_pct"] = ons[-1]
         figures[f"chain_off{number}_pct"] = offs[-1]
+
+        # the same pair over the whole sweep on either side
+        on_side = [value for place, value in zip(scale, curve[share]) if place >= point + away]
+        off_side = [value for place, value in zip(scale, curve[share]) if place <= point - away]
+        whole_ons.append(max(abs(value - 100) for value in on_side + [ons[-1]]))
+        whole_offs.append(max(abs(value) for value in off_side + [offs[-1]]))
     figures["gap_mv"] = 1000 * min(distance)
     figures["window_low_mv"] = 1000 * (max(lows) + gap)
     figures["window_high_mv"] = 1000 * (min(highs) - gap)
     figures["chain_on_error_pct"] = max(abs(on - 100) for on in ons)
     figures["chain_off_pct"] = max(abs(off) for off in offs)
+    figures["whole_on_error_pct"] = max(whole_ons)
+    figures["whole_off_pct"] = max(whole_offs)
     return figures
 
 

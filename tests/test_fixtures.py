@@ -20,7 +20,7 @@ def fixture(bench):
 def live():
     found = {}
     for bench in BENCHES:
-        command = ["signoff", "sim", "signoff/skv.toml", bench, "--schematic"]
+        command = ["signoff", "sim", "signoff/skv.toml", bench, "--schematic", "--samples", "0"]
         result = subprocess.run(command, capture_output=True, text=True, timeout=600)
 
         # exit code 1 is a missed row, whose figures are still compared
@@ -31,15 +31,20 @@ def live():
 
 @pytest.mark.parametrize("bench", BENCHES)
 def test_fixture_holds_every_locked_corner(bench):
-    assert set(benchtest.read_sim_file(fixture(bench), bench)) == set(CORNERS)
+    assert set(CORNERS) <= set(benchtest.read_sim_file(fixture(bench), bench))
 
 
-@pytest.mark.parametrize("corner", sorted(CORNERS))
 @pytest.mark.parametrize("bench", BENCHES)
-def test_fixture_is_current(live, bench, corner):
-    fixed = benchtest.read_sim_file(fixture(bench), bench)[corner]
-    now = live[bench][corner]
-    assert now.keys() == fixed.keys(), f"{bench} at {corner} prints {sorted(now.keys() ^ fixed.keys())} differently"
-    changed = [f"{name}: {now[name]:g} now, {fixed[name]:g} in {fixture(bench)}" for name in fixed
-               if now[name] != pytest.approx(fixed[name], rel=SAME)]
-    assert not changed, f"{bench} at {corner}: " + "; ".join(changed)
+def test_fixture_holds_every_run(live, bench):
+    assert set(live[bench]) == set(benchtest.read_sim_file(fixture(bench), bench))
+
+
+@pytest.mark.parametrize("bench", BENCHES)
+def test_fixture_is_current(live, bench):
+    changed = []
+    for run, fixed in benchtest.read_sim_file(fixture(bench), bench).items():
+        now = live[bench].get(run, {})
+        assert now.keys() == fixed.keys(), f"{bench} at {run} prints {sorted(now.keys() ^ fixed.keys())} differently"
+        changed += [f"{run} {name}: {now[name]:g} now, {fixed[name]:g} in {fixture(bench)}" for name in fixed
+                    if now[name] != pytest.approx(fixed[name], rel=SAME)]
+    assert not changed, f"{bench}: " + "; ".join(changed)

@@ -33,7 +33,8 @@ NOMINAL = {"trip1_pct": 47.3, "trip2_pct": 152.7, "trip3_pct": 244.4, "gap_mv": 
            "window_high_mv": 650, "chain_on_error_pct": 1.5, "chain_off_pct": 0.02,
            **{f"low{number}_mv": 200 for number in (1, 2, 3)}, **{f"high{number}_mv": 950 for number in (1, 2, 3)},
            **{f"chain_on{number}_pct": 101.5 for number in (1, 2, 3)},
-           **{f"chain_off{number}_pct": 0.02 for number in (1, 2, 3)}}
+           **{f"chain_off{number}_pct": 0.02 for number in (1, 2, 3)}, "whole_on_error_pct": 4.0,
+           "whole_off_pct": 0.02}
 EXACT = 1e-6
 
 
@@ -43,6 +44,11 @@ def case(name):
 
 def locked(name):
     rows = tomllib.loads(Path("signoff/skv.limits.toml").read_text())["spec"]
+    return next(row for row in rows if row["name"] == name)
+
+
+def project(name):
+    rows = tomllib.loads(Path("signoff/skv.toml").read_text())["spec"]
     return next(row for row in rows if row["name"] == name)
 
 
@@ -84,6 +90,38 @@ def test_worst_of_unequal_figures(name, expected):
     figures = i2v(read_curve(case(name)))
     for figure, value in expected.items():
         assert figures[figure] == pytest.approx(value, abs=EXACT), figure
+
+
+# a pair pulled far from its trip shows in the whole figures only; the worst lies on T1 in one case and on T3
+# in the other, once as a dip and once as a rise
+@pytest.mark.parametrize("name, on, off", [("whole_worst_t1", 7, 0.7), ("whole_worst_t3", 8, 0.9)])
+def test_whole_sweep_takes_the_worst_pair(name, on, off):
+    figures = i2v(read_curve(case(name)))
+    assert figures["whole_on_error_pct"] == pytest.approx(on, abs=EXACT)
+    assert figures["whole_off_pct"] == pytest.approx(off, abs=EXACT)
+    assert figures["chain_on_error_pct"] == pytest.approx(1.5, abs=EXACT)
+    assert figures["chain_off_pct"] == pytest.approx(0.02, abs=EXACT)
+
+
+# T2 trips at 1.527: the points 1.82 and 1.23 lie just outside its ranges and enter only through the edges
+# read between points, while 1.81 and 1.24 lie further out and do not enter at all
+@pytest.mark.parametrize("name, on, off", [("whole_edges_t2", 7.0605, 2.105895), ("whole_inside_t2", 4, 0.02)])
+def test_whole_sweep_ranges(name, on, off):
+    figures = i2v(read_curve(case(name)))
+    assert figures["whole_on_error_pct"] == pytest.approx(on, abs=1e-6)
+    assert figures["whole_off_pct"] == pytest.approx(off, abs=1e-6)
+
+
+@pytest.mark.parametrize("name, figure, value, row, inside", [
+    ("whole_on_past", "whole_on_error_pct", 3.01, "i2v_chain_on_whole", False),
+    ("whole_on_within", "whole_on_error_pct", 2.99, "i2v_chain_on_whole", True),
+    ("whole_off_past", "whole_off_pct", 1.01, "i2v_chain_off_whole", False),
+    ("whole_off_within", "whole_off_pct", 0.99, "i2v_chain_off_whole", True),
+])
+def test_whole_sweep_either_side_of_its_limit(name, figure, value, row, inside):
+    measured = i2v(read_curve(case(name)))[figure]
+    assert measured == pytest.approx(value, abs=1e-9)
+    assert (measured <= project(row)["max"]) is inside
 
 
 def test_distances_either_side():
@@ -178,9 +216,9 @@ def test_off_share_counts_by_size():
 
 
 def test_trip3_read_by_hand():
-    below = 5.9761278936e-01 - 6.1206920914e-01
-    above = 6.1213685828e-01 - 6.1206921088e-01
-    crossing = 2.43 + 0.01 * below / (below - above)
+    below = 5.8153166555e-01 - 5.9658926985e-01
+    above = 6.0644820164e-01 - 5.9658926883e-01
+    crossing = 2.48 + 0.01 * below / (below - above)
 
     curve = read_curve(case("dc_typ_trip3"))
     assert trip(curve["units"], curve["v(t3)"], curve["v(ref)"]) == pytest.approx(crossing, abs=1e-4)

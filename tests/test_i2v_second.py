@@ -63,9 +63,10 @@ def circuit(path):
 
 
 @pytest.fixture(scope="module")
-def high_side(tmp_path_factory):
-    units = fixed()["trip3_pct"] / 100 + AWAY
-    return run(POINT, TYPICAL, tmp_path_factory.mktemp("gap"), {"units": units}, ["t3_mv"])["t3_mv"]
+def low_side(tmp_path_factory):
+    """REF less T3 at trip3 - 0.3 unit, where the least distance lies at the typical corner."""
+    units = fixed()["trip3_pct"] / 100 - AWAY
+    return -run(POINT, TYPICAL, tmp_path_factory.mktemp("gap"), {"units": units}, ["t3_mv"])["t3_mv"]
 
 
 def chain(folder, corner, side):
@@ -96,7 +97,8 @@ def chain_off(tmp_path_factory):
 @pytest.fixture(scope="module")
 def diode_mv(tmp_path_factory):
     """Source-gate voltage of the input diode alone at 7 and at 3 units of the bias bench."""
-    return {units: run(INPUT, TYPICAL, tmp_path_factory.mktemp("input"), {"input_ua": units * unit_ua(TYPICAL)},
+    unit = unit_ua(TYPICAL)
+    return {units: run(INPUT, TYPICAL, tmp_path_factory.mktemp("input"), {"input_ua": units * unit, "mirror_ua": unit},
                        ["input_mv"])["input_mv"] for units in (7, 3)}
 
 
@@ -118,16 +120,16 @@ def around(distances, number, output):
 
 # gap
 
-def test_gap_against_second_run(high_side):
+def test_gap_against_second_run(low_side):
     gap = fixed()["gap_mv"]
-    assert benchtest.agrees(gap, high_side, CLOSE), f"gap_mv {gap:g} against {high_side:g}"
+    assert benchtest.agrees(gap, low_side, CLOSE), f"gap_mv {gap:g} against {low_side:g}"
 
 
-def test_swapped_edge_is_caught(high_side):
-    # a gap read on T3's low side instead: REF less T3 at trip3 - 0.3 unit
-    swapped = fixed()["ref_mv"] - fixed()["low3_mv"]
-    assert swapped == pytest.approx(395.7, abs=0.1)
-    assert not benchtest.agrees(swapped, high_side, CLOSE)
+def test_swapped_edge_is_caught(low_side):
+    # a gap read on T3's high side instead: T3 less REF at trip3 + 0.3 unit
+    swapped = fixed()["high3_mv"] - fixed()["ref_mv"]
+    assert swapped == pytest.approx(431.3, abs=0.1)
+    assert not benchtest.agrees(swapped, low_side, CLOSE)
 
 
 # chain
@@ -171,8 +173,8 @@ def test_input_against_diode_alone(diode_mv):
 
 
 def test_input_at_three_units_is_caught(diode_mv):
-    # a bench that read input_mv at 3 units printed 448.59 mV
-    assert diode_mv[3] == pytest.approx(448.59, abs=0.5)
+    # a bench that read input_mv at 3 units printed 452.46 mV
+    assert diode_mv[3] == pytest.approx(452.46, abs=0.5)
     assert not benchtest.agrees(diode_mv[3], diode_mv[7], CLOSE)
 
 
@@ -217,10 +219,15 @@ def test_chain_pairs_match_bench():
     assert {line for line in lines if line.startswith(("Xthr", "Vout", "Xreceiver"))} <= circuit(CHAIN)
 
 
-def test_input_diode_matches_cell():
-    diode = re.search(r"^XM1 IN IN VDD VDD (.*)$", Path("cells/skv_i2v.spice").read_text(), flags=re.M)
-    assert diode, "no input diode XM1 in cells/skv_i2v.spice"
-    assert f"Xdiode in in supply supply {diode[1].strip()}" in circuit(INPUT)
+@pytest.mark.parametrize("device, cell, deck", [
+    ("diode", r"XM1 drain0 IN VDD VDD", "Xdiode drain in supply supply"),
+    ("cascode", r"XM17 IN mirror drain0 VDD", "Xcascode in mirror drain supply"),
+    ("mirror", r"XM14 mirror mirror VDD VDD", "Xmirror mirror mirror supply supply"),
+])
+def test_input_diode_matches_cell(device, cell, deck):
+    found = re.search(rf"^{cell} (.*)$", Path("cells/skv_i2v.spice").read_text(), flags=re.M)
+    assert found, f"no {device} in cells/skv_i2v.spice"
+    assert f"{deck} {found[1].strip()}" in circuit(INPUT)
 
 
 def test_other_parameter_fails(tmp_path):

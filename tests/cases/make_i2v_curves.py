@@ -15,6 +15,7 @@ SLOPE = 2.5
 TILT = 0.08
 RAMP = 0.1
 ON_CREEP = 5.0
+ON_REACH = 0.5
 OFF_CREEP = 0.05
 
 NOMINAL = {
@@ -25,12 +26,14 @@ NOMINAL = {
     "offs": (0.02, 0.02, 0.02),
     "falls": (None, None, None),
     "bumps": (),
+    "pulls": (),
     "points": POINTS,
     "spoil": None,
 }
 
 # a bump is (output, first, last, distance): between first and last the level is pulled to that
-# distance from REF, on the side where it lies
+# distance from REF, on the side where it lies. A pull is (pair, first, last, share): between first
+# and last that pair's OUT current is set to share.
 CASES = {
     "nominal": {},
     "trip1_inside": {"trips": (0.41, 1.527, 2.444)},
@@ -42,6 +45,16 @@ CASES = {
                     "ons": (99, 101, 104), "offs": (0.3, 0.1, 0.8)},
     "bump_below_t1": {"bumps": ((1, 0.04, 0.08, 0.25),)},
     "dip_above_t3": {"bumps": ((3, 3.2, 3.25, 0.33),)},
+    "whole_worst_t1": {"pulls": ((1, 2.0, 2.05, 93.0), (3, 3.2, 3.25, 105.0), (1, 0.05, 0.08, 0.7),
+                                 (3, 1.0, 1.02, 0.4))},
+    "whole_worst_t3": {"pulls": ((1, 2.0, 2.05, 95.0), (3, 3.2, 3.25, 108.0), (1, 0.05, 0.08, 0.3),
+                                 (3, 1.0, 1.02, 0.9))},
+    "whole_edges_t2": {"pulls": ((2, 1.82, 1.82, 120.0), (2, 1.23, 1.23, 3.0))},
+    "whole_inside_t2": {"pulls": ((2, 1.81, 1.81, 120.0), (2, 1.24, 1.24, 3.0))},
+    "whole_on_past": {"ons": (98, 98, 98), "pulls": ((2, 3.0, 3.0, 96.99),)},
+    "whole_on_within": {"ons": (98, 98, 98), "pulls": ((2, 3.0, 3.0, 97.01),)},
+    "whole_off_past": {"pulls": ((2, 0.5, 0.5, 1.01),)},
+    "whole_off_within": {"pulls": ((2, 0.5, 0.5, 0.99),)},
     "trip3_late": {"trips": (0.473, 1.527, 3.3)},
     "garbled": {"spoil": "garbled"},
     "short_row": {"spoil": "short_row"},
@@ -81,7 +94,7 @@ def share(x, trip, on, off):
         return max(off + OFF_CREEP * (place + AWAY), 0.0)
 
     def on_side(place):
-        return on + ON_CREEP * (place - AWAY)
+        return on + ON_CREEP * min(place - AWAY, ON_REACH)
 
     if distance <= -RAMP:
         return off_side(distance)
@@ -98,6 +111,13 @@ def bumped(x, value, number, bumps):
     return value
 
 
+def pulled(x, value, number, pulls):
+    for pair, first, last, share in pulls:
+        if pair == number and first <= x <= last:
+            value = share
+    return value
+
+
 def rows(values):
     outputs = list(zip(values["trips"], values["lows"], values["highs"], values["falls"]))
     chain = list(zip(values["trips"], values["ons"], values["offs"]))
@@ -105,7 +125,8 @@ def rows(values):
     for index in range(values["points"]):
         x = round(index * STEP, 2)
         levels = [bumped(x, level(x, *output), number, values["bumps"]) for number, output in enumerate(outputs, 1)]
-        row = [x, *levels, REF, *(share(x, *pair) for pair in chain)]
+        shares = [pulled(x, share(x, *pair), number, values["pulls"]) for number, pair in enumerate(chain, 1)]
+        row = [x, *levels, REF, *shares]
         table.append([f"{value:.9g}" for value in row])
     return table
 

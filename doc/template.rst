@@ -231,21 +231,34 @@ a row to the table.
    * - ``rppd_w05_l17p5``
      - ``rppd``
      - w 0.5, l 17.5, bar 0 (``skv_bias`` XR1 to XR5)
-   * - ``nmos_w4_l05_nf8``
+   * - ``nmos_w4_l05_nf24``
      - ``sg13_lv_nmos``
-     - w 4, l 0.5, nf 8, gate contacts above (``skv_thr`` XM1, XM2)
+     - w 4, l 0.5, nf 24, gate contacts above (``skv_thr`` XM1, XM4 and XM2, eight fingers each)
+   * - ``nmos_w2_l05``
+     - ``sg13_lv_nmos``
+     - w 2, l 0.5, gate contacts above (``skv_thr`` XM9)
+   * - ``pmos_w2_l05_nf2``
+     - ``sg13_lv_pmos``
+     - w 2, l 0.5, nf 2, gate contacts below (``skv_thr`` XM7)
    * - ``nmos_w4_l4_nf3``
      - ``sg13_lv_nmos``
-     - w 4, l 4, nf 3, gate contacts above (``skv_i2v`` XM5, XM6 and XM13, and XM7 to XM9)
-   * - ``nmos_w4_l2_nf4``
-     - ``sg13_lv_nmos``
-     - w 4, l 2, nf 4, gate contacts above (``skv_i2v`` XM16, XM17)
+     - w 4, l 4, nf 3, gate contacts above (``skv_i2v`` XM5, XM6 and XM13, and XM7 to XM9;
+       ``skv_thr`` XM3, XM5 and XM6)
    * - ``pmos_w2_l05_nf8``
      - ``sg13_lv_pmos``
      - w 2, l 0.5, nf 8, gate contacts below (``skv_i2v`` XM1 to XM4, two for each)
+   * - ``pmos_w2_l05_nf8_gate_above``
+     - ``sg13_lv_pmos``
+     - w 2, l 0.5, nf 8, gate contacts above (``skv_i2v`` XM17 to XM20, the cascodes)
    * - ``pmos_w2_l05_nf4``
      - ``sg13_lv_pmos``
-     - w 2, l 0.5, nf 4, gate contacts below (``skv_i2v`` XM14, XM15)
+     - w 2, l 0.5, nf 4, gate contacts below (``skv_thr`` XM8)
+   * - ``pmos_w2_l15``
+     - ``sg13_lv_pmos``
+     - w 2, l 1.5, gate contacts below (``skv_i2v`` XM14, XM15)
+   * - ``pmos_w2_l06_nf3``
+     - ``sg13_lv_pmos``
+     - w 2, l 0.6, nf 3, gate contacts below (``skv_i2v`` XM16)
 
 Guard rings are off, because the tap rows tie the wells. Vias are off, so a device brings only
 Metal1 and leaves Metal2 to the pins and the wiring of the cell. The generators draw a device

@@ -1,31 +1,36 @@
 from skarv import template
-from skarv.draw import VIA_ENCLOSURE, VIA_SIZE, Cell, outline
+from skarv.draw import VIA_ENCLOSURE, VIA_SIZE, Cell, outline, unplaced
 
-SITES = 148
+SITES = 206
 PAD = VIA_SIZE / 2 + VIA_ENCLOSURE
 WIRE = 0.20
 STRIP = 0.26
 OVERLAP = 0.05
 METAL1_SPACING = 0.18
-PIN_TOP = 9.50
 
 # Activ to Activ, wide enough for via pads on facing strips (M2.b)
 NMOS_GAP = 0.30
-PMOS_GAP = 0.48
+# the least Activ spacing (Act.b), which still leaves 0.22 between the via pads of facing strips
+PMOS_GAP = 0.21
 
-REPLICA = "pmos_w2_l05_nf8"
-MIRROR = "pmos_w2_l05_nf4"
+HALF = "pmos_w2_l05_nf8"
+# The cascodes have their gates contacted above the channel, so that the IN gate bar of the mirror
+# halves can run under them on Metal1.
+CASCODE = "pmos_w2_l05_nf8_gate_above"
+MIRROR = "pmos_w2_l15"
+REF_DIODE = "pmos_w2_l06_nf3"
 THREE_FINGERS = "nmos_w4_l4_nf3"
 FOUR_FINGERS = "nmos_w4_l4_nf4"
-STACK = "nmos_w4_l2_nf4"
-FINGERS = {REPLICA: 8, MIRROR: 4, THREE_FINGERS: 3, FOUR_FINGERS: 4, STACK: 4}
+FINGERS = {HALF: 8, CASCODE: 8, REF_DIODE: 3, THREE_FINGERS: 3, FOUR_FINGERS: 4}
 
-# horizontal Metal2 across the NMOS strips and the PMOS drains
-MIRROR_Y = 5.40
-REF_Y = 4.40
-STACK_Y = 3.40
-SINK_Y = 2.90
-PMOS_DRAIN_Y = 8.40
+# horizontal Metal2 over the PMOS strips
+OUTPUT_Y = 7.25
+DRAIN_Y = 8.00
+
+# Each output's Metal2 over the NMOS strips. T1 is highest and T3 lowest, because the lanes of T2
+# and T3 run on under the pins of the outputs before them.
+SINK_Y = {"T1": 4.80, "T2": 4.20, "T3": 3.60}
+PIN_BOTTOM = SINK_Y["T1"] - PAD
 
 cell = Cell("skv_i2v", sites=SITES)
 cell.frame()
@@ -40,6 +45,11 @@ def put(device, left, bottom):
 def width(device):
     shape = outline(device)
     return shape[2] - shape[0]
+
+
+def height(device):
+    shape = outline(device)
+    return shape[3] - shape[1]
 
 
 def strips(device):
@@ -77,109 +87,117 @@ def gate_bar(devices, cover=()):
     return bottom, top
 
 
+def drain(device):
+    return device.terminal("D0" if "D0" in device.terminals else "D")
+
+
 def down(x, device, bottom):
     """A strip of device carried on Metal1 down to bottom."""
-    cell.rect("Metal1", x - STRIP / 2, bottom, x + STRIP / 2, device.terminal("D0")[1] + OVERLAP)
+    cell.rect("Metal1", x - STRIP / 2, bottom, x + STRIP / 2, drain(device)[1] + OVERLAP)
 
 
 def up(x, device, top):
-    cell.rect("Metal1", x - STRIP / 2, device.terminal("D0")[3] - OVERLAP, x + STRIP / 2, top)
+    cell.rect("Metal1", x - STRIP / 2, drain(device)[3] - OVERLAP, x + STRIP / 2, top)
 
 
-# PMOS row: REF copy, mirror diode, input diode and the three replicas, each replica in two halves
-row = [("REF", MIRROR), ("mirror", MIRROR)] + [(net, REPLICA) for net in ("IN", "T1", "T2", "T3") for _ in range(2)]
-lefts, x = [], template.SIDE_KEEPOUT
-for _, device in row:
-    lefts.append(x)
+# PMOS row: the REF diode, the REF copy and the mirror diode, then one cascode and two mirror halves
+# for IN and for each output
+NETS = ("IN", "T1", "T2", "T3")
+row = [("REF", REF_DIODE), ("REF", MIRROR), ("mirror", MIRROR)]
+for net in NETS:
+    row += [(net, CASCODE), (net, HALF), (net, HALF)]
+
+pmos_bottom = template.PMOS_ACTIV_TOP - height(HALF)
+x = template.SIDE_KEEPOUT
+placed = []
+for net, device in row:
+    placed.append((net, put(device, x, pmos_bottom)))
     x += width(device) + PMOS_GAP
-pmos_bottom = template.PMOS_ACTIV_TOP - (outline(REPLICA)[3] - outline(REPLICA)[1])
-pmos = [(net, put(device, left, pmos_bottom)) for (net, device), left in zip(row, lefts)]
+xm16, xm15, xm14 = (device for _, device in placed[:3])
+cascodes = {net: device for net, device in placed if device.name == CASCODE}
+halves = {net: [device for name, device in placed if name == net and device.name == HALF] for net in NETS}
 
-
-def pmos_of(net):
-    return [device for name, device in pmos if name == net]
-
-
-# NMOS row: the REF stack, then the sinks on VBN
-nmos_bottom = template.NMOS_ACTIV_TOP - (outline(STACK)[3] - outline(STACK)[1])
-xm17 = put(STACK, template.SIDE_KEEPOUT, nmos_bottom)
-xm16 = put(STACK, xm17.outline()[2] + NMOS_GAP, nmos_bottom)
-first = put(THREE_FINGERS, xm16.outline()[2] + NMOS_GAP, nmos_bottom)
+# NMOS row under the left end: the unit sink XM13 under the mirror diode, then the sinks
+nmos_bottom = template.NMOS_ACTIV_TOP - height(THREE_FINGERS)
+mirror_x = xm14.centre("D")[0]
+first = put(THREE_FINGERS, mirror_x - unplaced(THREE_FINGERS).centre("D0")[0] + outline(THREE_FINGERS)[0], nmos_bottom)
 second = put(THREE_FINGERS, first.outline()[2] + NMOS_GAP, nmos_bottom)
 third = put(FOUR_FINGERS, second.outline()[2] + NMOS_GAP, nmos_bottom)
 
 # strips of the sinks; a half unit is two fingers in series about one strip
-mirror_strip, first_ground, _, t1_strip = strips(first)
+_, first_ground, _, t1_strip = strips(first)
 second_grounds = strips(second)[0::3]
 t2_strip = strips(second)[2]
 t3_strips = strips(third)[0:3:2]
 third_grounds = strips(third)[1::3]
 
-# VSS: sources of the sinks and of XM17
-ground_bottom = template.VSS_TOP - OVERLAP
-for device, places in ((first, [first_ground]), (second, second_grounds), (third, third_grounds),
-                       (xm17, strips(xm17)[1::2])):
+# VSS: sources of the sinks
+for device, places in ((first, [first_ground]), (second, second_grounds), (third, third_grounds)):
     for x in places:
-        down(x, device, ground_bottom)
+        down(x, device, template.VSS_TOP - OVERLAP)
 
-# VDD: sources of every PMOS
-for _, device in pmos:
+# VDD: sources of the mirror halves and of XM14, XM15
+for device in [half for net in NETS for half in halves[net]]:
     for x in strips(device)[1::2]:
         up(x, device, template.VDD_BOTTOM + OVERLAP)
-
-# gate bars: VBN across the sinks, the two diodes of the stack, IN and mirror across the PMOS
-vbn_bottom, vbn_top = gate_bar([first, second, third])
-stack_bottom, _ = gate_bar([xm17], strips(xm17)[0::4])
-ref_bottom, _ = gate_bar([xm16], strips(xm16)[0::4])
-in_bottom, in_top = gate_bar(pmos_of("IN") + pmos_of("T1") + pmos_of("T2") + pmos_of("T3"),
-                             strips(pmos_of("IN")[0])[:1])
-mirror_bottom, mirror_top = gate_bar(pmos_of("REF") + pmos_of("mirror"), strips(pmos_of("mirror")[0])[-1:])
-
-# diodes: drains onto their own gate bars
-for device, bar in ((xm17, stack_bottom), (xm16, ref_bottom)):
-    for x in strips(device)[0::2]:
-        up(x, device, bar + OVERLAP)
-for net, top in (("IN", in_top), ("mirror", mirror_top)):
-    for device in pmos_of(net):
-        for x in strips(device)[0::2]:
-            down(x, device, top - OVERLAP)
+for device in (xm14, xm15):
+    up(device.centre("S")[0], device, template.VDD_BOTTOM + OVERLAP)
 
 # VBN: the sinks' gate bar down on Metal1 beside the last sink, onto the Metal3 line
+vbn_bottom, vbn_top = gate_bar([first, second, third])
 vbn_x = third.outline()[2] + METAL1_SPACING + PAD
 cell.rect("Metal1", vbn_x - PAD, template.VBN_CENTRE, vbn_x + PAD, vbn_top)
 cell.rect("Metal1", third.terminal("G3")[2] - OVERLAP, vbn_bottom, vbn_x, vbn_top)
 cell.stack(vbn_x, template.VBN_CENTRE, "Metal1", "Metal3", top_pad=False)
 
-# drains of the replicas and of the REF copy on Metal2
-for net in ("REF", "T1", "T2", "T3"):
-    lane([x for device in pmos_of(net) for x in strips(device)[0::2]], PMOS_DRAIN_Y)
+# IN: the gate bar of the mirror halves, with the drains of the input cascode down onto it
+in_strips = strips(cascodes["IN"])[1::2]
+in_bottom, in_top = gate_bar([half for net in NETS for half in halves[net]], in_strips)
+for x in in_strips:
+    down(x, cascodes["IN"], in_top - OVERLAP)
 
-# stack: XM17's drains through its bar, XM16's sources
-lane([strips(xm17)[-1], *strips(xm16)[1::2]], STACK_Y)
-cell.label("stack", "Metal2", strips(xm16)[1], STACK_Y)
+# mirror: XM14 as a diode, the gate of XM15, the drain of XM13 and the cascode gates
+_, mirror_top = gate_bar([xm15, xm14], [mirror_x])
+down(mirror_x, xm14, mirror_top - OVERLAP)
+for device in cascodes.values():
+    gate_bar([device])
+mirror_y = cascodes["IN"].centre("G0")[1]
+gates = [cascodes[net].centre("G3")[0] for net in NETS]
+lane(gates, mirror_y, [mirror_x])
+via1(mirror_x, DRAIN_Y)
+via1(mirror_x, SINK_Y["T1"])
+cell.rect("Metal2", mirror_x - WIRE / 2, SINK_Y["T1"], mirror_x + WIRE / 2, mirror_y)
+cell.label("mirror", "Metal2", mirror_x, DRAIN_Y)
 
-# REF: XM16's drains through its bar, the drains of the REF copy, the pin
-ref_column = column(strips(pmos_of("REF")[0])[2])
-lane([strips(xm16)[0]], REF_Y, [ref_column * template.PIN_PITCH])
-cell.signal_pin("REF", ref_column, REF_Y - PAD, PIN_TOP)
+# drain0 to drain3: mirror half drains and cascode sources
+for index, net in enumerate(NETS):
+    places = [x for device in [cascodes[net], *halves[net]] for x in strips(device)[0::2]]
+    lane(places, DRAIN_Y)
+    cell.label(f"drain{index}", "Metal2", strips(halves[net][0])[4], DRAIN_Y)
 
-# mirror: the unit sink's drain up to the mirror diode's bar
-mirror_x = strips(pmos_of("mirror")[0])[-1]
-lane([mirror_strip], MIRROR_Y, [mirror_x])
-via1(mirror_x, (mirror_bottom + mirror_top) / 2)
-cell.rect("Metal2", mirror_x - WIRE / 2, MIRROR_Y, mirror_x + WIRE / 2, (mirror_bottom + mirror_top) / 2)
-cell.label("mirror", "Metal2", mirror_x, MIRROR_Y)
+# IN and T1 to T3: cascode drains, a pin in the middle of each cascode, and the sinks
+sinks = {"T1": [t1_strip], "T2": [t2_strip], "T3": t3_strips}
+for net in NETS:
+    device = cascodes[net]
+    pin = column(strips(device)[4])
+    lane(strips(device)[1::2], OUTPUT_Y)
+    if net in sinks:
+        lane(sinks[net], SINK_Y[net], [pin * template.PIN_PITCH])
+        cell.signal_pin(net, pin, SINK_Y[net] - PAD, OUTPUT_Y + PAD)
+    else:
+        cell.signal_pin(net, pin, PIN_BOTTOM, OUTPUT_Y + PAD)
 
-# T1 to T3: sink drains to the replica drains through the pins
-for net, places in (("T1", [t1_strip]), ("T2", [t2_strip]), ("T3", t3_strips)):
-    pin = column(places[-1])
-    lane(places, SINK_Y, [pin * template.PIN_PITCH])
-    cell.signal_pin(net, pin, SINK_Y - PAD, PIN_TOP)
+# REF: the sources of XM16 and the drain of XM15, with the pin over XM16
+ref_places = [*strips(xm16)[1::2], xm15.centre("D")[0]]
+lane(ref_places, OUTPUT_Y)
+cell.signal_pin("REF", column(strips(xm16)[2]), PIN_BOTTOM, OUTPUT_Y + PAD)
 
-# IN: the pin on a drain of the input diode, where the drains meet the gate bar
-in_x = min(strips(pmos_of("IN")[-1])[0::2],
-           key=lambda x: abs(x - column(x) * template.PIN_PITCH))
-via1(in_x, (in_bottom + in_top) / 2)
-cell.signal_pin("IN", column(in_x), in_bottom, PIN_TOP)
+# XM16: gate and drains onto VSS, down past the end of the NMOS row
+ground_strips = strips(xm16)[0::2]
+ground_bottom, _ = gate_bar([xm16], ground_strips)
+for x in ground_strips:
+    down(x, xm16, ground_bottom + OVERLAP)
+x = ground_strips[0]
+cell.rect("Metal1", x - STRIP / 2, template.VSS_TOP - OVERLAP, x + STRIP / 2, ground_bottom + OVERLAP)
 
 cell.write()

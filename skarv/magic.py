@@ -47,14 +47,14 @@ DEVICES = [
     Device("rppd_w05_l17p5", "rppd", {"w": 0.5, "l": 17.5} | RESISTOR),
 
     # skv_thr
-    Device("nmos_w4_l05_nf8", "sg13_lv_nmos", {"w": 4, "l": 0.5, "nf": 8} | MOS | GATE_ABOVE),
     Device("nmos_w2_l05", "sg13_lv_nmos", {"w": 2, "l": 0.5, "nf": 1} | MOS | GATE_ABOVE),
     Device("pmos_w2_l05_nf2", "sg13_lv_pmos", {"w": 2, "l": 0.5, "nf": 2} | MOS | GATE_BELOW),
+    Device("nmos_w4_l05_nf24", "sg13_lv_nmos", {"w": 4, "l": 0.5, "nf": 24} | MOS | GATE_ABOVE),
 
     # skv_i2v
     Device("nmos_w4_l4_nf3", "sg13_lv_nmos", {"w": 4, "l": 4, "nf": 3} | MOS | GATE_ABOVE),
-    Device("nmos_w4_l2_nf4", "sg13_lv_nmos", {"w": 4, "l": 2, "nf": 4} | MOS | GATE_ABOVE),
     Device("pmos_w2_l05_nf8", "sg13_lv_pmos", {"w": 2, "l": 0.5, "nf": 8} | MOS | GATE_BELOW),
+    Device("pmos_w2_l05_nf8_gate_above", "sg13_lv_pmos", {"w": 2, "l": 0.5, "nf": 8} | MOS | GATE_ABOVE),
     Device("pmos_w2_l05_nf4", "sg13_lv_pmos", {"w": 2, "l": 0.5, "nf": 4} | MOS | GATE_BELOW),
     Device("pmos_w2_l15", "sg13_lv_pmos", {"w": 2, "l": 1.5, "nf": 1} | MOS | GATE_BELOW),
     Device("pmos_w2_l06_nf3", "sg13_lv_pmos", {"w": 2, "l": 0.6, "nf": 3} | MOS | GATE_BELOW),

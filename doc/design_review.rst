@@ -6,7 +6,8 @@ R1 to R17 of "Design review of the plan", which was made before any design work.
 holds the cases of a second review of the plan, made by reading the plan and the specification.
 The third holds findings R18 to R25, which the plan's review (section "Second review: REF, the
 CML level shift and the off-level rows") found in the plan as changed for those cases, together
-with the speed probe and the routing probe that followed it. Each row names the run or test that
+with the speed probe and the routing probe that followed it. The fourth holds findings R26 to R31
+(section "Probes after ``skv_thr`` and ``skv_i2v``" of the plan's review). Each row names the run or test that
 covers it, or, where the part is not built yet, the step of the order of work (architecture,
 section "Order of work") that will cover it and its row in ``signoff/pending``.
 
@@ -79,7 +80,9 @@ Findings of the plan's review
        336 and 330 mV with IN below REF, the tail moves by 4.97% and 4.45%, against 3%. That
        row (``thr_tail_move``) stands in ``signoff/pending``. Of four attempts (wider pairs and
        three cascoded tails), the last meets it at both corners with a cascode gate held at
-       0.71 V by an ideal source, which no cell makes yet. Not built yet: ``mod4_dc`` in step 4
+       0.71 V by an ideal source. Attempt 5, the cell since commit 6e1d3ce, cascodes the tail
+       with a gate made in the cell and set for OUT (R27, R29): OUT reads 99.08% (typ) and
+       100.24% (slow), and the move 4.53% and 4.12%. Not built yet: ``mod4_dc`` in step 4
    * - R6
      - Judging each mismatch sample against a yardstick that has mismatch itself fails
        ``mod4_mismatch`` with about 87% probability for a perfect cell.
@@ -274,7 +277,9 @@ Findings of the plan's second review and probes
      - ``i2v_dc`` in ``signoff run`` at commit 1f3ab04 prints the levels of T1 to T3 at 0.3 unit
        either side of each trip, REF and the window that the levels leave it. REF read 612.1 mV
        in a window of 516 to 664 mV at typ and 571.1 mV in 540 to 604 mV at slow
-       (``i2v_ref_typ``, ``i2v_ref_slow``), and ``i2v_gap`` 351.9 and 330.9 mV
+       (``i2v_ref_typ``, ``i2v_ref_slow``), and ``i2v_gap`` 351.9 and 330.9 mV. Since commit
+       6e1d3ce REF is a PMOS diode from REF to ground (R28), 596.6 mV in a window of 481 to
+       728 mV at typ and 579.4 mV in 522 to 603 mV at slow, with ``i2v_gap`` 415.3 and 323.2 mV
    * - R21
      - The latch's shift stage worked at ss only with a swing of 250 to 300 mV. At 150 mV the
        lower pair leaked 6% of the tail, at 350 mV the stage leaked 6% itself, and at 250 mV the
@@ -320,3 +325,86 @@ Findings of the plan's second review and probes
        on a Metal2 and a Metal3 track.
      - not built yet: step 6, the demo block and the pin access test with its fault; pending row
        ``skv:routed:run``
+
+Findings of the probes after ``skv_thr`` and ``skv_i2v``
+--------------------------------------------------------
+
+After ``skv_thr`` and ``skv_i2v`` passed their rows, the extracted cells were probed at other
+temperatures, supplies and process corners and over 40 fresh mismatch samples, and the adder's
+front was built from the drawn cells at schematic level. Findings R26 to R28 came from those
+probes and R29 to R31 from one reviewer of the changed plan. R26 and R31 belong to ``skv_mod4``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R26
+     - A plain common-gate device between the subtraction node and M5 let the node move from 483
+       to 616 mV as the remainder went from 0 to 3.3 units, against a window of about 0.56 to
+       0.62 V at ss. The front missed the level row by 21 to 35% at ss in three sizings.
+     - high
+     - The subtraction node is held at REF by a regulated common-gate device, and M5 is copied
+       into the converter through a cascode biased from a replica stack.
+     - not built yet: ``skv_mod4``, ``mod4_dc`` printing the subtraction node and the sink's
+       current and drain voltage at each centre and at 4.3 units; pending row
+       ``skv:spec:mod4_*``
+   * - R27
+     - With plain tails each ``skv_thr`` sank 102.1 to 103.0% of a unit along the whole sweep at
+       tt and up to 104.7% at ff, 1.32 V and -40 C, so the adder's level 3 read 8 to 9% high.
+     - high
+     - The tail of ``skv_thr`` is cascoded, with the cascode gate made in the cell from VBN
+       (half a unit doubled into a diode of a sixteenth of the cascode over a unit-size diode).
+     - ``thr_unit_error`` at both corners, and the whole-sweep row ``i2v_chain_on_whole``:
+       each pair of ``i2v_dc`` within 0.60% (typ) and 1.01% (slow) of a unit over every input
+       at least 0.3 unit above its trip, on the schematic at commit 6156c7e
+       (``tests/fixtures/i2v_dc_schematic.txt``), and the same in ``signoff run`` on the extracted
+       cells at commit 6e1d3ce. ``thr_tail_move`` stays pending (R29). Not built yet:
+       ``mod4_level_error`` at level 3
+   * - R28
+     - At tt the gap fell to 283 mV at -40 C and 275 mV at 125 C, trip3 read 238% at 1.32 V, and
+       over 40 fresh samples at ss trip3 spread 3.0% per sigma with two samples below 240%.
+     - medium
+     - The replicas and the input diode are cascoded from the mirror node of the REF generator,
+       and REF is a PMOS diode to ground that falls 0.3 mV/K. Rows hold the trips centred, the
+       trips and the chain at -40 and 125 C, and the trips, gap and chain over 30 samples.
+     - the rows ``i2v_trip*_centred``, ``i2v_*_temperature`` and ``i2v_*_mismatch`` in
+       ``signoff run`` at commit 6e1d3ce. On the schematic at commit 6156c7e trip3 read
+       248.6% (typ) and 250.6% (slow), 246.7% at tt and 1.32 V, and 247.0 to 253.2% at -40 and
+       125 C. The review's draw had found trip3 at 239.14% and 238.94% with the seeds 20261235 and
+       20261242 at the slow corner. ``signoff sim signoff/skv.toml i2v_dc --corner
+       slow_1p08V_125C --samples 2 --seed S`` on the extracted cells at commit 6e1d3ce read
+       trip3 250.64 and 252.81% (seed 20261235) and 250.65 and 246.35% (seed 20261242), and
+       every mismatch row of ``i2v_dc`` met its limit in those four samples
+   * - R29
+     - A cascoded tail cannot hold the unit within 1% and ``thr_tail_move`` within 3% together,
+       because the REF side leaves the tail about 0.3 V, where the cascode is in triode.
+     - high
+     - The cascode gate is set for the OUT side. ``thr_tail_move`` is not eased and stays
+       pending with its attempts, and OUT_N is held by ``thr_on_n``.
+     - ``thr_unit_error`` (0.92% typ, 0.24% slow on the schematic), ``thr_on_n`` (94.5% and
+       96.1%), ``thr_tail_move`` pending at 4.53% and 4.12% with attempt 5 in
+       ``signoff/attempts``
+   * - R30
+     - At ss, 1.08 V and -40 C no REF kept a 300 mV gap, while the pairs' tails needed REF above
+       about 638 mV.
+     - high
+     - Between the locked corners the converter is held by its trips and its chain rows, not
+       by the gap. REF over temperature is stated in ``doc/spec.rst``.
+     - ``i2v_trip*_temperature``, ``i2v_chain_on_temperature`` and
+       ``i2v_chain_off_temperature`` at both corners; REF 628 mV at ss and -40 C and 609.5 mV
+       at tt and -40 C on the schematic (section REF of ``skv_i2v`` in ``doc/spec.rst``). REF
+       falls 0.3 mV/K in place of the plan's 0.5, which holds the trips closer over
+       temperature, and with the cascoded tails the chain held at -40 C (1.13% at tt)
+   * - R31
+     - An uncompensated amplifier holding the subtraction node wound its gate down to 0.17 V
+       when the sink switched on, and an unbounded ideal amplifier converged to a false point.
+     - medium
+     - The loop is compensated, its gate is clamped or keeps a standing current, and benches
+       bound the amplifier by the rails.
+     - not built yet: ``skv_mod4``, ``mod4_tr`` with the 3 to 4.3, 4.3 to 3 and 0 to 1 steps;
+       pending row ``skv:spec:mod4_*``

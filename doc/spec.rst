@@ -454,9 +454,10 @@ current at the end of the kick. That case is kept for its settling time only.
 skv_thr
 -------
 
-``skv_thr`` is a threshold detector: an NMOS pair on a unit tail. It sinks one unit at OUT while
-IN is above REF and at OUT_N otherwise. The outputs are current sinks for the input diodes of
-other cells, and the inputs drive gates only.
+``skv_thr`` is a threshold detector: an NMOS pair on a cascoded unit tail. It sinks one unit at
+OUT while IN is above REF and at OUT_N otherwise. The outputs are current sinks for the input
+diodes of other cells, and the inputs drive gates only. The cascode gate is made inside the cell
+from VBN, so the cell needs no bias pin beyond VBN.
 
 .. list-table::
    :header-rows: 1
@@ -479,13 +480,13 @@ other cells, and the inputs drive gates only.
      - sinks one unit while IN is below REF
    * - VDD
      - supply
-     - the NWell tap row only
+     - the cascode bias branch and the NWell
    * - VSS
      - ground
      -
    * - VBN
      - bias
-     - gate of the unit tail
+     - gate of the unit tail and of the bias branch
 
 .. list-table::
    :header-rows: 1
@@ -506,27 +507,57 @@ other cells, and the inputs drive gates only.
      - w=32u l=0.5u ng=8
      - OUT_N REF tail VSS
      - pair device on OUT_N
+   * - XM4
+     - sg13_lv_nmos
+     - w=32u l=0.5u ng=8
+     - tail cascode foot VSS
+     - cascode of the tail
    * - XM3
      - sg13_lv_nmos
-     - w=4u l=4u ng=1
-     - tail VBN VSS VSS
+     - w=4u l=4u
+     - foot VBN VSS VSS
      - unit tail
+   * - XM5, XM6
+     - sg13_lv_nmos
+     - w=4u l=4u, in series
+     - bias to VSS through ``half``
+     - half a unit for the cascode bias
+   * - XM7, XM8
+     - sg13_lv_pmos
+     - w=4u l=0.5u ng=2, w=8u l=0.5u ng=4
+     - ``bias`` and ``cascode`` from VDD
+     - mirror that doubles the half unit
+   * - XM9
+     - sg13_lv_nmos
+     - w=2u l=0.5u
+     - cascode cascode stack VSS
+     - diode, a sixteenth of the cascode
+   * - XM10
+     - sg13_lv_nmos
+     - w=4u l=4u
+     - stack stack VSS VSS
+     - diode of the unit's size
 
 At one unit the pair runs in weak inversion, where the share at OUT goes from 5% to 95% over
 about 2 n kT/q ln 19 of input. The span is 280 mV at the slow corner with eight 4 um fingers a
-side, and it was 296 mV with four. In the layout the two pair devices stand either side of the
-tail, each with its five outer strips on the tail and its four inner strips on its output.
+side, and it was 296 mV with four.
+
+The cascode gate is set for the OUT side, because OUT is what the adder sums. XM7 and XM8 double
+the half unit of XM5 and XM6 into the stack of XM9 over XM10. XM10 sits at a unit's gate-source
+voltage, and XM9 carries one unit at sixteen times the current density of the cascode, so the
+gate lies one unit's gate-source voltage plus a little more than the cascode's own above ground.
+Once the cascode saturates, the foot (the drain of the unit device XM3) is held near the unit's
+gate-source voltage plus the difference of the two, about 0.55 to 0.6 V. The gate tracks the
+unit device and the cascode over process and temperature, where a PMOS diode from VDD fell to
+0.61 V at ss and -40 C and starved the tail to 93.5% of a unit. The branch draws 1.5 units.
 
 REF
 ~~~
 
-REF is the output of the generator in ``skv_i2v``, 612 mV at the typical corner and 571 mV at the
+REF is the output of the generator in ``skv_i2v``, 597 mV at the typical corner and 579 mV at the
 slow corner (section REF of ``skv_i2v``). ``thr_dc`` holds REF at these values with an ideal
 source, which tells the corners apart by the supply. Every other bench and the adder take REF from
-the REF pin of an ``skv_i2v``, and a placed ``skv_thr`` must do the same. With IN below REF the
-tail sits at REF less the gate-source voltage of XM2, which is 336 mV at the typical corner and
-330 mV at the slow corner. That is above the 250 mV that the plan sets for a tail, and 34 mV above
-the model's saturation voltage of the tail at the slow corner.
+the REF pin of an ``skv_i2v``, and a placed ``skv_thr`` must do the same.
 
 Receivers
 ~~~~~~~~~
@@ -537,137 +568,85 @@ which fit the NWell band). At the slow corner its source-gate voltage is 359 mV 
 434 mV at three units and 511 mV at seven, within the 550 mV that the plan allows at seven. It
 is the input diode from which the budgets of ``skv_i2v`` and ``skv_mod4`` start.
 
-Budget at the slow corner
-~~~~~~~~~~~~~~~~~~~~~~~~~
+Budget of the tail
+~~~~~~~~~~~~~~~~~~
 
-The budget is taken at ss, 1.08 V and 125 C from
-``signoff sim signoff/skv.toml thr_dc --schematic --corner slow_1p08V_125C``. Its deck ends on two
-operating points, IN 300 mV below REF and then 300 mV above it, with the OUT receiver carrying
-one, three and seven units in three instances. Gate-source and drain-source voltages and the
-PSP model's ``vdss`` come from ngspice's ``show`` inserted after each operating point, here after
-the last one::
-
-    cd build/signoff/skv.sim.thr_dc/spec/thr_dc/slow_1p08V_125C
-    cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit .
-    sed '/^\.endc/i show n.xthr7.xm1.nsg13_lv_nmos n.xthr7.xm3.nsg13_lv_nmos' run.sp > show.sp
-    PDK=ihp-sg13g2 ngspice -b show.sp
-
-In the conducting stack VDD is the receiver's source-gate voltage, the pair device's drain-source
-voltage and the tail's drain voltage. The receiver's current sets its source-gate voltage, and
-the tail's drain is IN less the pair device's gate-source voltage, so the pair device takes what
-is left between them.
+The budget is taken at the OUT side, with IN 300 mV above REF and REF at its lowest, from an
+operating point of the cell on the schematic at commit 6156c7e with the receiver of ``thr_dc``
+and ngspice's ``vgs``, ``vds`` and ``vdss`` of each device. The lowest REF of each corner's process
+and supply is its value at 125 C (section REF of ``skv_i2v``): 560 mV for tt at 1.2 V and 579 mV
+at the slow corner. The typical corner is also given at its own REF of 597 mV.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 12 15 15 14 18
+   :widths: 22 13 13 13 13 13 13
 
-   * - stack, top to bottom
-     - device
-     - VGS or VSG (mV)
-     - VDS or VSD (mV)
-     - VDsat (mV)
-     - margin (mV)
-   * - IN 871 mV, receiver at 1 unit
-     - receiver
-     - 359
-     - 359
-     - 153
-     - 206
-   * -
-     - XM1
-     - 292
-     - 142
-     - 147
-     - -5
-   * -
-     - XM3
-     - 477
-     - 579
-     - 296
-     - 283
-   * - IN 871 mV, receiver at 3 units
-     - receiver
-     - 434
-     - 434
-     - 177
-     - 257
-   * -
-     - XM1
-     - 301
-     - 76
-     - 148
-     - linear
-   * -
-     - XM3
-     - 477
-     - 570
-     - 296
-     - 274
-   * - IN 871 mV, receiver at 7 units
-     - receiver
-     - 511
-     - 511
-     - 212
-     - 299
-   * -
-     - XM1
-     - 330
-     - 28
-     - 153
-     - linear
-   * -
-     - XM3
-     - 477
-     - 541
-     - 296
-     - 245
-   * - IN 271 mV, REF side
-     - receiver
-     - 356
-     - 356
-     - 152
-     - 204
-   * -
-     - XM2
-     - 241
-     - 394
-     - 145
-     - 249
-   * -
-     - XM3
-     - 477
-     - 330
-     - 296
-     - 34
+   * - figure
+     - typ, REF 560 mV
+     - typ, REF 597 mV
+     - slow, REF 579 mV
+   * - IN (mV)
+     - 860
+     - 897
+     - 879
+   * - XM1 VGS, VDS, VDsat (mV)
+     - 311, 264, 113
+     - 317, 232, 114
+     - 293, 135, 147
+   * - tail (mV)
+     - 549
+     - 580
+     - 586
+   * - cascode gate (mV)
+     - 887
+     - 887
+     - 912
+   * - XM4 VGS, VDS, VDsat (mV)
+     - 358, 19, 122
+     - 341, 34, 118
+     - 347, 21, 157
+   * - foot, the drain of XM3 (mV)
+     - 530
+     - 546
+     - 565
+   * - XM3 VGS, VDsat (mV)
+     - 443, 226
+     - 443, 226
+     - 477, 296
+   * - XM8 VSD, VDsat (mV)
+     - 313, 152
+     - 313, 152
+     - 168, 186
+   * - OUT (% of a unit)
+     - 98.78
+     - 99.08
+     - 100.24
 
-With three or seven units in the receiver, XM1 is in its linear region and acts as a switch.
-The tail still sets the current, so OUT reads 100.3% and 99.7% of a unit there. The tail is
-lowest with IN below REF, where it keeps 34 mV above ``vdss``.
+With IN 300 mV above REF the cascode is in its linear region and acts as a closed switch, so the
+unit device sits a few tens of mV under the tail, at 530 to 565 mV, where it sinks within 1.3% of
+the unit that ``skv_bias`` defines at VDD/2 (600 and 540 mV). As IN rises further the tail rises
+with it, the cascode saturates, and the foot stops near 0.6 V. A converter drives IN up to about
+VDD, and over every input at least 0.3 unit above a trip each pair of ``i2v_dc`` sank within 0.6%
+(typical) and 1.0% (slow) of a unit on the schematic (``whole_on_error_pct``, section Figures of
+``skv_i2v``). With plain tails that figure was 2 to 3%, because the tail kept rising with IN. At
+the slow corner XM8 has 168 mV against 186 mV of saturation voltage, so it passes a little less
+than one unit and the gate sits lower than the stack alone would set it. OUT does not depend on
+this, because the cascode is a switch at REF + 300 mV and saturates only higher.
 
 The tail
 ~~~~~~~~
 
-The tail is the unit device itself, 4 um long, with no cascode. In the kit's models its current
-rises with the drain voltage by about 20% per volt between 0.3 and 0.6 V. The tail sits at 330 to
-336 mV with IN 300 mV below REF and at 579 to 593 mV with IN 300 mV above it, so the unit that
-reaches OUT is within 0.5% of the unit of ``skv_bias`` (defined at VDD/2), while the unit at
-OUT_N is 4 to 5% low. The tail current moves by 4.97% of a unit at the typical corner and 4.45%
-at the slow corner between the two, against the plan's 3%.
-
-That row, ``thr_tail_move``, is not met and stays in ``signoff/pending``. The attempts are
-recorded in ``signoff/attempts/thr_tail_move_*.txt``. Wider pairs raise the low end by only 20 to
-30 mV a doubling. A cascoded tail holds its unit device below the tail, where the device sinks
-less than a unit, so the move and the error at OUT (``thr_unit_error``) trade against each other
-through the cascode's gate voltage. With REF at 570 mV at both corners (attempts 2 and 3) no gate
-voltage kept both within 3% at the typical corner. With REF at each corner's value (attempt 4) a
-gate held at 0.71 V by an ideal source keeps both within 3% at both corners, by 0.06 and 0.08% of
-a unit. No cell makes that bias yet, so the cell keeps the plain tail, which gives the smallest
-error at OUT, and OUT_N stays within the level tolerance (``thr_on_n``).
-
-With IN further above REF the tail rises with it. A run of the ``thr_dc`` deck on the schematic
-with its sweep taken on to IN = VDD read OUT at 103.0% of a unit there at the typical corner and
-102.2% at the slow corner (at commit 160bfcf with REF at both corners' values), so the high level of the converter that drives IN counts in the
-adder's level budget.
+With IN 300 mV below REF the tail sits at REF less the gate-source voltage of XM2, 323 mV at the
+typical corner and 337 mV at the slow corner. The cascode is then deep in its linear region and
+the unit device sits lower still, so OUT_N sinks 94.5% (typical) and 96.1% (slow) of a unit,
+within the level tolerance (``thr_on_n``). The tail current moves by 4.53% of a unit at the
+typical corner and 4.12% at the slow corner between the two sides, against 3% for
+``thr_tail_move``. A cascode gate set for the OUT side cannot hold both, because the REF side
+leaves the tail about 0.3 V, and the move and the error at OUT trade against each other through
+the gate voltage (finding R29 of the design review). OUT_N feeds VDD in the adder, so the gate is
+set for OUT, and ``thr_tail_move`` stays in ``signoff/pending``. The attempts are recorded in
+``signoff/attempts/thr_tail_move_*.txt``. Attempt 4 met the row with a gate held at 0.71 V by an
+ideal source, which leaves OUT 2.9% low at the typical corner, and attempt 5 is this cell.
 
 Rows of the project
 ~~~~~~~~~~~~~~~~~~~
@@ -700,6 +679,12 @@ these rows on the same bench.
    * - ``thr_on_summing``
      - 95 to 105%
      - ``on7_pct``, OUT with IN 300 mV above REF and seven units in its receiver
+   * - ``thr_on_mismatch``
+     - 95 to 105%
+     - ``on_pct`` in each of 30 mismatch samples at both corners
+   * - ``thr_off_mismatch``
+     - at most 1%
+     - ``off_pct`` in each of 30 mismatch samples at both corners
 
 ``thr_dc`` sweeps IN - REF from -450 to 450 mV in 1 mV steps and reads the unit from a
 yardstick at every point. A 5% or 95% crossing that the sweep does not reach leaves its end of
@@ -709,16 +694,16 @@ bench's control block on stand-in curves: spans of 299 and 301 mV, OUT at 94.9, 
 105.1% and leaks of 0.99 and 1.01% either side of their limits, a tail whose least and greatest
 lie either way round, a sweep that misses a crossing, and a garbled block or circuit, which
 must fail. The stand-in receivers move with IN - REF, so that a budget voltage read at the wrong
-operating point shows, and the sweep's ends and step are held by a test.
+operating point shows, and the sweep's ends and step are held by a test. ``tail_low_mv`` and
+``tail_high_mv`` are the common source of the pair (``tail``), above the cascode.
 
 Figures
 ~~~~~~~
 
-The schematic figures come from ``signoff sim signoff/skv.toml thr_dc --schematic`` and the
-extracted figures from ``signoff run signoff/skv.toml``, both at commit 1f3ab04, with REF at the
-value of each corner. Magic extracts 22.6 fF of wiring capacitance from the layout. The locked
-figures were first printed on the schematic at commit 49c4945, before the layout was drawn, with
-REF at 570 mV at both corners.
+The schematic figures come from ``signoff sim signoff/skv.toml thr_dc --schematic --samples 0``
+at commit 6156c7e and the extracted figures from ``signoff run signoff/skv.toml`` at commit
+6e1d3ce, with REF at the value of each corner. Magic extracts 45.7 fF of wiring capacitance from
+the layout, and the cell is 41.76 um wide (420.9 um2), against 21.6 um with the plain tail.
 
 .. list-table::
    :header-rows: 1
@@ -731,75 +716,78 @@ REF at 570 mV at both corners.
      - extracted, slow
      - limit (row)
    * - ``thr_dc.on_pct``
-     - 99.87
-     - 100.46
-     - 99.87
-     - 100.46
+     - 99.08
+     - 100.24
+     - 99.08
+     - 100.24
      - 95 to 105 (``thr_on``)
    * - ``thr_dc.off_pct``
-     - 0.0105
-     - 0.1003
      - 0.0104
-     - 0.1003
+     - 0.1007
+     - 0.0104
+     - 0.1007
      - at most 1 (``thr_off``)
    * - ``thr_dc.span_mv``
-     - 227.0
+     - 230.8
      - 280.4
-     - 227.0
+     - 230.8
      - 280.4
      - at most 300 (``thr_span``)
    * - ``thr_dc.on_error_pct``
-     - 0.132
-     - 0.457
-     - 0.132
-     - 0.457
+     - 0.9235
+     - 0.2444
+     - 0.9235
+     - 0.2444
      - at most 3 (``thr_unit_error``)
    * - ``thr_dc.tail_move_pct``
-     - 4.971
-     - 4.445
-     - 4.971
-     - 4.445
+     - 4.532
+     - 4.123
+     - 4.532
+     - 4.123
      - at most 3 (``thr_tail_move``), not met
    * - ``thr_dc.on_n_pct``
-     - 94.88
-     - 96.02
-     - 94.88
-     - 96.02
+     - 94.54
+     - 96.14
+     - 94.54
+     - 96.14
      - 90 to 110 (``thr_on_n``)
    * - ``thr_dc.off_n_pct``
-     - 0.0126
-     - 0.1240
-     - 0.0126
-     - 0.1240
+     - 0.0123
+     - 0.1246
+     - 0.0123
+     - 0.1246
      - at most 1 (``thr_off_n``)
    * - ``thr_dc.on3_pct``
-     - 99.81
-     - 100.29
-     - 99.81
-     - 100.29
+     - 99.05
+     - 100.09
+     - 99.05
+     - 100.09
      - 95 to 105 (``thr_on_three``)
    * - ``thr_dc.on7_pct``
-     - 99.73
-     - 99.66
-     - 99.73
-     - 99.66
+     - 99.01
+     - 99.47
+     - 99.01
+     - 99.47
      - 95 to 105 (``thr_on_summing``)
    * - ``thr_dc.tail_low_mv``
-     - 335.8
-     - 330.1
-     - 335.8
-     - 330.1
+     - 322.9
+     - 336.8
+     - 322.9
+     - 336.8
      - none
    * - ``thr_dc.tail_high_mv``
-     - 592.8
-     - 579.4
-     - 592.8
-     - 579.4
+     - 580.2
+     - 586.1
+     - 580.2
+     - 586.1
      - none
 
+Over 30 mismatch samples at each corner in the same run, OUT read 97.87 to 101.66% of a unit
+(``thr_on_mismatch``) and its leak at most 0.108% (``thr_off_mismatch``).
+
 The planted fault ``tests/faults/thr_swapped.patch`` swaps IN and REF on the pair, in the
-schematic and in the layout. In the faults check of ``signoff run`` at commit 1f3ab04 the
-extracted netlist read ``on_pct`` 0.0126 at ``typ_1p20V_25C`` and 0.124 at
+schematic and in the layout. In the faults check of ``signoff run`` at commit 6e1d3ce the
+extracted netlist read ``on_pct`` 0.0123 at ``typ_1p20V_25C`` and 0.125 at
 ``slow_1p08V_125C``, against the row's 95 to 105.
 
 skv_i2v
@@ -808,10 +796,12 @@ skv_i2v
 ``skv_i2v`` turns a quaternary input current into three thermometer levels. IN is sourced by
 the input diode XM1, and three replicas (XM2 to XM4) copy its current into the nodes T1 to T3.
 Each node meets an NMOS sink on VBN of 0.5, 1.5 or 2.5 units, so Tk rises towards VDD once the
-input exceeds k - 0.5 units and falls towards VSS below it. The cell also makes REF, the
-reference of the pairs that the T outputs drive, so that the levels and the reference that judges
-them come from one cell and track each other. The trip points and the gap are measured from the
-cell's own REF, so REF for an ``skv_thr`` must come from an ``skv_i2v``.
+input exceeds k - 0.5 units and falls towards VSS below it. The diode and every replica sit under
+a cascode whose gate is the mirror node of the REF generator, so that each replica's drain is held
+where the diode's is. The cell also makes REF, the reference of the pairs that the T outputs
+drive, so that the levels and the reference that judges them come from one cell and track each
+other. The trip points and the gap are measured from the cell's own REF, so REF for an
+``skv_thr`` must come from an ``skv_i2v``.
 
 .. list-table::
    :header-rows: 1
@@ -851,13 +841,23 @@ cell's own REF, so REF for an ``skv_thr`` must come from an ``skv_i2v``.
    * - XM1
      - sg13_lv_pmos
      - w=32u l=0.5u ng=16
-     - IN IN VDD VDD
-     - input diode
+     - ``drain0`` IN VDD VDD
+     - input diode, closed through XM17
+   * - XM17
+     - sg13_lv_pmos
+     - w=16u l=0.5u ng=8
+     - IN ``mirror`` ``drain0`` VDD
+     - cascode of the input diode
    * - XM2, XM3, XM4
      - sg13_lv_pmos
      - w=32u l=0.5u ng=16
-     - Tk IN VDD VDD
+     - ``drain1`` to ``drain3``, IN, VDD, VDD
      - replicas of the input
+   * - XM18, XM19, XM20
+     - sg13_lv_pmos
+     - w=16u l=0.5u ng=8
+     - Tk ``mirror`` ``drain1`` to ``drain3`` VDD
+     - cascodes of the replicas
    * - XM5, XM6
      - sg13_lv_nmos
      - w=4u l=4u, in series
@@ -880,28 +880,52 @@ cell's own REF, so REF for an ``skv_thr`` must come from an ``skv_i2v``.
      - one unit for the REF generator
    * - XM14, XM15
      - sg13_lv_pmos
-     - w=8u l=0.5u ng=4
+     - w=2u l=1.5u
      - ``mirror`` and REF from VDD
-     - mirror that copies the unit into the stack
-   * - XM16, XM17
-     - sg13_lv_nmos
-     - w=16u l=2u ng=4
-     - REF to VSS through ``stack``
-     - two diodes in series, which set REF
+     - mirror that copies the unit into REF, and the cascode gate
+   * - XM16
+     - sg13_lv_pmos
+     - w=6u l=0.6u ng=3
+     - VSS VSS REF VDD
+     - diode from REF to ground, which sets REF
 
 Half a unit is two unit devices in series, which keeps the unit's finger and length, so the rule
 of the unit holds. The input diode is the library's receiver, and the replicas copy it at the
-same size. In the layout every half-unit pair is two fingers of one device about a shared
-strip, the sinks of T1 and the unit of XM13 share one device, and each replica is drawn as two
-eight-finger devices.
+same size.
+
+The replicas
+~~~~~~~~~~~~
+
+With plain replicas each replica's drain sat at T, near REF + 300 mV at the trip, while the
+diode's sat at its gate, about 0.4 V below VDD. The replicas then copied 2.2 to 2.9% high at the
+typical corner, most at the least current, and more as VDD rose (trip3 read 238% at tt and
+1.32 V). Under the cascodes every replica's drain sits at the mirror node plus the cascode's
+source-gate voltage, as the diode's does, so they differ only by the cascode's own output
+conductance. The cascodes and XM14 are sized so that XM1 still needs no more than 550 mV at
+7 units. At half a unit the diode has the least source-gate voltage to share with its cascode, so
+the copy is least exact there.
+
+The copy error was read with T3 held at REF by a controlled source, as the drain current of XM4
+over that of XM1, on the schematic at commit 6156c7e. At tt, 25 C and 2.5 units it is 0.06, 0.12 and
+0.17% at 1.08, 1.2 and 1.32 V, which is 0.05% of the current per 100 mV of supply. At the slow
+corner it is 0.12% at 2.5 units and 0.85% at half a unit, where the input cascode XM17 has the
+least room. The trips still fall as VDD rises (trip3 250.6, 248.6 and 246.7% at 1.08, 1.2 and
+1.32 V, tt and 25 C), because the unit is defined with its drain at VDD/2 while the sinks' drains
+sit at REF: 2.5 units of sink read 0.30% over, 0.44% under and 1.15% under the unit at those
+supplies.
 
 REF
 ~~~
 
-XM13 sinks one unit from the PMOS diode XM14, and XM15 copies it into the stack of XM16 and
-XM17, whose top is REF. A stack of two diodes referred to ground tracks the NMOS levels of the
-converter, where a PMOS diode from VDD gave 460 mV at the slow corner and VBN itself missed both
-corners (finding R20 of the design review). REF does not depend on IN.
+XM13 sinks one unit from the PMOS diode XM14, and XM15 copies it into XM16, a PMOS diode from
+REF to ground, so REF is its source-gate voltage at one unit. REF is referred to ground and tracks
+the NMOS levels of the converter. Its bulk is the NWell at VDD, so REF rises with the supply by
+about 14% of it, which lifts the sinks as the unit's own definition does. REF does not depend on
+IN. Two NMOS diodes in series, the earlier generator, fell 1.1 mV/K. The PMOS diode falls about
+0.3 mV/K, which holds the trips over temperature better than a steeper fall would (the sinks'
+drains sit at REF). The plan asked for about 0.5 mV/K. At -40 C the pairs then keep their tails
+at REF less one gate-source voltage and steer on less than the 300 mV of the gap, which is held at
+the locked corners only.
 
 The window for REF is where it keeps ``i2v_gap`` (300 mV) from every T level at 0.3 unit or
 more from that output's trip. ``i2v_dc`` prints its edges as ``window_low_mv`` (the highest low
@@ -916,95 +940,53 @@ level plus 300 mV) and ``window_high_mv`` (the lowest high level less 300 mV).
      - window (mV)
      - row
    * - ``typ_1p20V_25C``
-     - 612
-     - 516 to 664
+     - 597
+     - 481 to 728
      - ``i2v_ref_typ``, 517 to 663
    * - ``slow_1p08V_125C``
-     - 571
-     - 540 to 604
+     - 579
+     - 522 to 603
      - ``i2v_ref_slow``, 541 to 603
 
-These are the values of REF in the library, stated here once. The review found about 533 to
-607 mV at the slow corner for plain unit sinks. The window is narrowest at the slow corner, where
-it is set by T3 at both ends, and REF sits 31 mV from its low edge and 33 mV from its high edge.
+These are the values of REF in the library, stated here once, from the schematic at commit
+6156c7e. The rows keep the windows of the earlier converter, which lie inside the new ones. The
+window is narrowest at the slow corner, where it is set by T3 at both ends, and REF sits 57 mV
+from its low edge and 23 mV from its high edge.
+
+REF over temperature, from ``signoff sim signoff/skv.toml i2v_dc --schematic --samples 0`` with the
+rows at -40 and 125 C at commit 6156c7e, in mV:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - process and supply
+     - -40 C
+     - 25 C
+     - 125 C
+   * - tt, 1.2 V
+     - 609.5
+     - 596.6
+     - 559.9
+   * - ss, 1.08 V
+     - 628.0
+     -
+     - 579.4
 
 Budget at the slow corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The budget is taken at ss, 1.08 V and 125 C from
-``signoff sim signoff/skv.toml i2v_dc --schematic --corner slow_1p08V_125C`` at commit 160bfcf.
-The deck ends on operating points at 7 units and at 0.3 unit either side of each nominal trip,
-and ``show`` gives the device voltages after each::
-
-    cd build/signoff/skv.sim.i2v_dc/spec/i2v_dc/slow_1p08V_125C
-    cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit .
-    sed '/^op$/a show n.xi2v.xm4.nsg13_lv_pmos n.xi2v.xm12.nsg13_lv_nmos : vgs vds vdss ids' run.sp > show.sp
-    PDK=ihp-sg13g2 ngspice -b show.sp
-
-At 7 units the input diode XM1 needs 511 mV of source-gate voltage (``i2v_input``, at most
-550 mV), with 212 mV of saturation voltage. A converter node sits between a replica and its sink,
-and only one of them is saturated at a time away from the trip. Below the trip the sink is
-forced into its linear region, so the low level is the drain voltage at which the sink passes
-the replica's current. Above the trip the replica is forced into its linear region, and the high
-level is VDD less its drain-source voltage.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 14 18 16 18 18
-
-   * - node
-     - input (units)
-     - level (mV)
-     - device in its linear region
-     - VDS or VSD (mV)
-     - VDsat (mV)
-   * - T1
-     - 0.2
-     - 71
-     - XM5 and XM6
-     - 39 and 33
-     - 274 and 296
-   * - T1
-     - 0.8
-     - 1034
-     - XM2
-     - 46
-     - 150
-   * - T2
-     - 1.2
-     - 195
-     - XM9
-     - 195
-     - 296
-   * - T2
-     - 1.8
-     - 973
-     - XM3
-     - 107
-     - 163
-   * - T3
-     - 2.2
-     - 248
-     - XM12
-     - 248
-     - 296
-   * - T3
-     - 2.8
-     - 913
-     - XM4
-     - 167
-     - 175
-
-T3 sets both edges of the window, because its sink is the largest against the smallest
-distance in the input (0.3 of 2.5 units). The unit sinks reach 88% of their current only at
-about 0.23 V (finding R20), so the low level of T3 cannot fall much further with plain unit
-sinks. At 2.2 units the replica XM4 passes 4.2% more than the input diode, because its
-source-drain voltage is 832 mV against the diode's 410 mV. That puts every trip a little below
-its nominal value, most at T3 and at the typical corner (``trip3_pct`` 244.0%).
-
-In the REF generator every device is saturated with room to spare. XM13 has 622 mV across it
-against 296 mV of saturation voltage, XM15 has 509 mV against 187 mV, and the diodes XM16 and
-XM17 sit at 303 and 268 mV, which add up to REF (571 mV).
+At 7 units the input diode XM1 needs 525 mV of source-gate voltage at the slow corner
+(``i2v_input``, at most 550 mV). A converter node sits between a replica stack and its sink, and
+only one of them is saturated at a time away from the trip. Below the trip the sink is forced
+into its linear region, so the low level is the drain voltage at which the sink passes the
+replica's current. Above the trip the replica and its cascode are forced into their linear
+regions, and the high level is VDD less their drain-source voltages. The levels at 0.3 unit from
+each trip, from the same run at the slow corner, are 66 and 1028 mV (T1), 179 and 959 mV (T2) and
+222 and 903 mV (T3). T3 sets both edges of the window, because its sink is the largest against the
+smallest distance in the input (0.3 of 2.5 units). The unit sinks reach 88% of their current
+only at about 0.23 V (finding R20), so the low level of T3 cannot fall much further with plain
+unit sinks.
 
 Nodes
 ~~~~~
@@ -1028,89 +1010,93 @@ the transconductance of the input diode at the same current, which is the conduc
      - extracted, typ
      - extracted, slow
    * - ``in_c_ff``
-     - 394
-     - 362
-     - 400
-     - 372
+     - 380
+     - 402
+     - 382
+     - 408
    * - ``in_g_us``, at one unit
-     - 213.7
-     - 159.9
-     - 213.7
-     - 159.9
+     - 207.5
+     - 157.4
+     - 207.5
+     - 157.4
    * - ``in_tau_ns``, at one unit
+     - 1.83
+     - 2.55
      - 1.84
-     - 2.27
-     - 1.87
-     - 2.33
+     - 2.59
    * - ``in_half_g_us``, at half a unit
-     - 124.2
-     - 90.7
-     - 124.2
-     - 90.7
+     - 122.4
+     - 90.2
+     - 122.4
+     - 90.2
    * - ``in_half_tau_ns``, at half a unit
-     - 2.63
-     - 3.32
-     - 2.70
-     - 3.46
+     - 2.92
+     - 4.28
+     - 2.97
+     - 4.41
    * - ``t1_c_ff``
-     - 67.9
-     - 70.3
-     - 78.7
-     - 82.3
+     - 59.9
+     - 101.4
+     - 68.5
+     - 112.0
    * - ``t1_g_us``
-     - 1.20
-     - 0.93
-     - 1.20
-     - 0.93
+     - 0.56
+     - 0.70
+     - 0.56
+     - 0.70
    * - ``t1_300mv_ns``
-     - 2.03
-     - 2.24
-     - 2.35
-     - 2.63
+     - 1.79
+     - 3.24
+     - 2.04
+     - 3.58
    * - ``t2_c_ff``
-     - 73.1
-     - 80.2
-     - 82.2
-     - 91.0
+     - 59.6
+     - 71.1
+     - 70.8
+     - 84.1
    * - ``t2_g_us``
-     - 4.27
-     - 3.44
-     - 4.27
-     - 3.44
-   * - ``t2_300mv_ns``
      - 2.18
-     - 2.56
-     - 2.45
-     - 2.90
+     - 1.92
+     - 2.18
+     - 1.92
+   * - ``t2_300mv_ns``
+     - 1.78
+     - 2.27
+     - 2.11
+     - 2.69
    * - ``t3_c_ff``
-     - 77.0
-     - 85.1
-     - 89.0
-     - 99.3
+     - 64.7
+     - 74.1
+     - 79.2
+     - 90.6
    * - ``t3_g_us``
-     - 7.30
-     - 5.99
-     - 7.30
-     - 5.99
+     - 3.91
+     - 3.41
+     - 3.91
+     - 3.41
    * - ``t3_300mv_ns``
-     - 2.30
-     - 2.72
-     - 2.66
-     - 3.17
+     - 1.93
+     - 2.37
+     - 2.36
+     - 2.89
 
-The schematic columns come from ``signoff sim signoff/skv.toml i2v_nodes --schematic`` and the
-extracted ones from ``signoff sim signoff/skv.toml i2v_nodes``, at commit 1f3ab04. No row holds
-these figures, so ``signoff run`` does not run the bench. At the slow corner on the extracted
-netlist the input node settles with 3.5 ns at half a unit, and a T node needs 3.2 ns to cross
-300 mV on one unit. Near a trip, where only 0.3 unit drives it, the same move takes about
-10.6 ns. The converter therefore adds about 6.6 ns to a full-unit step and up to 14 ns to an
-input that ends 0.3 unit from a trip.
+The schematic columns come from ``signoff sim signoff/skv.toml i2v_nodes --schematic`` at commit
+6156c7e and the extracted ones from ``signoff sim signoff/skv.toml i2v_nodes`` at commit 6e1d3ce.
+No row holds these figures, so ``signoff run`` does not run the bench. At the slow corner on the
+extracted netlist the input node settles with 4.4 ns at half a unit, and a T node needs 3.6 ns
+to cross 300 mV on one unit. Near a trip, where only 0.3 unit drives it, the same move takes about
+11.9 ns. The converter therefore adds about 8.0 ns to a full-unit step and up to 16 ns to an input
+that ends 0.3 unit from a trip, against 6.6 and 14 ns with plain replicas. The cascodes add the
+drain nodes between each replica and its cascode, and the T nodes carry the cascodes' drains in
+place of the replicas'. A T node's conductance at its trip is now about half, because the
+cascodes raise the replicas' output resistance.
 
 Rows of the project
 ~~~~~~~~~~~~~~~~~~~
 
 Besides the locked rows ``i2v_trip1`` to ``i2v_trip3`` and ``i2v_gap``, ``signoff/skv.toml``
-holds these rows on ``i2v_dc``.
+holds these rows on ``i2v_dc``. The temperature rows run at -40 and 125 C at each corner's process
+and supply, and the mismatch rows over 30 samples at both corners.
 
 .. list-table::
    :header-rows: 1
@@ -1134,8 +1120,33 @@ holds these rows on ``i2v_dc``.
      - at most 1%
      - ``chain_off_pct``, the greatest current of those pairs at OUT with the input 0.3 unit
        below the trip (the ``thr_off`` limit)
+   * - ``i2v_chain_on_whole``
+     - at most 3%
+     - ``whole_on_error_pct``, the greatest distance from one unit of those currents over every
+       input at least 0.3 unit above the trip (the error budget of a unit in the adder's levels)
+   * - ``i2v_chain_off_whole``
+     - at most 1%
+     - ``whole_off_pct``, the greatest of those currents over every input at least 0.3 unit below
+       the trip
+   * - ``i2v_trip1_centred`` to ``i2v_trip3_centred``
+     - 48 to 52, 148 to 152, 248 to 252%
+     - ``trip1_pct`` to ``trip3_pct`` within 2 points of their levels
+   * - ``i2v_trip1_temperature`` to ``i2v_trip3_temperature``
+     - the locked trip limits
+     - the trips at -40 and 125 C
+   * - ``i2v_chain_on_temperature``, ``i2v_chain_off_temperature``
+     - at most 5%, at most 1%
+     - the chain at -40 and 125 C
+   * - ``i2v_trip1_mismatch`` to ``i2v_trip3_mismatch``, ``i2v_gap_mismatch``
+     - the locked limits
+     - the trips and the gap in each mismatch sample
+   * - ``i2v_chain_on_mismatch``, ``i2v_chain_off_mismatch``
+     - at most 5%, at most 1%
+     - the chain in each mismatch sample
 
-The chain rows are the case that a placed ``skv_thr`` with a floating REF would fail.
+The chain rows are the case that a placed ``skv_thr`` with a floating REF would fail. The gap is
+held at the locked corners only. It comes from kT/q at 125 C, and at -40 C a pair steers to 1% on
+about 180 mV, so there the converter is held by its trips and its chain.
 
 Measurement
 ~~~~~~~~~~~
@@ -1152,8 +1163,8 @@ run, as does a missing, short or garbled curve. The gap is the least distance of
 REF, on the correct side, over every point 0.3 unit or more from that output's trip, with both
 edges read between points. ``low1_mv`` to ``high3_mv`` are the greatest level below and the
 least level above each trip over the same ranges. The chain figures are read at exactly 0.3 unit
-above and below each trip, and a dip of an OUT current further from the trip would not be seen
-by them.
+above and below each trip. The whole figures take the same pairs over the same ranges as the gap,
+every point and both edges, so a dip of an OUT current far from its trip shows in them.
 
 The first column must be the sweep's scale (``v-sweep``), and a sweep that steps by more than 0.01
 unit anywhere fails.
@@ -1161,25 +1172,28 @@ unit anywhere fails.
 ``tests/test_i2v_measure.py`` runs the measurement on stand-in curves in ``tests/cases``, made by
 ``tests/cases/make_i2v_curves.py``. Their trips lie between points. Each level leaves REF at
 2.5 V a unit near its trip and keeps moving away at 0.08 V a unit beyond a knee, and each OUT
-current keeps creeping beyond its ramp, so that a figure read at the wrong point, from the wrong
-end of a range or 0.01 unit off shows. The cases are trip1 at 41 and 39% (one step inside and
-outside its row), T2 crossing REF twice, unequal gaps, levels and chain currents with the worst
-on T1 in one curve and on T3 in the other, a bump of T1 toward REF far below its trip and a dip
-of T3 far above its trip, and a trip whose upper edge lies past the sweep. The failing cases are
-an output that starts above REF, a garbled value, a NaN, an infinity, a short row, a scale that
-falls or repeats, a missing column, a wrong name of the scale, an empty file and one of comments
-only, a curve of nine points (the reader takes ten or more), a step of 0.01001 unit and a single
-missing row, an unreadable and a missing curve. Every failing case must fail, with a
-``measure:`` line and exit code 1 from the command. A test holds the bench's sweep to 0 to 7.3
-units in steps of 0.01.
+current keeps creeping for 0.5 unit beyond its edge, so that a figure read at the wrong point,
+from the wrong end of a range or 0.01 unit off shows. The cases are trip1 at 41 and 39% (one step
+inside and outside its row), T2 crossing REF twice, unequal gaps, levels and chain currents with
+the worst on T1 in one curve and on T3 in the other, a bump of T1 toward REF far below its trip
+and a dip of T3 far above its trip, and a trip whose upper edge lies past the sweep. For the whole
+figures, OUT currents are pulled far from their trips with the worst on T1 in one curve and on T3
+in the other, single points just outside T2's ranges (which enter only through the edges read
+between points) and one step further out (which do not enter), and whole figures of 2.99 and
+3.01% and of 0.99 and 1.01% either side of their rows. The failing cases are an output that
+starts above REF, a garbled value, a NaN, an infinity, a short row, a scale that falls or repeats,
+a missing column, a wrong name of the scale, an empty file and one of comments only, a curve of
+nine points (the reader takes ten or more), a step of 0.01001 unit and a single missing row, an
+unreadable and a missing curve. Every failing case must fail, with a ``measure:`` line and exit
+code 1 from the command. A test holds the bench's sweep to 0 to 7.3 units in steps of 0.01.
 
 Figures
 ~~~~~~~
 
-The schematic figures come from ``signoff sim signoff/skv.toml i2v_dc --schematic`` at commit
-927be45, before the layout was drawn, and the extracted figures from ``signoff run
-signoff/skv.toml`` at commit 1f3ab04. Magic extracts 90.9 fF of wiring capacitance from
-the layout, and the cell is 71.04 um wide (716.1 um2).
+The schematic figures come from ``signoff sim signoff/skv.toml i2v_dc --schematic --samples 0`` at
+commit 6156c7e, before the layout was drawn, and the extracted figures from ``signoff run
+signoff/skv.toml`` at commit 6e1d3ce. Magic extracts 118.1 fF of wiring capacitance from the
+layout, and the cell is 98.88 um wide (996.7 um2), against 71.04 um with plain replicas.
 
 .. list-table::
    :header-rows: 1
@@ -1192,106 +1206,124 @@ the layout, and the cell is 71.04 um wide (716.1 um2).
      - extracted, slow
      - limit (row)
    * - ``i2v_dc.trip1_pct``
-     - 47.74
-     - 48.77
-     - 47.74
-     - 48.77
-     - 40 to 60 (``i2v_trip1``)
+     - 48.89
+     - 49.35
+     - 48.89
+     - 49.35
+     - 40 to 60 (``i2v_trip1``), 48 to 52 (``i2v_trip1_centred``)
    * - ``i2v_dc.trip2_pct``
-     - 145.41
-     - 147.88
-     - 145.41
-     - 147.88
-     - 140 to 160 (``i2v_trip2``)
+     - 148.78
+     - 149.94
+     - 148.78
+     - 149.94
+     - 140 to 160 (``i2v_trip2``), 148 to 152 (``i2v_trip2_centred``)
    * - ``i2v_dc.trip3_pct``
-     - 244.00
-     - 247.80
-     - 244.00
-     - 247.80
-     - 240 to 260 (``i2v_trip3``)
+     - 248.6
+     - 250.6
+     - 248.6
+     - 250.6
+     - 240 to 260 (``i2v_trip3``), 248 to 252 (``i2v_trip3_centred``)
    * - ``i2v_dc.gap_mv``
-     - 351.9
-     - 330.9
-     - 351.9
-     - 330.9
+     - 415.3
+     - 323.2
+     - 415.3
+     - 323.2
      - at least 300 (``i2v_gap``)
    * - ``i2v_dc.input7_mv``
-     - 513.9
-     - 510.6
-     - 513.9
-     - 510.6
+     - 528.0
+     - 524.8
+     - 528.0
+     - 524.8
      - at most 550 (``i2v_input``)
    * - ``i2v_dc.ref_mv``
-     - 612.1
-     - 571.1
-     - 612.1
-     - 571.1
+     - 596.6
+     - 579.4
+     - 596.6
+     - 579.4
      - 517 to 663 at typ, 541 to 603 at slow (``i2v_ref_typ``, ``i2v_ref_slow``)
    * - ``i2v_dc.window_low_mv``
-     - 516.3
-     - 540.3
-     - 516.3
-     - 540.3
+     - 481.3
+     - 522.4
+     - 481.3
+     - 522.4
      - none
    * - ``i2v_dc.window_high_mv``
-     - 664.0
-     - 603.9
-     - 664.0
-     - 603.9
+     - 727.9
+     - 602.6
+     - 727.9
+     - 602.6
      - none
    * - ``i2v_dc.low1_mv``
-     - 49.0
-     - 66.2
-     - 49.0
-     - 66.2
+     - 49.68
+     - 66.25
+     - 49.68
+     - 66.25
      - none
    * - ``i2v_dc.high1_mv``
-     - 1159.0
-     - 1032.7
-     - 1159.0
-     - 1032.7
+     - 1156.0
+     - 1028.1
+     - 1156.0
+     - 1028.1
      - none
    * - ``i2v_dc.low2_mv``
-     - 153.4
-     - 188.3
-     - 153.4
-     - 188.3
+     - 140.85
+     - 179.21
+     - 140.85
+     - 179.21
      - none
    * - ``i2v_dc.high2_mv``
-     - 1080.0
-     - 968.9
-     - 1080.0
-     - 968.9
+     - 1089.3
+     - 959.3
+     - 1089.3
+     - 959.3
      - none
    * - ``i2v_dc.low3_mv``
-     - 216.3
-     - 240.3
-     - 216.3
-     - 240.3
+     - 181.32
+     - 222.4
+     - 181.32
+     - 222.4
      - none
    * - ``i2v_dc.high3_mv``
-     - 964.0
-     - 903.9
-     - 964.0
-     - 903.9
+     - 1027.9
+     - 902.6
+     - 1027.9
+     - 902.6
      - none
    * - ``i2v_dc.chain_on_error_pct``
-     - 2.811
-     - 2.063
-     - 2.811
-     - 2.063
+     - 0.5983
+     - 0.9745
+     - 0.5983
+     - 0.9744
      - at most 5 (``i2v_chain_on``)
    * - ``i2v_dc.chain_off_pct``
-     - 0.0007
-     - 0.0482
-     - 0.0006
-     - 0.0482
+     - 0.00045
+     - 0.0259
+     - 0.0004
+     - 0.0259
      - at most 1 (``i2v_chain_off``)
+   * - ``i2v_dc.whole_on_error_pct``
+     - 0.5983
+     - 1.007
+     - 0.5983
+     - 1.007
+     - at most 3 (``i2v_chain_on_whole``)
+   * - ``i2v_dc.whole_off_pct``
+     - 0.00045
+     - 0.0259
+     - 0.0004
+     - 0.0259
+     - at most 1 (``i2v_chain_off_whole``)
+
+In the same run at -40 and 125 C at both corners, the trips read 48.42 to 49.52%, 147.52 to
+151.31% and 246.99 to 253.16%, each pair sank within 1.13% of a unit 0.3 unit above its trip and
+at most 0.038% 0.3 unit below it. Over 30 mismatch samples at each corner the trips read 47.28 to
+51.25%, 141.88 to 153.50% and 241.18 to 255.11%, the gap at least 319.7 mV, and the chain within
+2.54% and at most 0.028%.
 
 The planted fault ``tests/faults/i2v_replica_half.patch`` halves the W of XM2, the replica on
 T1, in the schematic and in the layout. In the faults check of ``signoff run`` at commit
-1f3ab04 the extracted netlist read ``trip1_pct`` 95.48 at ``typ_1p20V_25C`` and
-97.70 at ``slow_1p08V_125C``, against the row's 40 to 60.
+6e1d3ce the extracted netlist read ``trip1_pct`` 97.24 at ``typ_1p20V_25C`` and 98.51 at
+``slow_1p08V_125C``, against the row's 40 to 60.
 
 Second methods
 --------------
@@ -1386,10 +1418,10 @@ fails a bench figure that is half or twice its value, because ``skarv.benchtest.
 any tolerance of a third or more.
 
 ``thr_dc.on_pct`` is compared at both corners in ``tests/test_thr_second.py``. The second method
-reads the drain current of the tail device XM3 itself, in an operating point of
-``benches/second/thr_tail.sp`` with IN 300 mV above REF and both outputs in receivers, and
-divides it by ``bias_dc.unit_ua``. The bench value and the unit come from the committed outputs
-of ``signoff sim`` in ``tests/fixtures/``.
+reads the drain current of the unit tail device XM3 itself, under its cascode, in an operating
+point of ``benches/second/thr_tail.sp`` with IN 300 mV above REF and both outputs in receivers,
+and divides it by ``bias_dc.unit_ua``. The bench value and the unit come from the committed
+outputs of ``signoff sim`` in ``tests/fixtures/``.
 
 .. list-table::
    :header-rows: 1
@@ -1403,44 +1435,48 @@ of ``signoff sim`` in ``tests/fixtures/``.
      - tolerance
    * - ``thr_dc.on_pct``
      - typ
-     - 100 x tail current (10.043 uA) / ``bias_dc.unit_ua`` (10.055 uA)
-     - 99.87
-     - 99.88
+     - 100 x tail current (9.964 uA) / ``bias_dc.unit_ua`` (10.055 uA)
+     - 99.08
+     - 99.09
      - 2%
    * - ``thr_dc.on_pct``
      - slow
-     - 100 x tail current (9.450 uA) / ``bias_dc.unit_ua`` (9.3955 uA)
-     - 100.46
-     - 100.58
+     - 100 x tail current (9.430 uA) / ``bias_dc.unit_ua`` (9.3955 uA)
+     - 100.24
+     - 100.37
      - 2%
 
 The tail current also holds the leak into OUT_N, which is 0.12% of a unit at the slow corner.
 The tolerance fails a bench figure that is half or twice its value, and a bench whose OUT and
-OUT_N were swapped, which would read OUT_N's leak of 0.013% and 0.124%. The values are those of
-the test at commit 1f3ab04.
+OUT_N were swapped, which would read OUT_N's leak of 0.012% and 0.125%. The values are those of
+the cells at commit 6156c7e.
 
 The figures of ``i2v_dc`` are compared in ``tests/test_i2v_measure.py`` and
-``tests/test_i2v_second.py`` against the committed output of ``signoff sim`` at commit 927be45 in
+``tests/test_i2v_second.py`` against the committed output of ``signoff sim`` at commit 6156c7e in
 ``tests/fixtures/i2v_dc_schematic.txt``, each kind of figure at one corner. ``trip3_pct`` is
 compared with a reading of the two rows of the committed curve ``tests/cases/i2v_dc_typ_trip3.txt``
-around the crossing, interpolated between 2.43 and 2.44 units. The other kinds are compared with
+around the crossing, interpolated between 2.48 and 2.49 units. The other kinds are compared with
 decks in ``benches/second/``, run with ngspice on the kit's models and on the cells as they stand.
 
 - ``i2v_point.sp`` is an operating point of the bench's circuit at one input, which reads T1 to
-  T3 less REF directly. ``gap_mv`` lies on the high side of T3 at the typical corner, so it is
-  compared with T3 less REF at trip3 + 0.3 unit. Each of the trips of T1 and T2 is bracketed: its
-  output must lie below REF at 0.98 times the fixture's trip and above REF at 1.02 times.
+  T3 less REF and the three OUT currents directly. ``gap_mv`` lies on the low side of T3 at the
+  typical corner, so it is compared with REF less T3 at trip3 - 0.3 unit. Each of the trips of T1
+  and T2 is bracketed: its output must lie below REF at 0.98 times the fixture's trip and above
+  REF at 1.02 times. The whole figures are compared at both corners with the greatest distance
+  from one unit, and the greatest current, of each pair at the edges of its ranges and at the
+  ends of the sweep (0 and 7.3 units).
 - ``i2v_chain.sp`` holds IN of three ``skv_thr`` at the fixture's levels of T1 to T3 and their REF
   at its ``ref_mv``, all from ideal sources, and loads each OUT with the bench's receiver. The on
-  currents are read at ``high1_mv`` to ``high3_mv`` at the typical corner, where the on row's
-  figure is greatest, and the off currents at ``low1_mv`` to ``low3_mv`` at the slow corner, where
-  the off row's figure is greatest. OUT's current is divided by ``bias_dc.unit_ua`` from
-  ``tests/fixtures/bias_dc_schematic.txt``, so that the bench's own unit is not used again.
-- ``i2v_input.sp`` is the input diode alone, an ``sg13_lv_pmos`` of w=32u l=0.5u ng=16 as XM1,
-  sourcing 7 times ``bias_dc.unit_ua``.
+  currents are read at ``high1_mv`` to ``high3_mv`` at the typical corner and the off currents at
+  ``low1_mv`` to ``low3_mv`` at the slow corner, where the off row's figure is greatest. OUT's
+  current is divided by ``bias_dc.unit_ua`` from ``tests/fixtures/bias_dc_schematic.txt``, so that
+  the bench's own unit is not used again.
+- ``i2v_input.sp`` is the input diode alone under its cascode, as XM1 and XM17 of the cell, with
+  the cascode gate from a diode of XM14's size fed with one ``bias_dc.unit_ua``, sourcing 7 times
+  that current.
 
 Tests check that the circuit of ``i2v_point.sp`` is the bench's, that the pairs and receivers of
-``i2v_chain.sp`` are the bench's, and that the diode of ``i2v_input.sp`` is XM1 of the cell.
+``i2v_chain.sp`` are the bench's, and that the devices of ``i2v_input.sp`` are those of the cell.
 
 .. list-table::
    :header-rows: 1
@@ -1454,74 +1490,87 @@ Tests check that the circuit of ``i2v_point.sp`` is the bench's, that the pairs 
      - tolerance
    * - ``i2v_dc.trip3_pct``
      - typ
-     - the crossing of T3 and REF between the rows at 2.43 and 2.44 units, by hand
-     - 244.0
-     - 243.995
+     - the crossing of T3 and REF between the rows at 2.48 and 2.49 units, by hand
+     - 248.6
+     - 248.60
      - 0.01% of a unit
    * - ``i2v_dc.gap_mv``
      - typ
-     - ``i2v_point.sp`` at 2.74 units, T3 less REF
-     - 351.94
-     - 351.83
+     - ``i2v_point.sp`` at 2.186 units, REF less T3
+     - 415.27
+     - 415.23
      - 1%
    * - ``i2v_dc.trip1_pct``
      - typ
-     - ``i2v_point.sp`` at 0.4678 and 0.4869 units, T1 less REF in mV
-     - 47.737
-     - -95.2, +92.9
+     - ``i2v_point.sp`` at 0.4791 and 0.4987 units, T1 less REF in mV
+     - 48.891
+     - -158.7, +183.0
      - 2% of the trip
    * - ``i2v_dc.trip2_pct``
      - typ
-     - ``i2v_point.sp`` at 1.4250 and 1.4832 units, T2 less REF in mV
-     - 145.41
-     - -74.6, +72.4
+     - ``i2v_point.sp`` at 1.4580 and 1.5176 units, T2 less REF in mV
+     - 148.78
+     - -123.0, +138.3
      - 2% of the trip
    * - ``i2v_dc.chain_on1_pct`` to ``chain_on3_pct``
      - typ
-     - ``i2v_chain.sp``, IN at 1159.0, 1080.0 and 964.01 mV, REF at 612.07 mV, OUT's current over 10.055 uA
-     - 102.81, 102.09, 100.6
-     - 102.82, 102.09, 100.60
+     - ``i2v_chain.sp``, IN at 1156.0, 1089.3 and 1027.9 mV, REF at 596.59 mV, OUT's current over 10.055 uA
+     - 99.497, 99.455, 99.402
+     - 99.500, 99.458, 99.404
      - 1%
    * - ``i2v_dc.chain_on_error_pct``
      - typ
      - the greatest distance of those three from 100
-     - 2.8111
-     - 2.8151
+     - 0.59833
+     - 0.59555
      - 1%
    * - ``i2v_dc.chain_off1_pct`` to ``chain_off3_pct``
      - slow
-     - ``i2v_chain.sp``, IN at 66.188, 188.29 and 240.28 mV, REF at 571.14 mV, OUT's current over 9.3955 uA
-     - 0.00096745, 0.013955, 0.048204
-     - 0.00097017, 0.013953, 0.048178
+     - ``i2v_chain.sp``, IN at 66.252, 179.21 and 222.37 mV, REF at 579.37 mV, OUT's current over 9.3955 uA
+     - 0.00084029, 0.0092896, 0.02593
+     - 0.00084217, 0.0092873, 0.025913
      - 1%
    * - ``i2v_dc.chain_off_pct``
      - slow
      - the greatest of those three
-     - 0.048204
-     - 0.048178
+     - 0.02593
+     - 0.025913
+     - 1%
+   * - ``i2v_dc.whole_on_error_pct``
+     - typ, slow
+     - ``i2v_point.sp`` at the edges and ends, the greatest distance from 100
+     - 0.59833, 1.0072
+     - 0.59765, 1.0046
+     - 1%
+   * - ``i2v_dc.whole_off_pct``
+     - typ, slow
+     - ``i2v_point.sp`` at the edges and ends, the greatest current
+     - 0.00044664, 0.02593
+     - 0.00044770, 0.025909
      - 1%
    * - ``i2v_dc.input7_mv``
      - typ
      - ``i2v_input.sp`` at 70.385 uA
-     - 513.92
-     - 513.92
+     - 527.96
+     - 526.99
      - 1%
 
-Each tolerance fails a bench figure that is half or twice its value. The tests also show that the
-comparisons fail a gap read on the wrong side of the trip (REF less T3 at trip3 - 0.3 unit,
-395.7 mV), an on current read 0.3 unit below the trip and an off current read 0.3 unit above it,
-T2's off current taken for the greatest (0.013955%), an input voltage read at 3 units
-(448.59 mV), and a trip of T2 taken for T1's or the reverse. A fixture printed by a cell with the
-planted fault ``tests/faults/i2v_replica_half.patch`` reads ``trip1_pct`` 95.48, and the cell as
-it stands lies above REF at both ends of that bracket. With the fault in the cell as well, the
-second deck follows the cell and agrees, and the fault is caught by the fixture test below and by
-the row ``i2v_trip1``. The values of the first two rows are those of the tests at commit 1f3ab04,
-and the others those of the cells at commit f6262e1.
+At the slow corner the greatest distance from one unit lies at the end of the sweep (7.3 units,
+on T1's pair), beyond the edge of its range. Each tolerance fails a bench figure that is half or
+twice its value. The tests also show that the comparisons fail a gap read on the wrong side of
+the trip (T3 less REF at trip3 + 0.3 unit, 431.3 mV), an on current read 0.3 unit below the trip
+and an off current read 0.3 unit above it, T2's off current taken for the greatest (0.0092896%),
+whole figures taken from the other side of the trips, an input voltage read at 3 units
+(452.46 mV), and a trip of T2 taken for T1's or the reverse. A second deck runs on the cell as it
+stands, so with the planted fault ``tests/faults/i2v_replica_half.patch`` in the cell it follows
+the fault. The fault is caught by the row ``i2v_trip1`` in the faults check (section Figures).
+The values are those of the cells at commit 6156c7e.
 
 The committed outputs of ``bias_dc``, ``thr_dc`` and ``i2v_dc`` are themselves held by
-``tests/test_fixtures.py``. It runs each bench again with ``signoff sim --schematic`` at both
-corners and fails when any figure differs from the fixture by more than 2 parts in 10,000, so the
-comparisons above read the figures that the current schematics print.
+``tests/test_fixtures.py``. It runs each bench again with ``signoff sim --schematic --samples 0``
+at both corners and at the temperatures of the rows, and fails when a run is missing or added or
+any figure differs from the fixture by more than 2 parts in 10,000, so the comparisons above read
+the figures that the current schematics print.
 
 Rules for cells not drawn yet
 -----------------------------

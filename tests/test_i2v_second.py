@@ -160,6 +160,46 @@ def test_chain_off_of_another_output_is_caught(chain_off):
     assert not benchtest.agrees(fixed(SLOW)["chain_off2_pct"], chain_off["chain_off_pct"], CLOSE)
 
 
+# whole sweep: each pair's OUT at the edge of its range and at the far end of the sweep, where the stand-in
+# curves of test_i2v_measure.py show that the whole figures reach beyond the edge
+
+@pytest.fixture(scope="module")
+def whole(tmp_path_factory):
+    """{corner: (greatest distance from one unit on the on sides, greatest current on the off sides)} in %."""
+    found = {}
+    names = [f"out{k}_ua" for k in OUTPUTS]
+    for corner in (TYPICAL, SLOW):
+        unit, trips = unit_ua(corner), [fixed(corner)[f"trip{k}_pct"] / 100 for k in OUTPUTS]
+        ons, offs = [], []
+        for place, side in [(7.3, "on"), (0.0, "off"), *((trip + AWAY, "on") for trip in trips),
+                            *((trip - AWAY, "off") for trip in trips)]:
+            figures = run(POINT, corner, tmp_path_factory.mktemp("whole"), {"units": place}, names)
+            shares = [share_pct(figures[name], unit) for name in names]
+            if side == "on":
+                ons += [abs(share - 100) for number, share in enumerate(shares, 1) if place >= trips[number - 1] + AWAY - 1e-9]
+            else:
+                offs += [abs(share) for number, share in enumerate(shares, 1) if place <= trips[number - 1] - AWAY + 1e-9]
+        found[corner] = max(ons), max(offs)
+    return found
+
+
+@pytest.mark.parametrize("corner", [TYPICAL, SLOW])
+def test_whole_on_against_points(whole, corner):
+    measured = fixed(corner)["whole_on_error_pct"]
+    assert benchtest.agrees(measured, whole[corner][0], CLOSE), f"whole_on_error_pct {measured:g} against {whole[corner][0]:g}"
+
+
+@pytest.mark.parametrize("corner", [TYPICAL, SLOW])
+def test_whole_off_against_points(whole, corner):
+    measured = fixed(corner)["whole_off_pct"]
+    assert benchtest.agrees(measured, whole[corner][1], CLOSE), f"whole_off_pct {measured:g} against {whole[corner][1]:g}"
+
+
+def test_whole_sides_swapped_are_caught(whole):
+    assert not benchtest.agrees(fixed()["whole_on_error_pct"], whole[TYPICAL][1], CLOSE)
+    assert not benchtest.agrees(fixed(SLOW)["whole_off_pct"], whole[SLOW][0], CLOSE)
+
+
 def test_hand_share():
     # 10.338 uA at OUT on a 10.055 uA unit
     assert share_pct(10.338, 10.055) == pytest.approx(102.815, abs=0.001)

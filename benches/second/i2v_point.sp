@@ -31,7 +31,10 @@ op
 let t1_mv = 1000 * (v(t1) - v(ref))
 let t2_mv = 1000 * (v(t2) - v(ref))
 let t3_mv = 1000 * (v(t3) - v(ref))
-print t1_mv t2_mv t3_mv
+let out1_ua = 1e6 * i(Vout1)
+let out2_ua = 1e6 * i(Vout2)
+let out3_ua = 1e6 * i(Vout3)
+print t1_mv t2_mv t3_mv out1_ua out2_ua out3_ua
 .endc
 
 .end

@@ -36,12 +36,6 @@ cell = Cell("skv_i2v", sites=SITES)
 cell.frame()
 
 
-def put(device, left, bottom):
-    """Place a device by the lower left corner of its Activ."""
-    shape = outline(device)
-    return cell.place(device, left - shape[0], bottom - shape[1])
-
-
 def width(device):
     shape = outline(device)
     return shape[2] - shape[0]
@@ -111,7 +105,7 @@ pmos_bottom = template.PMOS_ACTIV_TOP - height(HALF)
 x = template.SIDE_KEEPOUT
 placed = []
 for net, device in row:
-    placed.append((net, put(device, x, pmos_bottom)))
+    placed.append((net, cell.put(device, x, pmos_bottom)))
     x += width(device) + PMOS_GAP
 xm16, xm15, xm14 = (device for _, device in placed[:3])
 cascodes = {net: device for net, device in placed if device.name == CASCODE}
@@ -120,9 +114,9 @@ halves = {net: [device for name, device in placed if name == net and device.name
 # NMOS row under the left end: the unit sink XM13 under the mirror diode, then the sinks
 nmos_bottom = template.NMOS_ACTIV_TOP - height(THREE_FINGERS)
 mirror_x = xm14.centre("D")[0]
-first = put(THREE_FINGERS, mirror_x - unplaced(THREE_FINGERS).centre("D0")[0] + outline(THREE_FINGERS)[0], nmos_bottom)
-second = put(THREE_FINGERS, first.outline()[2] + NMOS_GAP, nmos_bottom)
-third = put(FOUR_FINGERS, second.outline()[2] + NMOS_GAP, nmos_bottom)
+first = cell.put(THREE_FINGERS, mirror_x - unplaced(THREE_FINGERS).centre("D0")[0] + outline(THREE_FINGERS)[0], nmos_bottom)
+second = cell.put(THREE_FINGERS, first.outline()[2] + NMOS_GAP, nmos_bottom)
+third = cell.put(FOUR_FINGERS, second.outline()[2] + NMOS_GAP, nmos_bottom)
 
 # strips of the sinks; a half unit is two fingers in series about one strip
 _, first_ground, _, t1_strip = strips(first)

@@ -36,12 +36,6 @@ cell = Cell("skv_thr", sites=SITES)
 cell.frame()
 
 
-def put(device, left, bottom):
-    """Place a device by the lower left corner of its Activ."""
-    shape = outline(device)
-    return cell.place(device, left - shape[0], bottom - shape[1])
-
-
 def height(device):
     shape = outline(device)
     return shape[3] - shape[1]
@@ -78,19 +72,19 @@ def gate_bar(device, first, last, right=None):
 
 # NMOS row: the pair and the cascode, the cascode diode, the stack diode, then the unit sinks
 nmos_bottom = template.NMOS_ACTIV_BOTTOM
-row = put(ROW, template.SIDE_KEEPOUT, nmos_bottom)
-xm9 = put(DIODE, row.outline()[2] + NMOS_GAP, row.outline()[3] - height(DIODE))
+row = cell.put(ROW, template.SIDE_KEEPOUT, nmos_bottom)
+xm9 = cell.put(DIODE, row.outline()[2] + NMOS_GAP, row.outline()[3] - height(DIODE))
 
 # XM10 keeps its lower gate contacts, which run along the VSS rail and must keep the wide spacing from it
 below = outline(UNIT)[1] + unplaced(UNIT).terminal("G")[3]
-xm10 = put(UNIT, xm9.outline()[2] + NMOS_GAP, template.VSS_TOP + WIDE_SPACING + below)
-sinks = put(SINKS, xm10.outline()[2] + NMOS_GAP, nmos_bottom)
+xm10 = cell.put(UNIT, xm9.outline()[2] + NMOS_GAP, template.VSS_TOP + WIDE_SPACING + below)
+sinks = cell.put(SINKS, xm10.outline()[2] + NMOS_GAP, nmos_bottom)
 
 # PMOS row: the copy over the cascode diode, then the bias diode
 pmos_bottom = template.PMOS_ACTIV_TOP - height(COPY)
 copy_offset = unplaced(COPY).centre("D0")[0] - outline(COPY)[0]
-xm8 = put(COPY, xm9.centre("D")[0] - copy_offset, pmos_bottom)
-xm7 = put(MIRROR, xm8.outline()[2] + PMOS_GAP, pmos_bottom)
+xm8 = cell.put(COPY, xm9.centre("D")[0] - copy_offset, pmos_bottom)
+xm7 = cell.put(MIRROR, xm8.outline()[2] + PMOS_GAP, pmos_bottom)
 
 # the sinks from left to right: XM3 from foot to VSS, XM6 on to half, XM5 on to bias
 row_strips = strips(row)

@@ -168,6 +168,11 @@ class Cell:
         self.devices.setdefault(device, []).append(placed)
         return placed
 
+    def put(self, device, left, bottom):
+        """Place a device by the lower left corner of its Activ."""
+        shape = outline(device)
+        return self.place(device, left - shape[0], bottom - shape[1])
+
     def frame(self):
         """The template's rails, taps, wells, implants, bias line and boundary across the whole width."""
         width = self.width

@@ -548,8 +548,8 @@ voltage, and XM9 carries one unit at sixteen times the current density of the ca
 gate lies one unit's gate-source voltage plus a little more than the cascode's own above ground.
 Once the cascode saturates, the foot (the drain of the unit device XM3) is held near the unit's
 gate-source voltage plus the difference of the two, about 0.55 to 0.6 V. The gate tracks the
-unit device and the cascode over process and temperature, where a PMOS diode from VDD fell to
-0.61 V at ss and -40 C and starved the tail to 93.5% of a unit. The branch draws 1.5 units.
+unit device and the cascode over process and temperature. A gate taken from a PMOS diode on VDD
+would fall at -40 C, where the cascode needs more gate-source voltage. The branch draws 1.5 units.
 
 REF
 ~~~
@@ -571,11 +571,14 @@ is the input diode from which the budgets of ``skv_i2v`` and ``skv_mod4`` start.
 Budget of the tail
 ~~~~~~~~~~~~~~~~~~
 
-The budget is taken at the OUT side, with IN 300 mV above REF and REF at its lowest, from an
-operating point of the cell on the schematic at commit 6156c7e with the receiver of ``thr_dc``
-and ngspice's ``vgs``, ``vds`` and ``vdss`` of each device. The lowest REF of each corner's process
-and supply is its value at 125 C (section REF of ``skv_i2v``): 560 mV for tt at 1.2 V and 579 mV
-at the slow corner. The typical corner is also given at its own REF of 597 mV.
+The budget is taken at the OUT side, with IN 300 mV above REF and REF at its lowest, from
+``benches/thr_budget.sp``, an operating point of the cell with the receiver of ``thr_dc`` that
+prints ngspice's ``vgs``, ``vds`` and ``vdss`` of each device. The lowest REF of each corner's
+process and supply is its value at 125 C (section REF of ``skv_i2v``): 560 mV for tt at 1.2 V and
+579 mV at the slow corner. The figures come from ``signoff sim signoff/skv.toml thr_budget
+--schematic``, and the column at the typical corner's own REF of 597 mV from the same command with
+``--corner typ_1p20V_25C --at lowest=0.597``, at commit 6156c7e of the cell. No row holds them, so
+``signoff run`` does not run the bench.
 
 .. list-table::
    :header-rows: 1
@@ -625,10 +628,12 @@ at the slow corner. The typical corner is also given at its own REF of 597 mV.
 With IN 300 mV above REF the cascode is in its linear region and acts as a closed switch, so the
 unit device sits a few tens of mV under the tail, at 530 to 565 mV, where it sinks within 1.3% of
 the unit that ``skv_bias`` defines at VDD/2 (600 and 540 mV). As IN rises further the tail rises
-with it, the cascode saturates, and the foot stops near 0.6 V. A converter drives IN up to about
+with it, the cascode takes up the rise, and the foot stays near 0.6 V. With IN at 1.08 V (the same
+bench with ``--at lowest=0.78``) the foot sat at 567 mV at the typical corner, where the cascode
+was saturated, and 610 mV at the slow corner, and OUT read 99.43 and 100.49%. A converter drives IN up to about
 VDD, and over every input at least 0.3 unit above a trip each pair of ``i2v_dc`` sank within 0.6%
 (typical) and 1.0% (slow) of a unit on the schematic (``whole_on_error_pct``, section Figures of
-``skv_i2v``). With plain tails that figure was 2 to 3%, because the tail kept rising with IN. At
+``skv_i2v``). With plain tails it was 2 to 3% (finding R27), because the tail kept rising with IN. At
 the slow corner XM8 has 168 mV against 186 mV of saturation voltage, so it passes a little less
 than one unit and the gate sits lower than the stack alone would set it. OUT does not depend on
 this, because the cascode is a switch at REF + 300 mV and saturates only higher.

@@ -152,8 +152,19 @@ def test_empty_file_fails(tmp_path):
         benchtest.read_sim_file(tmp_path / "empty.txt", "bias_dc")
 
 
+def test_run_at_other_conditions_keeps_them():
+    text = ("i2v_dc typ_1p20V_25C: trip1_pct=48.891\n"
+            "i2v_dc typ_1p20V_25C temp=-40: trip1_pct=48.78\n"
+            "i2v_dc typ_1p20V_25C temp=125 vdd=1.32: trip1_pct=48.111\n")
+    assert benchtest.read_sim(text, "i2v_dc") == {TYPICAL: {"trip1_pct": 48.891},
+                                                  f"{TYPICAL} temp=-40": {"trip1_pct": 48.78},
+                                                  f"{TYPICAL} temp=125 vdd=1.32": {"trip1_pct": 48.111}}
+
+
 @pytest.mark.parametrize("line", ["bias_dc typ_1p20V_25C unit_ua=10", "bias_dc typ: unit_ua=ten",
-                                  "bias_dc typ: unit_ua=1, unit_ua=2", "note: the bench took 3 s"])
+                                  "bias_dc typ: unit_ua=1, unit_ua=2", "note: the bench took 3 s",
+                                  "bias_dc typ_1p20V_25C temp: unit_ua=10",
+                                  "bias_dc slow_1p08V_125C mismatch: unit_ua=9.39..9.40(sigma 0.002)"])
 def test_garbled_line_fails(line):
     with pytest.raises(ValueError):
         benchtest.read_sim(line, "bias_dc")

@@ -213,6 +213,7 @@ def test_off_share_counts_by_size():
     curve = read_curve(case("nominal"))
     curve["share2"] = [-2.0 if abs(value) < 1 else value for value in curve["share2"]]
     assert i2v(curve)["chain_off_pct"] == pytest.approx(2.0)
+    assert i2v(curve)["whole_off_pct"] == pytest.approx(2.0)
 
 
 def test_trip3_read_by_hand():

@@ -15,7 +15,7 @@ XM5 bias VBN half VSS sg13_lv_nmos w=4u l=4u ng=1
 XM6 half VBN VSS VSS sg13_lv_nmos w=4u l=4u ng=1
 XM7 bias bias VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2
 XM8 cascode bias VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4
-XM9 cascode cascode stack VSS sg13_lv_nmos w=2u l=0.5u ng=1
+XM9 cascode cascode stack VSS sg13_lv_nmos w=1u l=0.5u ng=1
 XM10 stack stack VSS VSS sg13_lv_nmos w=4u l=4u ng=1
 
 .ends skv_thr

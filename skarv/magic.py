@@ -47,7 +47,7 @@ DEVICES = [
     Device("rppd_w05_l17p5", "rppd", {"w": 0.5, "l": 17.5} | RESISTOR),
 
     # skv_thr
-    Device("nmos_w2_l05", "sg13_lv_nmos", {"w": 2, "l": 0.5, "nf": 1} | MOS | GATE_ABOVE),
+    Device("nmos_w1_l05", "sg13_lv_nmos", {"w": 1, "l": 0.5, "nf": 1} | MOS | GATE_ABOVE),
     Device("pmos_w2_l05_nf2", "sg13_lv_pmos", {"w": 2, "l": 0.5, "nf": 2} | MOS | GATE_BELOW),
     Device("nmos_w4_l05_nf24", "sg13_lv_nmos", {"w": 4, "l": 0.5, "nf": 24} | MOS | GATE_ABOVE),
 

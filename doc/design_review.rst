@@ -7,7 +7,8 @@ holds the cases of a second review of the plan, made by reading the plan and the
 The third holds findings R18 to R25, which the plan's review (section "Second review: REF, the
 CML level shift and the off-level rows") found in the plan as changed for those cases, together
 with the speed probe and the routing probe that followed it. The fourth holds findings R26 to R31
-(section "Probes after ``skv_thr`` and ``skv_i2v``" of the plan's review). Each row names the run or test that
+(section "Probes after ``skv_thr`` and ``skv_i2v``" of the plan's review), and the fifth the
+findings of a review of the cells as redrawn for them. Each row names the run or test that
 covers it, or, where the part is not built yet, the step of the order of work (architecture,
 section "Order of work") that will cover it and its row in ``signoff/pending``.
 
@@ -80,9 +81,9 @@ Findings of the plan's review
        336 and 330 mV with IN below REF, the tail moves by 4.97% and 4.45%, against 3%. That
        row (``thr_tail_move``) stands in ``signoff/pending``. Of four attempts (wider pairs and
        three cascoded tails), the last meets it at both corners with a cascode gate held at
-       0.71 V by an ideal source. Attempt 5, the cell since commit 6e1d3ce, cascodes the tail
-       with a gate made in the cell and set for OUT (R27, R29): OUT reads 99.08% (typ) and
-       100.24% (slow), and the move 4.53% and 4.12%. Not built yet: ``mod4_dc`` in step 4
+       0.71 V by an ideal source. Attempt 5, the cell since commit 6ad674c, cascodes the tail
+       with a gate made in the cell and set for OUT (R27, R29): OUT reads 99.44% (typ) and
+       100.39% (slow), and the move 4.88% and 4.25%. Not built yet: ``mod4_dc`` in step 4
    * - R6
      - Judging each mismatch sample against a yardstick that has mismatch itself fails
        ``mod4_mismatch`` with about 87% probability for a perfect cell.
@@ -278,7 +279,7 @@ Findings of the plan's second review and probes
        either side of each trip, REF and the window that the levels leave it. REF read 612.1 mV
        in a window of 516 to 664 mV at typ and 571.1 mV in 540 to 604 mV at slow
        (``i2v_ref_typ``, ``i2v_ref_slow``), and ``i2v_gap`` 351.9 and 330.9 mV. Since commit
-       6e1d3ce REF is a PMOS diode from REF to ground (R28), 596.6 mV in a window of 481 to
+       6156c7e REF is a PMOS diode from REF to ground (R28), 596.6 mV in a window of 481 to
        728 mV at typ and 579.4 mV in 522 to 603 mV at slow, with ``i2v_gap`` 415.3 and 323.2 mV
    * - R21
      - The latch's shift stage worked at ss only with a swing of 250 to 300 mV. At 150 mV the
@@ -358,12 +359,12 @@ probes and R29 to R31 from one reviewer of the changed plan. R26 and R31 belong 
        tt and up to 104.7% at ff, 1.32 V and -40 C, so the adder's level 3 read 8 to 9% high.
      - high
      - The tail of ``skv_thr`` is cascoded, with the cascode gate made in the cell from VBN
-       (half a unit doubled into a diode of a sixteenth of the cascode over a unit-size diode).
+       (half a unit doubled into a diode of a thirty-second of the cascode over a unit-size
+       diode).
      - ``thr_unit_error`` at both corners, and the whole-sweep row ``i2v_chain_on_whole``:
-       each pair of ``i2v_dc`` within 0.60% (typ) and 1.01% (slow) of a unit over every input
-       at least 0.3 unit above its trip, on the schematic at commit 6156c7e
-       (``tests/fixtures/i2v_dc_schematic.txt``), and the same in ``signoff run`` on the extracted
-       cells at commit 6e1d3ce. ``thr_tail_move`` stays pending (R29). Not built yet:
+       each pair of ``i2v_dc`` within 0.38% (typ) and 1.52% (slow) of a unit over every input
+       at least 0.3 unit above its trip, on the schematic and on the extracted cells in
+       ``signoff run`` at commit 6ad674c (``tests/fixtures/i2v_dc_schematic.txt``). ``thr_tail_move`` stays pending (R29). Not built yet:
        ``mod4_level_error`` at level 3
    * - R28
      - At tt the gap fell to 283 mV at -40 C and 275 mV at 125 C, trip3 read 238% at 1.32 V, and
@@ -373,11 +374,11 @@ probes and R29 to R31 from one reviewer of the changed plan. R26 and R31 belong 
        and REF is a PMOS diode to ground that falls 0.3 mV/K. Rows hold the trips centred, the
        trips and the chain at -40 and 125 C, and the trips, gap and chain over 30 samples.
      - the rows ``i2v_trip*_centred``, ``i2v_*_temperature`` and ``i2v_*_mismatch`` in
-       ``signoff run`` at commit 6e1d3ce. On the schematic at commit 6156c7e trip3 read
+       ``signoff run`` at commit 6ad674c. On the schematic at commit 6156c7e trip3 read
        248.6% (typ) and 250.6% (slow), 246.7% at tt and 1.32 V, and 247.0 to 253.2% at -40 and
        125 C. The review's draw had found trip3 at 239.14% and 238.94% with the seeds 20261235 and
        20261242 at the slow corner. ``signoff sim signoff/skv.toml i2v_dc --corner
-       slow_1p08V_125C --samples 2 --seed S`` on the extracted cells at commit 6e1d3ce read
+       slow_1p08V_125C --samples 2 --seed S`` on the extracted cells at commit 6ad674c read
        trip3 250.64 and 252.81% (seed 20261235) and 250.65 and 246.35% (seed 20261242), and
        every mismatch row of ``i2v_dc`` met its limit in those four samples
    * - R29
@@ -386,9 +387,9 @@ probes and R29 to R31 from one reviewer of the changed plan. R26 and R31 belong 
      - high
      - The cascode gate is set for the OUT side. ``thr_tail_move`` is not eased and stays
        pending with its attempts, and OUT_N is held by ``thr_on_n``.
-     - ``thr_unit_error`` (0.92% typ, 0.24% slow on the schematic), ``thr_on_n`` (94.5% and
-       96.1%), ``thr_tail_move`` pending at 4.53% and 4.12% with attempt 5 in
-       ``signoff/attempts``
+     - ``thr_unit_error`` (0.56% typ, 0.39% slow in ``signoff run`` at commit 6ad674c),
+       ``thr_on_n`` (94.5% and 96.1%), ``thr_tail_move`` pending at 4.88% and 4.25% with
+       attempt 5 in ``signoff/attempts``
    * - R30
      - At ss, 1.08 V and -40 C no REF kept a 300 mV gap, while the pairs' tails needed REF above
        about 638 mV.
@@ -399,7 +400,8 @@ probes and R29 to R31 from one reviewer of the changed plan. R26 and R31 belong 
        ``i2v_chain_off_temperature`` at both corners; REF 628 mV at ss and -40 C and 609.5 mV
        at tt and -40 C on the schematic (section REF of ``skv_i2v`` in ``doc/spec.rst``). REF
        falls 0.3 mV/K in place of the plan's 0.5, which holds the trips closer over
-       temperature, and with the cascoded tails the chain held at -40 C (1.13% at tt)
+       temperature, and with the cascoded tails the chain held within 1.45% of a unit at -40
+       and 125 C in ``signoff run`` at commit 6ad674c
    * - R31
      - An uncompensated amplifier holding the subtraction node wound its gate down to 0.17 V
        when the sink switched on, and an unbounded ideal amplifier converged to a false point.
@@ -408,3 +410,87 @@ probes and R29 to R31 from one reviewer of the changed plan. R26 and R31 belong 
        bound the amplifier by the rails.
      - not built yet: ``skv_mod4``, ``mod4_tr`` with the 3 to 4.3, 4.3 to 3 and 0 to 1 steps;
        pending row ``skv:spec:mod4_*``
+
+Review of the cascoded cells
+----------------------------
+
+One reviewer who had no part in the change read the requirements, the sections ``skv_thr`` and
+``skv_i2v`` of ``doc/spec.rst`` as they stood at commit 53b573c, the schematics and the rows, and
+ran its own decks on the schematics at corners between the locked ones (tt, ss, ff, sf and fs at
+1.08, 1.2 and 1.32 V and -40, 25 and 125 C) and over 30 mismatch samples. Its findings and what was
+done with them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - F1
+     - The cascode held the unit device's drain near 0.5 V while the unit is defined at VDD/2.
+       At tt, 1.32 V and -40 C each pair sank 97.66% of a unit, and over 30 samples
+       ``chain_on_error_pct`` reached 5.29% with one pair at 94.71%. At ff, 1.32 V and -40 C two
+       of 30 samples passed 5%.
+     - high
+     - XM9 of ``skv_thr`` is narrowed from 2 to 1 um, which raises the cascode gate by 62 mV at
+       the typical corner, so the drain sits near 0.6 V. The whole-sweep figure at tt, 1.32 V and
+       -40 C fell from 2.00 to 1.07% (``signoff sim signoff/skv.toml i2v_dc --schematic --corner
+       typ_1p20V_25C --at vdd=1.32 --at temp=-40``, before and after).
+     - ``i2v_chain_on_high_supply``, 30 samples at tt, 1.32 V and -40 C: at most 3.56% in
+       ``signoff run`` at commit 6ad674c. Corners of other processes (ff) have no row
+   * - F2
+     - trip3 left 240 to 260% in mismatch samples between the locked corners: 237.84% at tt,
+       1.32 V and 125 C, 236.42% at tt, 1.32 V and -40 C, and down to 234.15% at ff. The trips
+       spread 2.8 to 3.8 points per sigma, and a row over 30 samples reaches only about 2 sigma.
+     - high
+     - Not fixed. The trips fall 1.9 points from 1.2 to 1.32 V, because the sinks' drains sit at
+       REF while the unit's is at VDD/2, and the spread is that of the mirror and the sinks. A
+       smaller spread needs larger mirror devices, and the PMOS row already sets the cell's width.
+     - ``i2v_trip3_high_supply``, 30 samples at tt, 1.32 V and -40 C: 238.23% in one sample in
+       ``signoff run`` at commit 6ad674c, pending row ``skv:spec:i2v_trip3_high_supply``
+   * - F3
+     - An input step from 0 to 2.8 units lifted VBN from 442.5 to 480.3 mV, and T3 crossed REF
+       104 ns after the step, against 18.6 ns with VBN held by an ideal source. REF overshot by
+       52 mV and settled in 74 to 104 ns.
+     - medium
+     - Not fixed in this step. The converter's node budget (section Nodes of ``skv_i2v``) is
+       small-signal and holds VBN still. VBN must be stiff where the adder switches.
+     - not built yet: ``mod4_tr`` at ss with the real ``skv_bias`` (step 4), with the bias kick
+       rows; pending row ``skv:spec:mod4_*``
+   * - F4
+     - REF follows the PMOS corner: at ff, 1.08 V and 125 C it read 499.9 mV, under the window's
+       low edge of 513.3 mV, and the gap was 286.6 mV (283 to 289 mV over 30 samples). The chain
+       still held (at most 0.16% off).
+     - medium
+     - Not fixed. A row can move temperature and supply but not the process, so no row holds the
+       ff or sf corner. ``doc/spec.rst`` (section REF of ``skv_i2v``) states the dependence.
+     - none; the chain rows at the locked corners
+   * - F5
+     - ``input7_mv`` passed 550 mV below 125 C at ss: 572.6 mV at 25 C and 590.2 mV at -40 C. A
+       pair driving that IN with six more units still sank 98.56%.
+     - low
+     - None. The input budget is stated at the slow corner, where it is least.
+     - ``i2v_input`` at the locked corners
+   * - F6
+     - OUT_N sank 91.51% at sf, 1.32 V and -40 C, and the tail moved by 6.37% at sf, 1.08 V and
+       -40 C.
+     - low
+     - None beyond R29. OUT_N feeds VDD in the adder.
+     - ``thr_on_n``; ``thr_tail_move`` pending
+   * - F7
+     - ``thr_dc`` picks REF by the supply alone, so a temperature or supply row on it would judge
+       the pair at a REF that ``skv_i2v`` does not make.
+     - low
+     - ``thr_dc`` has no such rows. Off the locked corners the pairs are judged in ``i2v_dc``,
+       whose REF is the converter's own.
+     - the chain rows of ``i2v_dc``
+   * - F8
+     - Each ``skv_thr`` now puts three unit gates on VBN, so 128 unit tails are reached with about
+       43 pairs. Start-up was reasoned, not run: the bias branch and the cascoded mirror follow
+       VBN and have no loop of their own, so no second operating point.
+     - low
+     - The load is stated in ``doc/spec.rst`` (section ``skv_thr``).
+     - not built yet: the demo block's check of each bias cell's load (step 6)

@@ -529,9 +529,9 @@ from VBN, so the cell needs no bias pin beyond VBN.
      - mirror that doubles the half unit
    * - XM9
      - sg13_lv_nmos
-     - w=2u l=0.5u
+     - w=1u l=0.5u
      - cascode cascode stack VSS
-     - diode, a sixteenth of the cascode
+     - diode, a thirty-second of the cascode
    * - XM10
      - sg13_lv_nmos
      - w=4u l=4u
@@ -544,12 +544,17 @@ side, and it was 296 mV with four.
 
 The cascode gate is set for the OUT side, because OUT is what the adder sums. XM7 and XM8 double
 the half unit of XM5 and XM6 into the stack of XM9 over XM10. XM10 sits at a unit's gate-source
-voltage, and XM9 carries one unit at sixteen times the current density of the cascode, so the
-gate lies one unit's gate-source voltage plus a little more than the cascode's own above ground.
-Once the cascode saturates, the foot (the drain of the unit device XM3) is held near the unit's
-gate-source voltage plus the difference of the two, about 0.55 to 0.6 V. The gate tracks the
+voltage, and XM9 carries one unit at 32 times the current density of the cascode, so the gate
+lies one unit's gate-source voltage plus more than the cascode's own above ground. Once the
+cascode saturates, the foot (the drain of the unit device XM3) is held near the unit's
+gate-source voltage plus the difference of the two, about 0.6 to 0.65 V. XM9 was first a
+sixteenth of the cascode (w=2u), which held the foot near 0.5 V. The unit is defined with its drain
+at VDD/2, so at 1.32 V and -40 C each pair then sank 2% under the unit, and in a mismatch sample
+5.3% (finding F1 of the review of this design, ``doc/design_review.rst``). The gate tracks the
 unit device and the cascode over process and temperature. A gate taken from a PMOS diode on VDD
-would fall at -40 C, where the cascode needs more gate-source voltage. The branch draws 1.5 units.
+would fall at -40 C, where the cascode needs more gate-source voltage. The branch draws 1.5 units,
+and the cell puts three unit gates on VBN (XM3, XM5 and XM6), so it counts as three unit tails
+against the 128 that one ``skv_bias`` may drive.
 
 REF
 ~~~
@@ -601,42 +606,42 @@ process and supply is its value at 125 C (section REF of ``skv_i2v``): 560 mV fo
      - 580
      - 586
    * - cascode gate (mV)
-     - 887
-     - 887
-     - 912
+     - 949
+     - 949
+     - 966
    * - XM4 VGS, VDS, VDsat (mV)
-     - 358, 19, 122
-     - 341, 34, 118
-     - 347, 21, 157
+     - 408, 8, 137
+     - 381, 13, 127
+     - 392, 11, 170
    * - foot, the drain of XM3 (mV)
-     - 530
-     - 546
-     - 565
+     - 541
+     - 567
+     - 575
    * - XM3 VGS, VDsat (mV)
      - 443, 226
      - 443, 226
      - 477, 296
    * - XM8 VSD, VDsat (mV)
-     - 313, 152
-     - 313, 152
-     - 168, 186
+     - 251, 152
+     - 251, 152
+     - 114, 186
    * - OUT (% of a unit)
-     - 98.78
-     - 99.08
-     - 100.24
+     - 98.98
+     - 99.44
+     - 100.39
 
 With IN 300 mV above REF the cascode is in its linear region and acts as a closed switch, so the
-unit device sits a few tens of mV under the tail, at 530 to 565 mV, where it sinks within 1.3% of
-the unit that ``skv_bias`` defines at VDD/2 (600 and 540 mV). As IN rises further the tail rises
-with it, the cascode takes up the rise, and the foot stays near 0.6 V. With IN at 1.08 V (the same
-bench with ``--at lowest=0.78``) the foot sat at 567 mV at the typical corner, where the cascode
-was saturated, and 610 mV at the slow corner, and OUT read 99.43 and 100.49%. A converter drives IN up to about
-VDD, and over every input at least 0.3 unit above a trip each pair of ``i2v_dc`` sank within 0.6%
-(typical) and 1.0% (slow) of a unit on the schematic (``whole_on_error_pct``, section Figures of
-``skv_i2v``). With plain tails it was 2 to 3% (finding R27), because the tail kept rising with IN. At
-the slow corner XM8 has 168 mV against 186 mV of saturation voltage, so it passes a little less
-than one unit and the gate sits lower than the stack alone would set it. OUT does not depend on
-this, because the cascode is a switch at REF + 300 mV and saturates only higher.
+unit device sits a few mV under the tail, at 541 to 575 mV, where it sinks within 1.1% of the unit
+that ``skv_bias`` defines at VDD/2 (600 and 540 mV). As IN rises further the tail rises with it,
+the cascode takes up the rise, and the foot stays near 0.6 V. With IN at 1.08 V (the same bench
+with ``--at lowest=0.78``) the foot sat at 619 mV at the typical corner, where the cascode was
+saturated, and 648 mV at the slow corner, and OUT read 100.30 and 101.00%. A converter drives IN
+up to about VDD, and over every input at least 0.3 unit above a trip each pair of ``i2v_dc`` sank
+within 0.38% (typical) and 1.52% (slow) of a unit on the schematic (``whole_on_error_pct``,
+section Figures of ``skv_i2v``). With plain tails it was 2 to 3% (finding R27), because the tail
+kept rising with IN. At the slow corner XM8 has 114 mV against 186 mV of saturation voltage, so it
+passes less than one unit and the gate sits lower than the stack alone would set it. OUT does not
+depend on this at REF + 300 mV, where the cascode is a switch.
 
 The tail
 ~~~~~~~~
@@ -644,8 +649,8 @@ The tail
 With IN 300 mV below REF the tail sits at REF less the gate-source voltage of XM2, 323 mV at the
 typical corner and 337 mV at the slow corner. The cascode is then deep in its linear region and
 the unit device sits lower still, so OUT_N sinks 94.5% (typical) and 96.1% (slow) of a unit,
-within the level tolerance (``thr_on_n``). The tail current moves by 4.53% of a unit at the
-typical corner and 4.12% at the slow corner between the two sides, against 3% for
+within the level tolerance (``thr_on_n``). The tail current moves by 4.88% of a unit at the
+typical corner and 4.25% at the slow corner between the two sides, against 3% for
 ``thr_tail_move``. A cascode gate set for the OUT side cannot hold both, because the REF side
 leaves the tail about 0.3 V, and the move and the error at OUT trade against each other through
 the gate voltage (finding R29 of the design review). OUT_N feeds VDD in the adder, so the gate is
@@ -706,8 +711,8 @@ Figures
 ~~~~~~~
 
 The schematic figures come from ``signoff sim signoff/skv.toml thr_dc --schematic --samples 0``
-at commit 6156c7e and the extracted figures from ``signoff run signoff/skv.toml`` at commit
-6e1d3ce, with REF at the value of each corner. Magic extracts 45.7 fF of wiring capacitance from
+and the extracted figures from ``signoff run signoff/skv.toml``, both at commit 6ad674c, with REF
+at the value of each corner. Magic extracts 45.5 fF of wiring capacitance from
 the layout, and the cell is 41.76 um wide (420.9 um2), against 21.6 um with the plain tail.
 
 .. list-table::
@@ -721,10 +726,10 @@ the layout, and the cell is 41.76 um wide (420.9 um2), against 21.6 um with the 
      - extracted, slow
      - limit (row)
    * - ``thr_dc.on_pct``
-     - 99.08
-     - 100.24
-     - 99.08
-     - 100.24
+     - 99.44
+     - 100.39
+     - 99.44
+     - 100.39
      - 95 to 105 (``thr_on``)
    * - ``thr_dc.off_pct``
      - 0.0104
@@ -733,46 +738,46 @@ the layout, and the cell is 41.76 um wide (420.9 um2), against 21.6 um with the 
      - 0.1007
      - at most 1 (``thr_off``)
    * - ``thr_dc.span_mv``
-     - 230.8
-     - 280.4
-     - 230.8
-     - 280.4
+     - 230.4
+     - 280.1
+     - 230.4
+     - 280.1
      - at most 300 (``thr_span``)
    * - ``thr_dc.on_error_pct``
-     - 0.9235
-     - 0.2444
-     - 0.9235
-     - 0.2444
+     - 0.5605
+     - 0.3870
+     - 0.5605
+     - 0.3869
      - at most 3 (``thr_unit_error``)
    * - ``thr_dc.tail_move_pct``
-     - 4.532
-     - 4.123
-     - 4.532
-     - 4.123
+     - 4.881
+     - 4.253
+     - 4.881
+     - 4.253
      - at most 3 (``thr_tail_move``), not met
    * - ``thr_dc.on_n_pct``
-     - 94.54
-     - 96.14
-     - 94.54
-     - 96.14
+     - 94.55
+     - 96.15
+     - 94.55
+     - 96.15
      - 90 to 110 (``thr_on_n``)
    * - ``thr_dc.off_n_pct``
-     - 0.0123
-     - 0.1246
-     - 0.0123
-     - 0.1246
+     - 0.0124
+     - 0.1249
+     - 0.0124
+     - 0.1249
      - at most 1 (``thr_off_n``)
    * - ``thr_dc.on3_pct``
-     - 99.05
-     - 100.09
-     - 99.05
-     - 100.09
+     - 99.39
+     - 100.22
+     - 99.39
+     - 100.22
      - 95 to 105 (``thr_on_three``)
    * - ``thr_dc.on7_pct``
-     - 99.01
-     - 99.47
-     - 99.01
-     - 99.47
+     - 99.33
+     - 99.55
+     - 99.33
+     - 99.55
      - 95 to 105 (``thr_on_summing``)
    * - ``thr_dc.tail_low_mv``
      - 322.9
@@ -781,18 +786,18 @@ the layout, and the cell is 41.76 um wide (420.9 um2), against 21.6 um with the 
      - 336.8
      - none
    * - ``thr_dc.tail_high_mv``
-     - 580.2
-     - 586.1
-     - 580.2
-     - 586.1
+     - 580.1
+     - 586.0
+     - 580.1
+     - 586.0
      - none
 
-Over 30 mismatch samples at each corner in the same run, OUT read 97.87 to 101.66% of a unit
-(``thr_on_mismatch``) and its leak at most 0.108% (``thr_off_mismatch``).
+Over 30 mismatch samples at each corner in the same run, OUT read 98.22 to 101.79% of a unit
+(``thr_on_mismatch``) and its leak at most 0.110% (``thr_off_mismatch``).
 
 The planted fault ``tests/faults/thr_swapped.patch`` swaps IN and REF on the pair, in the
-schematic and in the layout. In the faults check of ``signoff run`` at commit 6e1d3ce the
-extracted netlist read ``on_pct`` 0.0123 at ``typ_1p20V_25C`` and 0.125 at
+schematic and in the layout. In the faults check of ``signoff run`` at commit 6ad674c the
+extracted netlist read ``on_pct`` 0.0124 at ``typ_1p20V_25C`` and 0.125 at
 ``slow_1p08V_125C``, against the row's 95 to 105.
 
 skv_i2v
@@ -923,8 +928,10 @@ REF
 ~~~
 
 XM13 sinks one unit from the PMOS diode XM14, and XM15 copies it into XM16, a PMOS diode from
-REF to ground, so REF is its source-gate voltage at one unit. REF is referred to ground and tracks
-the NMOS levels of the converter. Its bulk is the NWell at VDD, so REF rises with the supply by
+REF to ground, so REF is its source-gate voltage at one unit. REF is referred to ground, as the
+NMOS levels of the converter are, but it follows the PMOS corner: at 1.2 V and 25 C it read 579 mV
+at sf and 613 mV at fs, and at ff, 1.08 V and 125 C it fell below the low edge of the window
+(finding F4 of the review of this design). Its bulk is the NWell at VDD, so REF rises with the supply by
 about 14% of it, which lifts the sinks as the unit's own definition does. REF does not depend on
 IN. Two NMOS diodes in series, the earlier generator, fell 1.1 mV/K. The PMOS diode falls about
 0.3 mV/K, which holds the trips over temperature better than a steeper fall would (the sinks'
@@ -1148,6 +1155,10 @@ and supply, and the mismatch rows over 30 samples at both corners.
    * - ``i2v_chain_on_mismatch``, ``i2v_chain_off_mismatch``
      - at most 5%, at most 1%
      - the chain in each mismatch sample
+   * - ``i2v_chain_on_high_supply``, ``i2v_trip3_high_supply``
+     - at most 5%, 240 to 260%
+     - ``chain_on_error_pct`` and ``trip3_pct`` in each of 30 mismatch samples at tt, 1.32 V and
+       -40 C, the cases of findings F1 and F2 of the review of this design
 
 The chain rows are the case that a placed ``skv_thr`` with a floating REF would fail. The gap is
 held at the locked corners only. It comes from kT/q at 125 C, and at -40 C a pair steers to 1% on
@@ -1195,9 +1206,11 @@ code 1 from the command. A test holds the bench's sweep to 0 to 7.3 units in ste
 Figures
 ~~~~~~~
 
-The schematic figures come from ``signoff sim signoff/skv.toml i2v_dc --schematic --samples 0`` at
-commit 6156c7e, before the layout was drawn, and the extracted figures from ``signoff run
-signoff/skv.toml`` at commit 6e1d3ce. Magic extracts 118.1 fF of wiring capacitance from the
+The schematic figures come from ``signoff sim signoff/skv.toml i2v_dc --schematic --samples 0``
+and the extracted figures from ``signoff run signoff/skv.toml``, both at commit 6ad674c. The
+converter's own figures were first printed on the schematic at commit 6156c7e, before the layout
+was drawn, and the chain's changed at 6ad674c with the cascode gate of ``skv_thr``. Magic extracts
+118.1 fF of wiring capacitance from the
 layout, and the cell is 98.88 um wide (996.7 um2), against 71.04 um with plain replicas.
 
 .. list-table::
@@ -1295,10 +1308,10 @@ layout, and the cell is 98.88 um wide (996.7 um2), against 71.04 um with plain r
      - 902.6
      - none
    * - ``i2v_dc.chain_on_error_pct``
-     - 0.5983
-     - 0.9745
-     - 0.5983
-     - 0.9744
+     - 0.3662
+     - 1.451
+     - 0.3662
+     - 1.451
      - at most 5 (``i2v_chain_on``)
    * - ``i2v_dc.chain_off_pct``
      - 0.00045
@@ -1307,10 +1320,10 @@ layout, and the cell is 98.88 um wide (996.7 um2), against 71.04 um with plain r
      - 0.0259
      - at most 1 (``i2v_chain_off``)
    * - ``i2v_dc.whole_on_error_pct``
-     - 0.5983
-     - 1.007
-     - 0.5983
-     - 1.007
+     - 0.3777
+     - 1.517
+     - 0.3777
+     - 1.517
      - at most 3 (``i2v_chain_on_whole``)
    * - ``i2v_dc.whole_off_pct``
      - 0.00045
@@ -1320,14 +1333,19 @@ layout, and the cell is 98.88 um wide (996.7 um2), against 71.04 um with plain r
      - at most 1 (``i2v_chain_off_whole``)
 
 In the same run at -40 and 125 C at both corners, the trips read 48.42 to 49.52%, 147.52 to
-151.31% and 246.99 to 253.16%, each pair sank within 1.13% of a unit 0.3 unit above its trip and
-at most 0.038% 0.3 unit below it. Over 30 mismatch samples at each corner the trips read 47.28 to
-51.25%, 141.88 to 153.50% and 241.18 to 255.11%, the gap at least 319.7 mV, and the chain within
-2.54% and at most 0.028%.
+151.31% and 246.99 to 253.16%, and each pair sank within 1.45% of a unit 0.3 unit above its trip
+and at most 0.038% 0.3 unit below it. Over 30 mismatch samples at each corner the trips read 47.28
+to 51.25%, 141.88 to 153.50% and 241.18 to 255.11%, the gap at least 319.7 mV, and the chain
+within 2.98% and at most 0.029%. At tt, 1.32 V and -40 C over 30 samples the chain held within
+3.56% (``i2v_chain_on_high_supply``), and trip3 read 238.23 to 253.61%, one sample outside
+(``i2v_trip3_high_supply``, in ``signoff/pending``). The same rows on the schematic, whose samples
+draw other devices, read trip3 down to 236.42% there and, at tt and 1.2 V, one sample of
+``i2v_trip3_mismatch`` at 239.47%. The trips spread about 3 points of a unit per sigma, which
+leaves 240 to 260% about 2.6 sigma from the centre at 1.2 V and less at 1.32 V.
 
 The planted fault ``tests/faults/i2v_replica_half.patch`` halves the W of XM2, the replica on
 T1, in the schematic and in the layout. In the faults check of ``signoff run`` at commit
-6e1d3ce the extracted netlist read ``trip1_pct`` 97.24 at ``typ_1p20V_25C`` and 98.51 at
+6ad674c the extracted netlist read ``trip1_pct`` 97.24 at ``typ_1p20V_25C`` and 98.51 at
 ``slow_1p08V_125C``, against the row's 40 to 60.
 
 Second methods

@@ -1458,24 +1458,24 @@ outputs of ``signoff sim`` in ``tests/fixtures/``.
      - tolerance
    * - ``thr_dc.on_pct``
      - typ
-     - 100 x tail current (9.964 uA) / ``bias_dc.unit_ua`` (10.055 uA)
-     - 99.08
-     - 99.09
+     - 100 x tail current (10.000 uA) / ``bias_dc.unit_ua`` (10.055 uA)
+     - 99.44
+     - 99.46
      - 2%
    * - ``thr_dc.on_pct``
      - slow
-     - 100 x tail current (9.430 uA) / ``bias_dc.unit_ua`` (9.3955 uA)
-     - 100.24
-     - 100.37
+     - 100 x tail current (9.443 uA) / ``bias_dc.unit_ua`` (9.3955 uA)
+     - 100.39
+     - 100.51
      - 2%
 
 The tail current also holds the leak into OUT_N, which is 0.12% of a unit at the slow corner.
 The tolerance fails a bench figure that is half or twice its value, and a bench whose OUT and
 OUT_N were swapped, which would read OUT_N's leak of 0.012% and 0.125%. The values are those of
-the cells at commit 6156c7e.
+the cells at commit 6ad674c.
 
 The figures of ``i2v_dc`` are compared in ``tests/test_i2v_measure.py`` and
-``tests/test_i2v_second.py`` against the committed output of ``signoff sim`` at commit 6156c7e in
+``tests/test_i2v_second.py`` against the committed output of ``signoff sim`` at commit 6ad674c in
 ``tests/fixtures/i2v_dc_schematic.txt``, each kind of figure at one corner. ``trip3_pct`` is
 compared with a reading of the two rows of the committed curve ``tests/cases/i2v_dc_typ_trip3.txt``
 around the crossing, interpolated between 2.48 and 2.49 units. The other kinds are compared with
@@ -1538,38 +1538,38 @@ Tests check that the circuit of ``i2v_point.sp`` is the bench's, that the pairs 
    * - ``i2v_dc.chain_on1_pct`` to ``chain_on3_pct``
      - typ
      - ``i2v_chain.sp``, IN at 1156.0, 1089.3 and 1027.9 mV, REF at 596.59 mV, OUT's current over 10.055 uA
-     - 99.497, 99.455, 99.402
-     - 99.500, 99.458, 99.404
+     - 100.37, 100.32, 100.25
+     - 100.369, 100.326, 100.255
      - 1%
    * - ``i2v_dc.chain_on_error_pct``
      - typ
      - the greatest distance of those three from 100
-     - 0.59833
-     - 0.59555
+     - 0.36621
+     - 0.369
      - 1%
    * - ``i2v_dc.chain_off1_pct`` to ``chain_off3_pct``
      - slow
      - ``i2v_chain.sp``, IN at 66.252, 179.21 and 222.37 mV, REF at 579.37 mV, OUT's current over 9.3955 uA
-     - 0.00084029, 0.0092896, 0.02593
-     - 0.00084217, 0.0092873, 0.025913
+     - 0.00084032, 0.009291, 0.025934
+     - 0.00084221, 0.0092887, 0.025917
      - 1%
    * - ``i2v_dc.chain_off_pct``
      - slow
      - the greatest of those three
-     - 0.02593
-     - 0.025913
+     - 0.025934
+     - 0.025917
      - 1%
    * - ``i2v_dc.whole_on_error_pct``
      - typ, slow
      - ``i2v_point.sp`` at the edges and ends, the greatest distance from 100
-     - 0.59833, 1.0072
-     - 0.59765, 1.0046
+     - 0.37769, 1.5171
+     - 0.37852, 1.5146
      - 1%
    * - ``i2v_dc.whole_off_pct``
      - typ, slow
      - ``i2v_point.sp`` at the edges and ends, the greatest current
-     - 0.00044664, 0.02593
-     - 0.00044770, 0.025909
+     - 0.00044666, 0.025934
+     - 0.00044770, 0.025913
      - 1%
    * - ``i2v_dc.input7_mv``
      - typ
@@ -1578,16 +1578,16 @@ Tests check that the circuit of ``i2v_point.sp`` is the bench's, that the pairs 
      - 526.99
      - 1%
 
-At the slow corner the greatest distance from one unit lies at the end of the sweep (7.3 units,
-on T1's pair), beyond the edge of its range. Each tolerance fails a bench figure that is half or
+At both corners the greatest distance from one unit lies at the end of the sweep (7.3 units, on
+T1's pair), beyond the edge of its range. Each tolerance fails a bench figure that is half or
 twice its value. The tests also show that the comparisons fail a gap read on the wrong side of
 the trip (T3 less REF at trip3 + 0.3 unit, 431.3 mV), an on current read 0.3 unit below the trip
-and an off current read 0.3 unit above it, T2's off current taken for the greatest (0.0092896%),
+and an off current read 0.3 unit above it, T2's off current taken for the greatest (0.009291%),
 whole figures taken from the other side of the trips, an input voltage read at 3 units
 (452.46 mV), and a trip of T2 taken for T1's or the reverse. A second deck runs on the cell as it
 stands, so with the planted fault ``tests/faults/i2v_replica_half.patch`` in the cell it follows
 the fault. The fault is caught by the row ``i2v_trip1`` in the faults check (section Figures).
-The values are those of the cells at commit 6156c7e.
+The values are those of the cells at commit 6ad674c.
 
 The committed outputs of ``bias_dc``, ``thr_dc`` and ``i2v_dc`` are themselves held by
 ``tests/test_fixtures.py``. It runs each bench again with ``signoff sim --schematic --samples 0``

@@ -42,13 +42,6 @@ def put(device, left, bottom, rotation=0, mirror=False, layer="Activ"):
     return cell.place(device, left - shape.left / 1000, bottom - shape.bottom / 1000, rotation, mirror)
 
 
-def strips(device, count):
-    """x of the source and drain strips of a multi-finger device, left to right."""
-    first = device.centre("D0")[0]
-    pitch = device.centre("S1")[0] - first
-    return [first + k * pitch for k in range(count)]
-
-
 def lower_gate(device):
     """The lower gate contact row of a device with contacts at both ends, the mirror image of G about its origin."""
     left, bottom, right, top = device.terminal("G")
@@ -56,14 +49,10 @@ def lower_gate(device):
     return left, 2 * middle - top, right, 2 * middle - bottom
 
 
-def via1(x, y):
-    cell.via("Via1", x, y)
-
-
 def riser(x, bottom, top, top_via=True):
-    via1(x, bottom)
+    cell.via1(x, bottom)
     if top_via:
-        via1(x, top)
+        cell.via1(x, top)
     cell.wire("Metal2", [(x, bottom), (x, top)], WIRE)
 
 
@@ -113,13 +102,13 @@ xm8 = put("pmos_w015_l2", xm3.outline()[0] - PMOS_GAP - (hold[2] - hold[0]), pmo
 # VSS
 cell.rect("Metal1", xm1.terminal("G")[2] + METAL1_SPACING, 0, xc1.terminal("D0")[2], xm1.terminal("S")[1] + OVERLAP)
 bottom = xc1.terminal("D0")[1] + OVERLAP
-for x in strips(xc1, 5):
+for x in xc1.strips(5):
     cell.rect("Metal1", x - STRIP / 2, 0, x + STRIP / 2, bottom)
 _, bottom, right, _ = xm6.terminal("S")
 cell.rect("Metal1", xm6.terminal("G")[2] + METAL1_SPACING, 0, right, bottom + OVERLAP)
 
 # VDD
-pmos_strips = {device: strips(device, 9) for device in (xm3, xm4, xm5)}
+pmos_strips = {device: device.strips(9) for device in (xm3, xm4, xm5)}
 vdd_bottom = xm3.terminal("S1")[3] - OVERLAP
 for places in pmos_strips.values():
     for x in places[1::2]:
@@ -131,10 +120,10 @@ cell.rect("Metal1", left, bottom, right, template.VDD_BOTTOM + OVERLAP)
 resistor_x, a_y = resistors[0].centre("R2")
 left, bottom, right, top = lower_gate(xm1)
 gate_x, gate_y = (left + right) / 2, (bottom + top) / 2
-follower = strips(xm2, 4)
+follower = xm2.strips(4)
 for x in (resistor_x, follower[1], follower[3]):
-    via1(x, a_y)
-via1(gate_x, gate_y)
+    cell.via1(x, a_y)
+cell.via1(gate_x, gate_y)
 cell.wire("Metal2", [(resistor_x, a_y), (gate_x, a_y), (gate_x, gate_y)], WIRE)
 cell.label("a", "Metal2", (follower[3] + gate_x) / 2, a_y)
 
@@ -163,8 +152,8 @@ cell.rect("Metal1", left, bottom, xm3.terminal("D0")[2], top)
 mirror_x = min(pmos_strips[xm3][0::2], key=lambda x: abs(x - follower[2]))
 channel_y = (b_y + p_y) / 2
 for x in (follower[0], follower[2]):
-    via1(x, FOLLOWER_DRAIN_Y)
-via1(mirror_x, p_y)
+    cell.via1(x, FOLLOWER_DRAIN_Y)
+cell.via1(mirror_x, p_y)
 cell.wire("Metal2", [(follower[0], FOLLOWER_DRAIN_Y), (follower[2], FOLLOWER_DRAIN_Y), (follower[2], channel_y),
                      (mirror_x, channel_y), (mirror_x, p_y)], WIRE)
 cell.label("p", "Metal1", xm4.centre("G3")[0], p_y)
@@ -173,7 +162,7 @@ cell.label("p", "Metal1", xm4.centre("G3")[0], p_y)
 for device in (xm4, xm5):
     places = pmos_strips[device][0::2]
     for x in places:
-        via1(x, PMOS_DRAIN_Y)
+        cell.via1(x, PMOS_DRAIN_Y)
     cell.wire("Metal2", [(places[0], PMOS_DRAIN_Y), (places[-1], PMOS_DRAIN_Y)], WIRE)
 riser(pmos_strips[xm4][4], b_y, PMOS_DRAIN_Y)
 
@@ -192,8 +181,8 @@ xm7 = put("nmos_w1_l1", xc1.outline()[2] + room / 2, nmos_bottom)
 
 drain_x, drain_y = xm7.centre("D")
 source_x = max(x for x in pmos_strips[xm5][1::2] if x < drain_x)
-via1(drain_x, drain_y)
-via1(source_x, VDD_JOG_Y)
+cell.via1(drain_x, drain_y)
+cell.via1(source_x, VDD_JOG_Y)
 cell.wire("Metal2", [(drain_x, drain_y), (drain_x, VDD_JOG_Y)], WIRE)
 cell.wire("Metal2", [(drain_x, VDD_JOG_Y), (source_x, VDD_JOG_Y)], 2 * PAD)
 
@@ -202,8 +191,8 @@ riser(seed_x, seed_y, b_y)
 
 start_x, start_y = xm7.centre("G")
 finger_x = min(x for x in (xm5.centre(f"G{k}")[0] for k in range(8)) if x > start_x)
-via1(start_x, start_y)
-via1(finger_x, p_y)
+cell.via1(start_x, start_y)
+cell.via1(finger_x, p_y)
 cell.wire("Metal2", [(start_x, start_y), (start_x, channel_y), (finger_x, channel_y), (finger_x, p_y)], WIRE)
 
 cell.write()

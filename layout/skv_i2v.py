@@ -1,5 +1,5 @@
 from skarv import template
-from skarv.draw import VIA_ENCLOSURE, VIA_SIZE, Cell, outline, unplaced
+from skarv.draw import VIA_ENCLOSURE, VIA_SIZE, Cell, outline, size, unplaced
 
 SITES = 206
 PAD = VIA_SIZE / 2 + VIA_ENCLOSURE
@@ -36,25 +36,8 @@ cell = Cell("skv_i2v", sites=SITES)
 cell.frame()
 
 
-def width(device):
-    shape = outline(device)
-    return shape[2] - shape[0]
-
-
-def height(device):
-    shape = outline(device)
-    return shape[3] - shape[1]
-
-
 def strips(device):
-    """x of the source and drain strips of a multi-finger device, left to right."""
-    first = device.centre("D0")[0]
-    pitch = device.centre("S1")[0] - first
-    return [first + k * pitch for k in range(FINGERS[device.name] + 1)]
-
-
-def via1(x, y):
-    cell.via("Via1", x, y)
+    return device.strips(FINGERS[device.name] + 1)
 
 
 def column(x):
@@ -65,7 +48,7 @@ def column(x):
 def lane(places, y, reach=()):
     """Metal2 at y over vias on the strips at places, and on to the x in reach."""
     for x in places:
-        via1(x, y)
+        cell.via1(x, y)
     ends = [*places, *reach]
     cell.rect("Metal2", min(ends) - PAD, y - PAD, max(ends) + PAD, y + PAD)
 
@@ -101,18 +84,18 @@ row = [("REF", REF_DIODE), ("REF", MIRROR), ("mirror", MIRROR)]
 for net in NETS:
     row += [(net, CASCODE), (net, HALF), (net, HALF)]
 
-pmos_bottom = template.PMOS_ACTIV_TOP - height(HALF)
+pmos_bottom = template.PMOS_ACTIV_TOP - size(HALF)[1]
 x = template.SIDE_KEEPOUT
 placed = []
 for net, device in row:
     placed.append((net, cell.put(device, x, pmos_bottom)))
-    x += width(device) + PMOS_GAP
+    x += size(device)[0] + PMOS_GAP
 xm16, xm15, xm14 = (device for _, device in placed[:3])
 cascodes = {net: device for net, device in placed if device.name == CASCODE}
 halves = {net: [device for name, device in placed if name == net and device.name == HALF] for net in NETS}
 
 # NMOS row under the left end: the unit sink XM13 under the mirror diode, then the sinks
-nmos_bottom = template.NMOS_ACTIV_TOP - height(THREE_FINGERS)
+nmos_bottom = template.NMOS_ACTIV_TOP - size(THREE_FINGERS)[1]
 mirror_x = xm14.centre("D")[0]
 first = cell.put(THREE_FINGERS, mirror_x - unplaced(THREE_FINGERS).centre("D0")[0] + outline(THREE_FINGERS)[0], nmos_bottom)
 second = cell.put(THREE_FINGERS, first.outline()[2] + NMOS_GAP, nmos_bottom)
@@ -158,8 +141,8 @@ for device in cascodes.values():
 mirror_y = cascodes["IN"].centre("G0")[1]
 gates = [cascodes[net].centre("G3")[0] for net in NETS]
 lane(gates, mirror_y, [mirror_x])
-via1(mirror_x, DRAIN_Y)
-via1(mirror_x, SINK_Y["T1"])
+cell.via1(mirror_x, DRAIN_Y)
+cell.via1(mirror_x, SINK_Y["T1"])
 cell.rect("Metal2", mirror_x - WIRE / 2, SINK_Y["T1"], mirror_x + WIRE / 2, mirror_y)
 cell.label("mirror", "Metal2", mirror_x, DRAIN_Y)
 

@@ -1,5 +1,5 @@
 from skarv import template
-from skarv.draw import VIA_ENCLOSURE, VIA_SIZE, Cell, outline, unplaced
+from skarv.draw import VIA_ENCLOSURE, VIA_SIZE, Cell, outline, size, unplaced
 
 SITES = 87
 PAD = VIA_SIZE / 2 + VIA_ENCLOSURE
@@ -36,25 +36,13 @@ cell = Cell("skv_thr", sites=SITES)
 cell.frame()
 
 
-def height(device):
-    shape = outline(device)
-    return shape[3] - shape[1]
-
-
 def strips(device):
-    """x of the source and drain strips of a multi-finger device, left to right."""
-    first = device.centre("D0")[0]
-    pitch = device.centre("S1")[0] - first
-    return [first + k * pitch for k in range(FINGERS[device.name] + 1)]
-
-
-def via1(x, y):
-    cell.via("Via1", x, y)
+    return device.strips(FINGERS[device.name] + 1)
 
 
 def lane(places, y):
     for x in places:
-        via1(x, y)
+        cell.via1(x, y)
     cell.rect("Metal2", min(places) - PAD, y - PAD, max(places) + PAD, y + PAD)
 
 
@@ -73,7 +61,7 @@ def gate_bar(device, first, last, right=None):
 # NMOS row: the pair and the cascode, the cascode diode, the stack diode, then the unit sinks
 nmos_bottom = template.NMOS_ACTIV_BOTTOM
 row = cell.put(ROW, template.SIDE_KEEPOUT, nmos_bottom)
-xm9 = cell.put(DIODE, row.outline()[2] + NMOS_GAP, row.outline()[3] - height(DIODE))
+xm9 = cell.put(DIODE, row.outline()[2] + NMOS_GAP, row.outline()[3] - size(DIODE)[1])
 
 # XM10 keeps its lower gate contacts, which run along the VSS rail and must keep the wide spacing from it
 below = outline(UNIT)[1] + unplaced(UNIT).terminal("G")[3]
@@ -81,7 +69,7 @@ xm10 = cell.put(UNIT, xm9.outline()[2] + NMOS_GAP, template.VSS_TOP + WIDE_SPACI
 sinks = cell.put(SINKS, xm10.outline()[2] + NMOS_GAP, nmos_bottom)
 
 # PMOS row: the copy over the cascode diode, then the bias diode
-pmos_bottom = template.PMOS_ACTIV_TOP - height(COPY)
+pmos_bottom = template.PMOS_ACTIV_TOP - size(COPY)[1]
 copy_offset = unplaced(COPY).centre("D0")[0] - outline(COPY)[0]
 xm8 = cell.put(COPY, xm9.centre("D")[0] - copy_offset, pmos_bottom)
 xm7 = cell.put(MIRROR, xm8.outline()[2] + PMOS_GAP, pmos_bottom)
@@ -115,7 +103,7 @@ for first, output, gate in ((0, "OUT", "IN"), (8, "OUT_N", "REF")):
     cell.signal_pin(output, COLUMNS[output], OUTPUT_Y - PAD, PIN_TOP)
 
     bar_bottom, _ = gate_bar(row, first, first + 7)
-    via1(COLUMNS[gate] * template.PIN_PITCH, bar_bottom + PAD)
+    cell.via1(COLUMNS[gate] * template.PIN_PITCH, bar_bottom + PAD)
     cell.signal_pin(gate, COLUMNS[gate], bar_bottom, PIN_TOP)
 
 # cascode: one gate bar over the cascode and XM9, whose drain rises into it, up to the drains of XM8
@@ -123,7 +111,7 @@ cascode_bottom, _ = gate_bar(row, 16, 23, right=xm9.terminal("G")[2])
 left, _, right, top = xm9.terminal("D")
 cell.rect("Metal1", left, top - OVERLAP, right, cascode_bottom + OVERLAP)
 cascode_x = xm9.centre("D")[0]
-via1(cascode_x, cascode_bottom + PAD)
+cell.via1(cascode_x, cascode_bottom + PAD)
 riser(cascode_x, cascode_bottom + PAD, CASCODE_Y)
 lane(strips(xm8)[0::2], CASCODE_Y)
 cell.label("cascode", "Metal1", row.centre("G20")[0], row.centre("G20")[1])
@@ -138,7 +126,7 @@ cell.rect("Metal1", left, top - OVERLAP, gate[0] + OVERLAP, gate[3])
 # VBN: the sinks' gate bar down to the Metal3 line
 vbn_bottom, _ = gate_bar(sinks, 0, 2)
 vbn_x = sinks.centre("G1")[0]
-via1(vbn_x, vbn_bottom + PAD)
+cell.via1(vbn_x, vbn_bottom + PAD)
 riser(vbn_x, template.VBN_CENTRE, vbn_bottom + PAD)
 cell.via("Via2", vbn_x, template.VBN_CENTRE, pads=["Metal2"])
 
@@ -147,8 +135,8 @@ _, bias_top = gate_bar(xm8, 0, 3, right=bias_x + PAD)
 for x in strips(xm7)[0::2]:
     cell.rect("Metal1", x - STRIP / 2, bias_top - OVERLAP, x + STRIP / 2, xm7.terminal("D0")[1] + OVERLAP)
 strip_top = sinks.terminal("D0")[3]
-via1(bias_x, strip_top - PAD)
-via1(bias_x, bias_top - PAD)
+cell.via1(bias_x, strip_top - PAD)
+cell.via1(bias_x, bias_top - PAD)
 riser(bias_x, strip_top - PAD, bias_top - PAD)
 
 cell.write()

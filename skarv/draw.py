@@ -74,6 +74,12 @@ class Device:
         left, bottom, right, top = self.terminal(name)
         return (left + right) / 2, (bottom + top) / 2
 
+    def strips(self, count):
+        """x of the first count source and drain strips of a multi-finger device, left to right."""
+        first = self.centre("D0")[0]
+        pitch = self.centre("S1")[0] - first
+        return [first + k * pitch for k in range(count)]
+
     def outline(self, layer="Activ"):
         """(left, bottom, right, top) in um of one layer of the device in the cell's coordinates."""
         left, bottom, right, top = outline(self.name, layer)
@@ -114,6 +120,9 @@ class Cell:
             if metal not in VIAS[cut]:
                 raise ValueError(f"{cut} has no {metal} pad")
             self.rect(metal, x - pad, y - pad, x + pad, y + pad)
+
+    def via1(self, x, y):
+        self.via("Via1", x, y)
 
     def stack(self, x, y, bottom="Metal1", top="Metal3", top_pad=True):
         """Vias from one metal up to another at (x, y). A metal between them gets a landing pad of its least area.
@@ -214,6 +223,12 @@ def outline(device, layer="Activ"):
     if found.empty():
         raise ValueError(f"{device} has no {layer}")
     return tuple(value * DBU for value in (found.left, found.bottom, found.right, found.top))
+
+
+def size(device, layer="Activ"):
+    """(width, height) in um of one layer of a device."""
+    left, bottom, right, top = outline(device, layer)
+    return right - left, top - bottom
 
 
 def unplaced(device):

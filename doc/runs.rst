@@ -48,6 +48,14 @@ the first run built. The budget of CI is 60 minutes on two cores.
      - 103 s
      - 137 s
      - 44 s
+   * - f934cb4
+     - venv, 403 tests, the same five cells built and extracted (``skv_thr`` and ``skv_i2v``
+       cascoded), sign-off with four faults and the new rows of ``i2v_dc`` and ``thr_dc``: 30
+       mismatch samples at both corners, -40 and 125 C at both corners, and 30 samples at tt,
+       1.32 V and -40 C, ending in SIGNOFF OPEN
+     - 338 s
+     - 1157 s
+     - 287 s
 
 The sign-off runs its checks side by side. In the two-core run of 44a0fce the longest were spec
 (29 s), logic (26 s), drc (24 s), abutment (23 s) and faults (21 s), and pytest took 13 s. In the
@@ -56,4 +64,6 @@ took 5 s and pytest 8 s. In the two-core run of d28b510 they were logic (26 s),
 spec (26 s), drc (22 s) and abutment (17 s), faults took 8 s and pytest 13 s. In the two-core run of
 22d58d1 they were spec (47 s), logic (42 s), abutment (39 s) and drc (28 s), faults took 21 s and
 pytest 22 s. In the two-core run of f2aa73d they were spec (60 s), logic (56 s), abutment
-(50 s) and drc (23 s), faults took 25 s and pytest 35 s.
+(50 s) and drc (23 s), faults took 25 s and pytest 35 s. In the two-core run of f934cb4 spec and logic, which share their runs, took
+1036 s, abutment 49 s, faults 49 s and drc 35 s, and pytest 55 s. The mismatch and temperature rows
+run ``i2v_dc`` and ``thr_dc`` about 160 times on the extracted netlists, and they set the time.

@@ -907,16 +907,18 @@ The replicas
 ~~~~~~~~~~~~
 
 With plain replicas each replica's drain sat at T, near REF + 300 mV at the trip, while the
-diode's sat at its gate, about 0.4 V below VDD. The replicas then copied 2.2 to 2.9% high at the
-typical corner, most at the least current, and more as VDD rose (trip3 read 238% at tt and
-1.32 V). Under the cascodes every replica's drain sits at the mirror node plus the cascode's
+diode's sat at its gate, about 0.4 V below VDD. The replicas then copied high, most at the least
+current and more as VDD rose, so the trips sat low (47.7, 145.4 and 244.0% at the typical corner
+at commit 927be45, and trip3 238% at tt and 1.32 V in finding R28). Under the cascodes every replica's drain sits at the mirror node plus the cascode's
 source-gate voltage, as the diode's does, so they differ only by the cascode's own output
 conductance. The cascodes and XM14 are sized so that XM1 still needs no more than 550 mV at
 7 units. At half a unit the diode has the least source-gate voltage to share with its cascode, so
 the copy is least exact there.
 
-The copy error was read with T3 held at REF by a controlled source, as the drain current of XM4
-over that of XM1, on the schematic at commit 6156c7e. At tt, 25 C and 2.5 units it is 0.06, 0.12 and
+The copy error is read by ``benches/i2v_copy.sp``, which holds T3 at REF with a controlled source
+and prints the drain current of XM4 over that of XM1, with ``signoff sim signoff/skv.toml i2v_copy
+--schematic --corner typ_1p20V_25C --at vdd=1.08,1.2,1.32`` and ``--corner slow_1p08V_125C --at
+units=0.5,2.5`` at commit 6156c7e. No row holds it. At tt, 25 C and 2.5 units it is 0.06, 0.12 and
 0.17% at 1.08, 1.2 and 1.32 V, which is 0.05% of the current per 100 mV of supply. At the slow
 corner it is 0.12% at 2.5 units and 0.85% at half a unit, where the input cascode XM17 has the
 least room. The trips still fall as VDD rises (trip3 250.6, 248.6 and 246.7% at 1.08, 1.2 and

@@ -5,13 +5,16 @@ import sys
 import tomllib
 from pathlib import Path
 
-CURVES = {"i2v_dc": "i2v_dc.txt"}
+CURVES = {"i2v_dc": "i2v_dc.txt", "mod4_dc": "mod4_dc.txt"}
 OUTPUTS = ("t1", "t2", "t3")
 SHARES = ("share1", "share2", "share3")
 COLUMNS = ("units", *(f"v({name})" for name in OUTPUTS), "v(ref)", *SHARES)
+MOD4_COLUMNS = ("units", "share")
 SCALE = "v-sweep"
 AWAY = 0.3
 STEP = 0.01
+LEVELS = range(8)
+MODULUS = 4
 LEAST_POINTS = 10
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "skv.limits.toml"
 
@@ -122,9 +125,7 @@ def i2v(curve, away=AWAY, gap=None):
     is read at away from each trip, and its whole figures over every input at least away from it."""
     gap = least_gap() if gap is None else gap
     scale, ref = curve["units"], curve["v(ref)"]
-    coarsest = max(later - earlier for earlier, later in zip(scale, scale[1:]))
-    if coarsest > STEP * (1 + 1e-6):
-        raise CurveError(f"the sweep steps by up to {coarsest:g} unit, coarser than {STEP:g}")
+    check_step(scale)
     figures, lows, highs, distance, ons, offs, whole_ons, whole_offs = {}, [], [], [], [], [], [], []
     for number, (name, share) in enumerate(zip(OUTPUTS, SHARES), 1):
         output = curve[f"v({name})"]
@@ -161,6 +162,36 @@ def i2v(curve, away=AWAY, gap=None):
     return figures
 
 
+def check_step(scale, step=STEP):
+    coarsest = max(later - earlier for earlier, later in zip(scale, scale[1:]))
+    if coarsest > step * (1 + 1e-6):
+        raise CurveError(f"the sweep steps by up to {coarsest:g} unit, coarser than {step:g}")
+
+
+def mod4(curve, away=AWAY):
+    """The figures of mod4_dc from its transfer curve, OUT in % of a unit against IN in units.
+
+    A level's error is OUT's distance from 100 x (IN mod 4) at the centre; the off-level error is the same distance
+    with the input away above and below the centre, above only at 0."""
+    scale, share = curve["units"], curve["share"]
+    check_step(scale)
+    figures, centres, offs = {}, [], []
+    for level in LEVELS:
+        ideal = 100 * (level % MODULUS)
+        found = at(scale, share, level)
+        figures[f"level{level}_pct"] = found
+        centres.append(abs(found - ideal))
+        for side in (-away, away):
+            if level + side >= 0:
+                offs.append(abs(at(scale, share, level + side) - ideal))
+    figures["err_max_pct"] = max(centres)
+    figures["off_err_max_pct"] = max(offs)
+    return figures
+
+
+MEASURES = {"i2v_dc": (i2v, COLUMNS), "mod4_dc": (mod4, MOD4_COLUMNS)}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m skarv.measure")
     parser.add_argument("bench", choices=sorted(CURVES))
@@ -171,7 +202,8 @@ def main(argv=None):
         print("measure: no folder given and SIGNOFF_DIR is not set")
         return 1
     try:
-        figures = i2v(read_curve(Path(folder) / CURVES[args.bench]))
+        measure, columns = MEASURES[args.bench]
+        figures = measure(read_curve(Path(folder) / CURVES[args.bench], columns))
     except CurveError as error:
         print(f"measure: {error}")
         return 1

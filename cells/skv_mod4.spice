@@ -41,10 +41,10 @@ XM30 VDD gate VDD VDD sg13_lv_pmos w=16u l=4u ng=8
 XM37 VSS VSS gate VDD sg13_lv_pmos w=2u l=1u ng=1
 
 * M5, a cascoded diode, and its cascoded copy into the converter
-XM5 foot remainder VSS VSS sg13_lv_nmos w=16u l=1u ng=4
-XM31 remainder cascode foot VSS sg13_lv_nmos w=16u l=0.5u ng=4
-XM6 copy remainder VSS VSS sg13_lv_nmos w=16u l=1u ng=4
-XM32 into cascode copy VSS sg13_lv_nmos w=16u l=0.5u ng=4
+XM5 foot remainder VSS VSS sg13_lv_nmos w=8u l=2u ng=2
+XM31 remainder cascode foot VSS sg13_lv_nmos w=32u l=1u ng=8
+XM6 copy remainder VSS VSS sg13_lv_nmos w=8u l=2u ng=2
+XM32 into cascode copy VSS sg13_lv_nmos w=32u l=1u ng=8
 
 * cascode gate: one unit into a unit diode
 XM33 cascode bias VDD VDD sg13_lv_pmos w=2u l=1.5u ng=1

@@ -30,6 +30,7 @@ let power = 1e6 * v(dut) * -i(Vdut)
 let subtract = 1000 * v(xmod4.subtract)
 let sink = 25 * -i(Bsink) / unit
 let sink_drain = 1000 * v(xmod4.sink)
+let input = 1000 * (v(dut) - v(in))
 
 * the transfer curve for skarv.measure, which finds the level errors
 set wr_singlescale
@@ -37,6 +38,7 @@ set wr_vecnames
 wrdata mod4_dc.txt share
 
 meas dc power_uw max power
+meas dc input7_mv find input at=7
 let ref = 1000 * v(xmod4.REF)
 let detect = 1000 * v(xmod4.detect)
 meas dc ref_mv find ref at=0

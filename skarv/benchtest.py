@@ -1,7 +1,9 @@
+import argparse
 import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 SECONDS = 60
@@ -128,6 +130,59 @@ def read_sim(text, bench):
 
 def read_sim_file(path, bench):
     return read_sim(Path(path).read_text(), bench)
+
+
+# the run folders that 'signoff sim' leaves, for a bench whose summary line it shortens
+
+LOGS = ("run.log", "post.log")
+
+
+def read_runs(folder, bench):
+    """{run: {figure: value}} of every run of one bench under folder/spec/bench, read from its logs in full.
+
+    'signoff sim' shortens a summary line of more than 30 figures, so a bench that prints more is read here."""
+    runs = sorted(path for path in (Path(folder) / "spec" / bench).glob("*") if path.is_dir())
+    if not runs:
+        raise BenchError(f"no run of {bench} under {folder}")
+    found = {}
+    for run in runs:
+        figures = {}
+        for name in LOGS:
+            log = run / name
+            if name == LOGS[0] and not log.exists():
+                raise BenchError(f"missing {log}")
+            if log.exists():
+                for figure, value in read_figures(log.read_text()).items():
+                    if figure in figures:
+                        raise BenchError(f"{figure} is printed in more than one log of {run}")
+                    figures[figure] = value
+        if not figures:
+            raise BenchError(f"{run} printed no figure")
+        found[run.name] = figures
+    return found
+
+
+def summary(runs, bench):
+    """The runs as summary lines in the form that 'signoff sim' prints, every figure kept."""
+    return "".join(f"{bench} {run}: " + ", ".join(f"{name}={value:.6g}" for name, value in figures.items()) + "\n"
+                   for run, figures in runs.items())
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m skarv.benchtest")
+    parser.add_argument("folder", help="the --out folder of a signoff sim run")
+    parser.add_argument("bench")
+    args = parser.parse_args(argv)
+    try:
+        print(summary(read_runs(args.folder, args.bench), args.bench), end="")
+    except BenchError as error:
+        print(f"benchtest: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
 
 
 def _allowed(problem, may_fail):

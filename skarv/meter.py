@@ -35,7 +35,8 @@ def metered(text, meters):
         if not words or words[0] not in meters:
             continue
         terminal, source, value = meters[words[0]]
-        if not 0 <= terminal < len(words) - 2 or "=" in words[1 + terminal]:
+        nodes = [word for word in words[1:] if "=" not in word][:-1]
+        if not 0 <= terminal < len(nodes):
             raise MeterError(f"{words[0]} has no terminal {terminal}")
         net = words[1 + terminal]
         inner = f"{source.lower()}_meter"

@@ -6,7 +6,10 @@ import pytest
 from skarv import benchtest
 from skarv.kit import CORNERS
 
-BENCHES = ["bias_dc", "thr_dc", "i2v_dc"]
+BENCHES = ["bias_dc", "thr_dc", "i2v_dc", "mod4_dc"]
+
+# benches that print more than the 30 figures of a summary line, whose fixtures are read from the run logs
+FROM_LOGS = ["mod4_dc"]
 
 # signoff sim prints five significant figures, and a re-run on the same schematic prints the same digits
 SAME = 2e-4
@@ -17,15 +20,19 @@ def fixture(bench):
 
 
 @pytest.fixture(scope="module")
-def live():
+def live(tmp_path_factory):
     found = {}
     for bench in BENCHES:
-        command = ["signoff", "sim", "signoff/skv.toml", bench, "--schematic", "--samples", "0"]
+        folder = tmp_path_factory.mktemp(bench)
+        command = ["signoff", "sim", "signoff/skv.toml", bench, "--schematic", "--samples", "0", "--out", str(folder)]
         result = subprocess.run(command, capture_output=True, text=True, timeout=600)
 
         # exit code 1 is a missed row, whose figures are still compared
         assert result.returncode in (0, 1), f"{' '.join(command)} failed:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}"
-        found[bench] = benchtest.read_sim(result.stdout, bench)
+        if bench in FROM_LOGS:
+            found[bench] = benchtest.read_runs(folder, bench)
+        else:
+            found[bench] = benchtest.read_sim(result.stdout, bench)
     return found
 
 

@@ -87,6 +87,22 @@ class Device:
         return tuple(value * DBU for value in (found.left, found.bottom, found.right, found.top))
 
 
+class Instance:
+    """Another Skarv cell placed in this one, with its pin shapes in this cell's coordinates."""
+
+    def __init__(self, name, instance, pins):
+        self.name = name
+        self.instance = instance
+        self.pins = pins
+
+    def pin(self, net):
+        """The (left, bottom, right, top) in um of a pin's shape."""
+        if net not in self.pins:
+            raise KeyError(f"{self.name} has no pin {net}; it has {', '.join(sorted(self.pins))}")
+        return tuple(value * DBU for value in (self.pins[net].left, self.pins[net].bottom,
+                                               self.pins[net].right, self.pins[net].top))
+
+
 class Cell:
     """One Skarv cell being drawn: a KLayout layout whose top cell is the cell."""
 
@@ -182,6 +198,33 @@ class Cell:
         shape = outline(device)
         return self.place(device, left - shape[0], bottom - shape[1])
 
+    def instance(self, name, x, y=0):
+        """Place build/gds/NAME.gds, another Skarv cell as drawn, with its origin at (x, y) um; returns it with its pins.
+        Device cells of the same name are shared with this cell's own, because both come from build/devices."""
+        path = CELLS / f"{name}.gds"
+        if not path.exists():
+            raise FileNotFoundError(f"{path} is missing; run 'make {path}'")
+        source = db.Layout()
+        source.read(str(path))
+        if not source.has_cell(name) or source.dbu != self.layout.dbu:
+            raise ValueError(f"{path} holds no cell {name} in units of {self.layout.dbu} um")
+        child = self._copy(source, source.cell(name))
+        move = db.Trans(nm(x), nm(y))
+        instance = self.top.insert(db.CellInstArray(child.cell_index(), move))
+        return Instance(name, instance, _pins(source, name, move))
+
+    def _copy(self, source, cell):
+        if self.layout.has_cell(cell.name):
+            return self.layout.cell(cell.name)
+        target = self.layout.create_cell(cell.name)
+        for index in source.layer_indexes():
+            target.shapes(self.layout.layer(source.get_info(index))).insert(cell.shapes(index))
+        for placed in cell.each_inst():
+            array = placed.cell_inst.dup()
+            array.cell_index = self._copy(source, placed.cell).cell_index()
+            target.insert(array)
+        return target
+
     def frame(self):
         """The template's rails, taps, wells, implants, bias line and boundary across the whole width."""
         width = self.width
@@ -255,6 +298,21 @@ def _terminals(source, device, move):
             found = metal1.interacting(db.Region(db.Box(text.text_pos, text.text_pos).enlarged(1, 1)))
             terminals[text.text_string] = found.bbox().transformed(move)
     return terminals
+
+
+def _pins(source, name, move):
+    """{net: Box} of the labelled pin shapes in the top cell of a Skarv cell's layout."""
+    pins, top = {}, source.cell(name)
+    for metal in METALS:
+        text_layer, pin_layer = (source.find_layer(*layer_of(f"{metal}.{purpose}")) for purpose in ("text", "pin"))
+        if text_layer is None or pin_layer is None:
+            continue
+        shapes = db.Region(top.shapes(pin_layer))
+        for text in top.shapes(text_layer).each(db.Shapes.STexts):
+            found = shapes.interacting(db.Region(db.Box(text.text_pos, text.text_pos).enlarged(1, 1)))
+            if not found.is_empty():
+                pins[text.text_string] = found.bbox().transformed(move)
+    return pins
 
 
 def _strip_texts(cell):

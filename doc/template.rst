@@ -249,16 +249,56 @@ a row to the table.
      - w 2, l 0.5, nf 8, gate contacts below (``skv_i2v`` XM1 to XM4, two for each)
    * - ``pmos_w2_l05_nf8_gate_above``
      - ``sg13_lv_pmos``
-     - w 2, l 0.5, nf 8, gate contacts above (``skv_i2v`` XM17 to XM20, the cascodes)
+     - w 2, l 0.5, nf 8, gate contacts above (``skv_i2v`` XM17 to XM20, the cascodes; ``skv_mod4`` XM11 to
+       XM13)
    * - ``pmos_w2_l05_nf4``
      - ``sg13_lv_pmos``
      - w 2, l 0.5, nf 4, gate contacts below (``skv_thr`` XM8)
    * - ``pmos_w2_l15``
      - ``sg13_lv_pmos``
-     - w 2, l 1.5, gate contacts below (``skv_i2v`` XM14, XM15)
+     - w 2, l 1.5, gate contacts below (``skv_i2v`` XM14, XM15; ``skv_mod4`` XM15, XM33)
    * - ``pmos_w2_l06_nf3``
      - ``sg13_lv_pmos``
      - w 2, l 0.6, nf 3, gate contacts below (``skv_i2v`` XM16)
+   * - ``pmos_w2_l05_nf48``
+     - ``sg13_lv_pmos``
+     - w 2, l 0.5, nf 48, gate contacts below (``skv_mod4`` XM1 to XM3, sixteen fingers each)
+   * - ``pmos_w2_l05_nf16``
+     - ``sg13_lv_pmos``
+     - w 2, l 0.5, nf 16, gate contacts below (``skv_mod4`` XM20)
+   * - ``pmos_w2_l4_nf8``
+     - ``sg13_lv_pmos``
+     - w 2, l 4, nf 8, gate contacts below (``skv_mod4`` XM30)
+   * - ``pmos_w2_l1_nf2``
+     - ``sg13_lv_pmos``
+     - w 2, l 1, nf 2, gate contacts below (``skv_mod4`` XM24 and XM26)
+   * - ``pmos_w2_l1_nf3``
+     - ``sg13_lv_pmos``
+     - w 2, l 1, nf 3, gate contacts below (``skv_mod4`` XM25, XM27 and XM37)
+   * - ``nmos_w4_l4_nf9``
+     - ``sg13_lv_nmos``
+     - w 4, l 4, nf 9, gate contacts above (``skv_mod4`` XM4, XM16, XM17 and XM19)
+   * - ``nmos_w4_l4_nf2``
+     - ``sg13_lv_nmos``
+     - w 4, l 4, nf 2, gate contacts above (``skv_mod4`` XM14 and XM34)
+   * - ``nmos_w4_l4``
+     - ``sg13_lv_nmos``
+     - w 4, l 4, gate contacts above (``skv_mod4`` XM23)
+   * - ``nmos_w4_l05_nf16``
+     - ``sg13_lv_nmos``
+     - w 4, l 0.5, nf 16, gate contacts above (``skv_mod4`` XM18 and XM36, eight fingers each)
+   * - ``nmos_w4_l1_nf8``
+     - ``sg13_lv_nmos``
+     - w 4, l 1, nf 8, gate contacts above (``skv_mod4`` XM31, XM32)
+   * - ``nmos_w4_l2_nf4``
+     - ``sg13_lv_nmos``
+     - w 4, l 2, nf 4, gate contacts above (``skv_mod4`` XM5 and XM6, two fingers each)
+   * - ``nmos_w4_l1_nf2``
+     - ``sg13_lv_nmos``
+     - w 4, l 1, nf 2, gate contacts above (``skv_mod4`` XM21, XM22)
+   * - ``nmos_w2_l1_nf2``
+     - ``sg13_lv_nmos``
+     - w 2, l 1, nf 2, gate contacts above (``skv_mod4`` XM28 and XM29)
 
 Guard rings are off, because the tap rows tie the wells. Vias are off, so a device brings only
 Metal1 and leaves Metal2 to the pins and the wiring of the cell. The generators draw a device

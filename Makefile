@@ -5,7 +5,7 @@ RUN = PYTHONPATH=$(CURDIR) $(PYTHON)
 SIGNOFF ?= signoff
 export PDK = ihp-sg13g2
 
-CELLS = skv_bias skv_i2v skv_thr skv_fill_1 skv_fill_2
+CELLS = skv_bias skv_i2v skv_thr skv_mod4 skv_fill_1 skv_fill_2
 GDS = $(CELLS:%=build/gds/%.gds)
 LEF = $(CELLS:%=build/lef/%.lef)
 
@@ -27,6 +27,8 @@ build/devices/.done: magic/devices.tcl skarv/magic.py | venv
 
 build/gds/%.gds: layout/%.py skarv/template.py skarv/draw.py build/devices/.done | venv
 	$(RUN) layout/$*.py
+
+build/gds/skv_mod4.gds: build/gds/skv_i2v.gds build/gds/skv_thr.gds
 
 build/lef/%.lef: build/gds/%.gds cells/%.spice magic/lef.tcl skarv/magic.py | venv
 	$(RUN) -m skarv.magic lef $*

@@ -1597,6 +1597,443 @@ at both corners and at the temperatures of the rows, and fails when a run is mis
 any figure differs from the fixture by more than 2 parts in 10,000, so the comparisons above read
 the figures that the current schematics print.
 
+skv_mod4
+--------
+
+``skv_mod4`` sinks IN mod 4 units at OUT: inputs of 0 to 7 units give 0, 1, 2, 3, 0, 1, 2 and 3
+units. It follows the signal path of the 1986 paper (Zhou and Mavretic, section "Circuit design
+and operation"), with the paper's device names where they apply. IN is sourced by the input diode
+XM1 (M1), and two replicas copy it. The first (XM2, M2) meets a sink of 3.5 units (XM4, M4), so
+the detector node ``detect`` rises towards VDD once the input exceeds 3.5 units. A pair (XM18 and
+XM36, the paper's Q1 and Q2) compares ``detect`` with REF and steers a 4-unit tail (XM19) either
+onto the subtraction node ``subtract`` or into VDD. The second replica (XM3, M3) sources the input
+into ``subtract``, so the current that leaves it through the common gate XM20 is IN less 4 units
+whenever the tail is steered there. That remainder flows into M5 (XM5), whose cascoded copy XM6
+drives the input of an ``skv_i2v``. The converter's T1 to T3 drive three ``skv_thr`` (the paper's
+Q3 to Q8) on the converter's own REF, and their OUT pins are joined into OUT, so OUT carries one,
+two or three units. OUT_N of each pair goes to VDD.
+
+The subtraction node is held at REF by a regulated common gate. An amplifier (XM21 to XM29)
+compares ``subtract`` with REF and drives ``gate``, the gate of the PMOS common gate XM20. The
+node stays between 574 and 620 mV at both corners while the remainder goes from 0 to 3.3 units,
+where a plain common gate moved it 130 to 200 mV (finding R26).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - port
+     - direction
+     - function
+   * - IN
+     - input
+     - current input, 0 to 7 units, sourced by the input diode from VDD
+   * - OUT
+     - output
+     - IN mod 4 units, sunk from the input of the next cell
+   * - VDD
+     - supply
+     -
+   * - VSS
+     - ground
+     -
+   * - VBN
+     - bias
+     - gate of the unit sinks of the cell and of its converter and pairs
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 24 46
+
+   * - instance
+     - device
+     - size
+     - function
+   * - XM1, XM11
+     - sg13_lv_pmos
+     - w=32u l=0.5u ng=16, cascode w=16u ng=8
+     - input diode M1 under its cascode
+   * - XM2, XM12
+     - sg13_lv_pmos
+     - as XM1 and XM11
+     - replica M2 into ``detect``
+   * - XM3, XM13
+     - sg13_lv_pmos
+     - as XM1 and XM11
+     - replica M3 into ``subtract``
+   * - XM14, XM15
+     - sg13_lv_nmos, sg13_lv_pmos
+     - w=4u l=4u, w=2u l=1.5u
+     - one unit into the PMOS diode ``bias``, the gate of the three cascodes
+   * - XM4, XM16, XM17
+     - sg13_lv_nmos
+     - w=4u l=4u fingers
+     - 3.5-unit detector sink M4, half a unit as two units in series
+   * - XM18, XM36
+     - sg13_lv_nmos
+     - w=32u l=0.5u ng=8
+     - pair Q1 and Q2 on ``detect`` and REF
+   * - XM19
+     - sg13_lv_nmos
+     - w=16u l=4u ng=4
+     - 4-unit tail of the pair
+   * - XM20
+     - sg13_lv_pmos
+     - w=32u l=0.5u ng=16
+     - common gate from ``subtract`` into M5
+   * - XM21 to XM29
+     - both
+     - pair w=8u l=1u, the rest w=2u l=1u
+     - amplifier: pair on ``subtract`` and REF with a unit tail, PMOS diodes and copies, NMOS turn-round
+   * - XM30
+     - sg13_lv_pmos
+     - w=16u l=4u ng=8
+     - compensation, gate capacitance on ``gate``
+   * - XM37
+     - sg13_lv_pmos
+     - w=2u l=1u
+     - clamp, a PMOS diode from ``gate`` to ground
+   * - XM5, XM31
+     - sg13_lv_nmos
+     - w=8u l=2u ng=2, cascode w=32u l=1u ng=8
+     - M5, a cascoded diode on ``remainder``
+   * - XM6, XM32
+     - sg13_lv_nmos
+     - as XM5 and XM31
+     - copy of M5 into ``into``, the converter's input
+   * - XM33, XM34
+     - sg13_lv_pmos, sg13_lv_nmos
+     - w=2u l=1.5u, w=4u l=4u
+     - one unit into a unit diode, the gate ``cascode`` of XM31 and XM32
+   * - Xconverter
+     - ``skv_i2v``
+     -
+     - T1 to T3 and REF from the remainder
+   * - Xpair1 to Xpair3
+     - ``skv_thr``
+     -
+     - one unit each at OUT while Tk is above REF
+
+The front
+~~~~~~~~~
+
+The input diode and both replicas sit under cascodes on ``bias``, as in ``skv_i2v``, so M3 copies
+the input within 0.5% from 0.3 to 7 units at both corners and M2 sets the detector's threshold. Below 3.5 units
+the detector sink is forced into its linear region and ``detect`` sits at the drain voltage at
+which it passes the replica's current. The unit sinks reach 94% of their current only at about
+0.3 V, so ``detect`` is 321 mV (typ) and 286 mV (slow) at 3.3 units, too high to keep a switch in
+series with the tail open. A first schematic with such a switch sank 1.3 units of the tail at 3.3
+units at the typical corner. The pair compares ``detect`` with REF instead. At 3.7 units
+``detect`` is 929 and 810 mV, so it lies 231 to 332 mV from REF on either side of the threshold.
+At 3.3 units the pair lets 0.003 unit of the tail onto ``subtract`` at the slow corner, and at 3.7
+units the tail takes all that M3 gives. While the tail is steered into VDD, its drain sits at REF less
+a gate-source voltage (284 and 289 mV) and it passes 94% of 4 units, which does not reach OUT.
+
+The subtraction node
+~~~~~~~~~~~~~~~~~~~~
+
+XM20 is a PMOS whose source is ``subtract`` and whose drain is M5, so the node sees the low
+impedance of its source. Its gate must fall to about 70 mV (typ) and 85 mV (slow) with 3.3 units
+through it, which a five-transistor amplifier cannot reach because its output stops at its own tail
+node (about 0.3 V). The amplifier therefore mirrors both halves of its pair to the output, one
+half through the NMOS turn-round XM28 and XM29, so that ``gate`` can swing from near ground to
+near VDD. The amplifier's only high-impedance node is ``gate``, which carries XM30 (about 0.8 pF),
+so the loop has one dominant pole there and ``subtract`` follows it as a source. The loop gain,
+read with a 1 V AC source in series with the gate of XM21 (``python -m skarv.meter loop CORNER
+UNITS``, at commit 450721c), is 25.3 dB (typ) and 22.5 dB (slow) at 0.3 unit and 17.4 and 13.9 dB
+at 1 unit, with a unity-gain frequency of 9 to 14 MHz and a phase margin of 84 to 95 degrees.
+Without XM30 the margin fell to 12 degrees. Above about 3 units the gain falls to about 1 (1.4 dB
+at 3 units and -1.1 dB at 3.3 units, slow), because ``gate`` then nears ground and the output
+device of the turn-round leaves saturation. The node then rises as a plain common gate would, to
+613 mV at the slow corner, still inside its window.
+
+With no remainder (IN below 0.5 unit, or 3.5 to 4 units, where the tail takes more than M3 gives)
+nothing flows through XM20 and the amplifier drives ``gate`` up. XM37, a PMOS diode from ``gate``
+to ground, holds it at 430 to 750 mV, off the rail, so the gate has less to travel when a
+remainder appears again. The amplifier is bounded by the rails in every bench, and no ideal
+source stands in for it.
+
+The window of ``subtract`` was read with a source in series with the amplifier's REF input that
+moves the node above or below REF (``python -m skarv.meter front CORNER UNITS --shift V``, on
+the schematic at commit 450721c). The tail passes within 1% of 4 units from 505 mV (slow) and 555 mV
+(typ) upwards, and up to 690 mV at the typical corner, where it reads 1% high. M3 copies 7 units
+within 1% up to 685 mV at the slow corner. The common gate can pull the node no lower than about
+570 mV with 3 units through it, because its gate then reaches ground. The node therefore has a
+window of 575 to 685 mV at the slow corner and 575 to 690 mV at the typical corner, and it sits at
+574 to 613 mV and 592 to 620 mV. At the slow corner it sits within 5 mV of the lower edge while
+large remainders flow.
+
+M5 and the copy
+~~~~~~~~~~~~~~~
+
+M5 is a diode under a cascode whose gate ``cascode`` is one unit in a unit diode, and XM6 copies
+it through an equal cascode into the converter's input, which sits about 300 mV higher. The
+cascodes are wide and 1 um long and M5 is 2 um long, so that both halves keep the same drain
+voltage from 0.3 to 3.3 units. With M5 at 1 um and cascodes at 0.5 um, the diode side's cascode
+left saturation at small currents and the copy read 3 to 10% high. The copy now reads 1.0 to
+2.9% high at the typical corner and 1.0 to 4.7% at the slow corner, the most at 0.3 unit, where
+the converter is far from any trip.
+
+Budget at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stacks at 1.08 V and 125 C, from ``signoff sim signoff/skv.toml mod4_dc --schematic`` and
+operating points of the same schematic at commit 450721c:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - stack
+     - voltages at the slow corner
+   * - input diode and its cascode
+     - 525 mV of source-gate voltage at 7 units (``input7_mv``), at most 550 mV
+   * - replica, cascode and detector sink
+     - ``detect`` at 286 mV at 3.3 units and 810 mV at 3.7 units, REF 579 mV
+   * - pair and 4-unit tail
+     - tail drain 512 to 570 mV while steered onto ``subtract`` (4 to 7 units), 289 mV while
+       steered into VDD
+   * - replica, cascode and common gate
+     - ``subtract`` 574 to 613 mV, ``gate`` 76 to 200 mV with a remainder
+   * - M5 and its cascode
+     - ``remainder`` 233 to 510 mV, M5's drain 169 to 219 mV
+   * - copy into the converter
+     - the copy's drain 173 to 292 mV, the converter's input 635 to 782 mV
+   * - converter and pairs
+     - as in ``skv_i2v`` and ``skv_thr``, OUT at 643 mV with three units into the receiver
+
+The level error at level 3 comes from the three pairs, because the converter only decides. Each
+part before it moves the remainder, which matters only near a trip. At 7 units and the slow corner
+M3 copies 6.980 units (0.3% low), the tail passes 4.018 units (0.4% high), 2.964 units flow through
+the common gate and 3.011 units reach the converter (the copy 1.6% high). The three pairs then sink
+302.7% of a unit, 0.9% over each. At the typical corner the same parts give 7.011, 4.004, 3.007
+and 3.091 units (the copy 2.8% high) and 300.9%. These are figures of
+``benches/second/mod4_front.sp`` through ``python -m skarv.meter front``, at commit 450721c.
+
+Nodes
+~~~~~
+
+``mod4_nodes`` reads each inner node with a 1 A probe, its capacitance at 1 GHz, where the
+capacitance dominates the admittance, and its conductance at 1 kHz, with every loop of the cell
+closed. The time to move a node by 300 mV on one unit is C times 300 mV over the unit. Figures of
+``signoff sim signoff/skv.toml mod4_nodes --schematic`` at commit 450721c:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 14 12 16 30
+
+   * - node
+     - input (units)
+     - C (fF), typ / slow
+     - g (uS), slow
+     - C/g (ns), slow
+     - 300 mV on one unit (ns), slow
+   * - IN
+     - 1
+     - 285 / 269
+     - 157.4
+     - 1.7
+     - 8.6
+   * - ``detect``
+     - 3.5
+     - 74 / 73
+     - 5.0
+     - 14.8
+     - 2.3
+   * - ``sink``
+     - 4
+     - 149 / 109
+     - 320.6
+     - 0.34
+     - 3.5
+   * - ``subtract``
+     - 1
+     - 110 / 109
+     - 1097
+     - 0.10
+     - 3.5
+   * - ``gate``
+     - 1
+     - 852 / 812
+     - 55.7
+     - 14.6
+     - 25.9
+   * - ``remainder``
+     - 1
+     - 240 / 239
+     - 93.9
+     - 2.5
+     - 7.6
+   * - ``into``
+     - 1
+     - 415 / 389
+     - 159.4
+     - 2.4
+     - 12.4
+   * - OUT
+     - 1
+     - 375 / 352
+     - 159.5
+     - 2.2
+     - 11.3
+
+``detect`` is the high-impedance node of the detector. It slews on the difference between the
+replica and the sink, 0.2 unit at 3.3 or 3.7 units, and must cross about 500 mV, which takes about
+20 ns at the slow corner. ``gate`` slews on the amplifier's output current, at most one unit. It
+moves about 125 mV between a remainder of 0.3 and 3.3 units, 11 ns, and from the clamp it travels
+230 to 510 mV before XM20 carries 0.3 unit, up to 44 ns. The T nodes of the converter add 3.6 ns
+each on one unit and up to 12 ns on 0.3 unit (section skv_i2v, Nodes). The worst step crosses the
+detector's threshold and ends 0.3 unit from a trip, as 3 to 4.3 units does. Its delay adds up to
+about 20 (``detect``) + 44 (``gate`` from the clamp) + 2.5 (``remainder``) + 2.4 (``into``) + 12
+(a T node on 0.3 unit) + 2.2 (OUT), about 83 ns at the slow corner. That sum is an upper estimate,
+because the nodes move partly at once. It stands against the 5 ns of ``mod4_delay`` and the
+paper's 290 ns. Finding R23 expects the 5 ns to be out of reach
+at a 10 uA unit, and ``mod4_tr`` is the step that measures it.
+
+Start-up
+~~~~~~~~
+
+A regulated node can settle at a false operating point (finding R31). ``mod4_start`` ramps the
+supply from 0 V to the corner's VDD in 100 ns with IN held at 0, 3 or 7 units of the yardstick,
+which rises with the bias, and compares OUT 4 us later with its DC level from an operating point
+of the same circuit. The bias cell's zero-current point is kept out of that operating point by a
+nodeset, as in ``bias_start``. The deck integrates with gear, because the trapezoidal method rang
+on the receiver's input current by a few percent of a unit at twice the time step. On the
+schematic at commit e86b78c the distance was at most 0.004% of a unit.
+
+Device count
+~~~~~~~~~~~~
+
+``skarv/count.py`` reads ``cells/skv_mod4.spice`` and the schematics that it instantiates, and
+counts the kit's devices by kind. A device with fingers is one device. The table below is
+generated by ``python -m skarv.count skv_mod4`` and pasted here. ``tests/test_count.py`` fails
+when this document does not hold the table that the command prints from the schematics as they
+stand, and runs a case whose schematic has one device more.
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - PMOS
+     - NMOS
+     - NPN
+     - resistor
+     - capacitor
+     - total
+   * - skv_mod4
+     - 32
+     - 50
+     - 0
+     - 0
+     - 0
+     - 82
+   * - skv_mod4 and one skv_bias
+     - 36
+     - 55
+     - 0
+     - 5
+     - 0
+     - 96
+   * - the 1986 paper, Wilson source included
+     - 12
+     - 15
+     - 12
+     - 1
+     - 0
+     - 40
+
+The paper needs 40 devices with its Wilson source, because an NPN pair steers a unit in two
+devices and a diode stack gives its reference. The port needs 96, most of them for the cascodes
+that hold the copies within 1 to 3% at 1.08 V, the amplifier of the subtraction node, and the unit
+tails and cascode bias of each ``skv_thr``.
+
+Rows of the project
+~~~~~~~~~~~~~~~~~~~
+
+Besides the locked rows ``mod4_level_error``, ``mod4_off_level`` and ``mod4_power``, the row
+``mod4_start`` (at most 1% of a unit) holds the start-up at 0, 3 and 7 units at both corners.
+
+Measurement
+~~~~~~~~~~~
+
+``mod4_dc`` sweeps the input from 0 to 7.3 units in steps of 0.01 unit, with the input current a
+multiple of the yardstick's at every point, and loads OUT with the input of a second
+``skv_mod4``, whose own OUT goes into an input diode. The adder has its own supply source, so
+``power_uw`` is the greatest power that it draws from VDD over the sweep, the input current
+included and the bias cell and the load left out. The deck writes OUT in % of a unit to
+``mod4_dc.txt``, and ``python3 -m skarv.measure mod4_dc`` reads it. ``level0_pct`` to
+``level7_pct`` are OUT at the eight centres, ``err_max_pct`` their greatest distance from 100 x
+(IN mod 4), and ``off_err_max_pct`` the greatest distance 0.3 unit above and below each centre
+(above only at 0), each read linearly between points. The deck also prints ``subtract*_mv``,
+``sink*_pct`` and ``drain*_mv`` at each centre and at 4.3 units (``4p3``). The tail's current is
+read from a 4-unit device without mismatch whose drain is held at the tail's drain voltage,
+in % of 4 units of the yardstick.
+
+``tests/test_mod4_measure.py`` runs the measurement on stand-in curves made by
+``tests/cases/make_mod4_curves.py``: unequal centre errors with the worst on level 2 in one curve
+and on level 7 in the other, off-level errors with the worst below level 3 in one and above
+level 5 in the other, a point 0.3 unit above level 0, errors of 9.99 and 10.01% either side of
+both rows, and a sweep that steps by 0.02 unit, one that ends at 7.2 units, a garbled value, a
+missing column and a missing curve, which must fail. It also reads level 7 of a committed typical
+curve (``tests/fixtures/mod4_dc_typ_curve.txt``) against its row, read by hand.
+``tests/test_mod4_second.py`` compares ``level7_pct`` at both corners, ``sink4p3_pct`` and
+``subtract4p3_mv`` with operating points of ``benches/second/mod4_front.sp`` on a copy of the
+schematic whose tail, replica, common gate and copy carry 0 V sources (``skarv/meter.py``).
+
+Figures
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 17 17 18 18
+
+   * - figure
+     - schematic, typ
+     - schematic, slow
+     - extracted, typ
+     - extracted, slow
+   * - ``err_max_pct``
+     - 0.93
+     - 2.73
+     -
+     -
+   * - ``off_err_max_pct``
+     - 0.94
+     - 2.84
+     -
+     -
+   * - ``power_uw``
+     - 441.5
+     - 364.6
+     -
+     -
+   * - ``input7_mv``
+     - 527.9
+     - 524.8
+     -
+     -
+   * - ``subtract4p3_mv``
+     - 603.5
+     - 586.6
+     -
+     -
+   * - ``sink4p3_pct``
+     - 99.76
+     - 99.84
+     -
+     -
+   * - ``drain4p3_mv``
+     - 585.5
+     - 529.2
+     -
+     -
+
+The schematic columns come from ``signoff sim signoff/skv.toml mod4_dc --schematic --samples 0`` at
+commit 1a88b19, whose schematic is that of 450721c (``tests/fixtures/mod4_dc_schematic.txt``).
+The power meets ``mod4_power`` (800 uW) but not the goal of 400 uW at the typical corner.
+``mod4_margin`` and ``mod4_deviation``, beside the paper's claim of about 40% input margin with
+under 5% output deviation, are not measured yet, and stand in ``signoff/pending``.
+
 Rules for cells not drawn yet
 -----------------------------
 
@@ -1607,8 +2044,8 @@ and bind the cells when they are drawn.
   triple-tail form or a level shift fed from inside the cell, never a shift whose current flows
   in the driver's load. Every CML bench prints the driver's absolute high and low levels with the
   greatest fanout of lower-level inputs that the datasheet states.
-- ``skv_mod4`` and ``skv_qfa`` have binding rows of their own, at both corners and over mismatch:
-  every output lies within 10% of a unit of its level with the total input 0.3 unit above and
-  below every level.
+- ``skv_qfa`` has binding rows of its own, at both corners and over mismatch: every output lies
+  within 10% of a unit of its level with every input 0.1 unit above its level, and with every
+  nonzero input 0.1 unit below it and zero inputs at 0.
 - REF for a placed ``skv_thr`` comes from the REF pin of ``skv_i2v``, whose generator is also the
   one inside ``skv_mod4``, and the demo block connects it.

@@ -15,6 +15,9 @@ FRONT = Path("benches/second/mod4_front.sp")
 # and a source in the amplifier's REF input that moves the subtraction node by shift
 FRONT_METERS = {"XM13": (0, "Vcopy", "0"), "XM19": (0, "Vsink", "0"), "XM20": (0, "Vcommon", "0"),
                 "XM32": (0, "Vinto", "0"), "XM22": (1, "Vshift", "{-shift}")}
+LOOP = Path("benches/second/mod4_loop.sp")
+LOOP_METERS = {"XM21": (1, "Vloop", "dc 0 ac 1")}
+LOOP_FIGURES = ["low_db", "unity_hz", "margin_deg"]
 FRONT_FIGURES = ["unit_ua", "out_pct", "copy_units", "sink_units", "common_units", "into_units", "subtract_mv"]
 
 
@@ -49,30 +52,43 @@ def metered(text, meters):
     return "\n".join(lines) + "\n"
 
 
-def front(corner, values, folder, schematic=SCHEMATIC):
-    """The figures of mod4_front.sp at one corner on a metered copy of the schematic, its .param line set to values."""
+def run(deck, meters, figures, corner, values, folder, schematic=SCHEMATIC):
+    """The figures of a deck at one corner on a metered copy of the schematic, its .param line set to values."""
     folder = Path(folder)
     cell = folder / schematic.name
-    cell.write_text(metered(schematic.read_text(), FRONT_METERS))
-    text = FRONT.read_text()
+    cell.write_text(metered(schematic.read_text(), meters))
+    text = deck.read_text()
     lines = re.findall(r"^\.param (.*)$", text, flags=re.M)
     if len(lines) != 1 or [pair.split("=")[0] for pair in lines[0].split()] != list(values):
-        raise MeterError(f"{FRONT} must set exactly {' '.join(values)} on one .param line")
+        raise MeterError(f"{deck} must set exactly {' '.join(values)} on one .param line")
     line = ".param " + " ".join(f"{name}={value:.6g}" for name, value in values.items())
-    deck = folder / FRONT.name
-    deck.write_text(re.sub(r"^\.param .*$", line, text, flags=re.M))
-    return simulate(deck, corner, [*OTHERS, cell], folder, FRONT_FIGURES)
+    written = folder / deck.name
+    written.write_text(re.sub(r"^\.param .*$", line, text, flags=re.M))
+    return simulate(written, corner, [*OTHERS, cell], folder, figures)
+
+
+def front(corner, values, folder, schematic=SCHEMATIC):
+    return run(FRONT, FRONT_METERS, FRONT_FIGURES, corner, values, folder, schematic)
+
+
+def loop(corner, values, folder, schematic=SCHEMATIC):
+    return run(LOOP, LOOP_METERS, LOOP_FIGURES, corner, values, folder, schematic)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m skarv.meter")
+    parser.add_argument("deck", choices=["front", "loop"])
     parser.add_argument("corner")
     parser.add_argument("units", type=float)
-    parser.add_argument("--shift", type=float, default=0.0, help="V that the subtraction node is moved off REF")
+    parser.add_argument("--shift", type=float, default=0.0, help="V that the subtraction node is moved off REF (front)")
+    parser.add_argument("--schematic", type=Path, default=SCHEMATIC)
     args = parser.parse_args(argv)
     try:
         with tempfile.TemporaryDirectory() as folder:
-            figures = front(args.corner, {"units": args.units, "shift": args.shift}, folder)
+            if args.deck == "front":
+                figures = front(args.corner, {"units": args.units, "shift": args.shift}, folder, args.schematic)
+            else:
+                figures = loop(args.corner, {"units": args.units}, folder, args.schematic)
     except (MeterError, BenchError) as error:
         print(f"meter: {error}")
         return 1

@@ -68,3 +68,14 @@ def test_meter_refuses(meters, message):
 def test_front_refuses_other_parameters(tmp_path):
     with pytest.raises(MeterError, match="must set exactly"):
         meter.front(TYPICAL, {"units": 7.0}, tmp_path)
+
+
+def test_loop_gain_by_moving_the_amplifier_input(tmp_path):
+    # moving the amplifier's REF input by a small shift moves the node by T / (1 + T) of it
+    for name in ("low", "high", "loop"):
+        (tmp_path / name).mkdir()
+    low = meter.front(SLOW, {"units": 0.3, "shift": -0.005}, tmp_path / "low")
+    high = meter.front(SLOW, {"units": 0.3, "shift": 0.005}, tmp_path / "high")
+    gain = 10 ** (meter.loop(SLOW, {"units": 0.3}, tmp_path / "loop")["low_db"] / 20)
+    follows = (high["subtract_mv"] - low["subtract_mv"]) / 10
+    assert follows == pytest.approx(gain / (1 + gain), rel=0.01)

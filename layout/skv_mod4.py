@@ -57,8 +57,8 @@ def track(k):
     return k * template.TRACK_PITCH
 
 
-# Metal3 tracks. Tracks 3 to 5 stay free across the whole cell for the router to reach IN and OUT,
-# and a free track is left on each side of REF and OUT.
+# Metal3 tracks. Tracks 3 to 5 stay free across the whole cell for the router to reach IN and OUT.
+# No wire runs on the tracks either side of REF and OUT, to keep their coupling low.
 TRACKS = {"REF": track(12), "into": track(14), "t1": track(14), "t2": track(15), "t3": track(17),
           "detect": track(17), "subtract": track(17), "gate": track(18), "OUT": track(20)}
 PIN_BOTTOM = track(3) - 0.30

@@ -179,6 +179,9 @@ A layout script ``layout/CELL.py`` draws the cell with ``skarv/draw.py`` and wri
      - the name of an inner net, which is no port, on a metal's drawing purpose
    * - ``outline(device, layer)`` and ``unplaced(device)``
      - a device's extent on one layer and its terminals about its own origin, before it is placed
+   * - ``cell.instance(name, x, y)``
+     - another Skarv cell as drawn, from ``build/gds/NAME.gds``, with its pins in the cell's
+       coordinates
    * - ``cell.write()``
      - ``build/gds/CELL.gds``
 

@@ -39,8 +39,10 @@ Findings of the plan's review
        its drain range is not met yet (R5). The converter part: ``skv_i2v`` drives each Tk above
        REF with a PMOS replica against an NMOS sink, and in the same run an ``skv_thr`` on each Tk
        and the cell's REF sank at OUT within 2.81% of a unit at 0.3 unit above its trip
-       (``i2v_chain_on``) and at most 0.048% at 0.3 unit below (``i2v_chain_off``). Not built
-       yet: step 4, ``mod4_dc`` at both corners
+       (``i2v_chain_on``) and at most 0.048% at 0.3 unit below (``i2v_chain_off``). The adder: in
+       ``signoff run`` at commit a190efb the extracted ``skv_mod4``, loaded by a second one, read its eight levels
+       within 0.93% (typ) and 2.73% (slow) of a unit (``mod4_level_error``), with OUT taken from
+       the converter-driven side of each pair
    * - R2
      - One pair cannot steer to 1% at 150 mV and 125 C. The off share was 3.8% at 150 mV and 0.10%
        at 300 mV.
@@ -61,9 +63,11 @@ Findings of the plan's review
        ``skv_i2v`` stacks (sections "Budget at the slow corner"), written from ``signoff sim``
        runs before each layout. REF is stated once (612 mV at typ, 571 mV at slow), the receiver
        diode sits at 359, 434 and 511 mV for 1, 3 and 7 units at ss, and ``i2v_input`` holds the
-       input diode of ``skv_i2v`` at 510.6 mV at 7 units at ss in ``signoff run`` at commit
-       1f3ab04. Not built yet: step 4, and the bench that drives ``skv_mod4`` from real cell
-       outputs at ss
+       input diode of ``skv_i2v`` at 510.6 mV at 7 units at ss in ``signoff run`` at commit 1f3ab04.
+       The stacks of ``skv_mod4`` are budgeted at ss in its section "Budget at the slow corner",
+       written before its layout, and its input diode needs 524.8 mV at 7 units at ss in
+       ``signoff run`` at commit a190efb. ``mod4_dc`` drives its input from the yardstick and loads OUT with a second
+       ``skv_mod4``, whose converter and pairs are real cells
    * - R4
      - Two-level CML with NMOS source followers collapsed its tail at ss (10.6 uA of 40 uA and a
        0.09 V swing in ``skv_cmlnand2``).
@@ -83,7 +87,10 @@ Findings of the plan's review
        three cascoded tails), the last meets it at both corners with a cascode gate held at
        0.71 V by an ideal source. Attempt 5, the cell since commit 6ad674c, cascodes the tail
        with a gate made in the cell and set for OUT (R27, R29): OUT reads 99.44% (typ) and
-       100.39% (slow), and the move 4.88% and 4.25%. Not built yet: ``mod4_dc`` in step 4
+       100.39% (slow), and the move 4.88% and 4.25%. In ``signoff run`` at commit a190efb level 3 of
+       ``skv_mod4``, three such units, read 300.93% (typ) and 302.71% (slow), and the 4-unit tail
+       of the adder passed 99.76% and 99.84% of 4 units at 4.3 units with its drain at 586 and
+       529 mV (``sink4p3_pct``, ``drain4p3_mv``)
    * - R6
      - Judging each mismatch sample against a yardstick that has mismatch itself fails
        ``mod4_mismatch`` with about 87% probability for a perfect cell.
@@ -139,9 +146,10 @@ Findings of the plan's review
      - The planted faults of the requirements were missing from the plan.
      - medium
      - Every fault is a ``[[fault]]`` entry, added with the part that it tests.
-     - ``bias_no_start``, ``rail_off_template`` and ``thr_swapped`` (signal and reference
-       swapped, caught by ``spec:thr_on``); the other three faults of the requirements come with
-       ``skv_i2v``, ``skv_mod4`` and ``skv_cmllat``
+     - ``bias_no_start``, ``rail_off_template``, ``thr_swapped`` (signal and reference swapped,
+       caught by ``spec:thr_on``), ``i2v_replica_half`` (caught by ``spec:i2v_trip1``) and
+       ``mod4_subtraction_cut`` (caught by ``spec:mod4_level_error``); the fault of the latch
+       comes with ``skv_cmllat``
    * - R14
      - A delay limit of 2 ns for the adder was below an estimate of three 55 fF nodes at 10 uA.
      - medium
@@ -164,7 +172,11 @@ Findings of the plan's review
      - high
      - Multiples keep the unit's finger width and length. Replicas that feed the subtraction node
        are long or cascoded.
-     - the schematic test (``tests/test_schematic.py``); ``mod4_dc`` at inputs 4 to 7 in step 4
+     - the schematic test (``tests/test_schematic.py``), which reads ``cells/skv_mod4.spice`` too:
+       its detector sink and 4-unit tail are unit fingers. The replicas of ``skv_mod4`` are
+       cascoded, and M3 copies 4.3 and 7 units within 0.3% (``python -m skarv.meter front`` at
+       commit 450721c). Levels 4 to 7 read as 0 to 3 within 0.93% (typ) and 2.73% (slow) in
+       ``signoff run`` at commit a190efb
 
 Cases of the second review
 --------------------------
@@ -204,7 +216,10 @@ run at one corner or both. The others are kept as rules for their cells in ``doc
      - Own binding rows for ``skv_mod4`` and ``skv_qfa``: every output stays within the tolerance
        with the total input 0.3 unit above and below every level, at both corners and over
        mismatch.
-     - not built yet: steps 4 and 5
+     - ``mod4_off_level`` and ``mod4_off_level_mismatch``. In ``signoff run`` at commit a190efb the first held
+       within 0.94% (typ) and 2.84% (slow), and the second failed in one of 30 samples at the
+       typical corner (39.5% at 6.3 units, seed 4), which stands in ``signoff/pending``. Not built
+       yet: step 5, ``skv_qfa``
    * - C3
      - ``skv_thr`` has a REF input, but only ``skv_mod4`` makes REF inside. In the demo block
        ``skv_i2v`` drives a separate ``skv_thr`` whose REF nothing drives, which still routes and
@@ -251,9 +266,10 @@ Findings of the plan's second review and probes
        at ss and 0.95 at tt against a limit of 0.1.
      - high
      - A common-gate device holds the subtraction node at a fixed voltage between it and M5.
-     - not built yet: step 4, ``mod4_dc`` at IN 3.7, 4.0 and 4.3 at both corners, printing the
-       subtraction tail's current and drain voltage (``mod4_off_level``); pending row
-       ``skv:spec:mod4_*``
+     - ``mod4_dc`` prints the subtraction node, the tail's current and its drain voltage at
+       each centre and at 4.3 units. In ``signoff run`` at commit a190efb IN = 4.3 read 0.0008% (typ) and 0.003%
+       (slow) of a unit, the node sat at 604 and 587 mV, and every point 0.3 unit from a centre
+       lay within 0.94% and 2.84% (``mod4_off_level``)
    * - R19
      - With L = 0.5 um mirrors and input diodes of seven 4 um fingers, OUT settled in 40 ns
        (0 to 1 unit) to 147 ns (3 to 4 units) against ``mod4_delay`` at 5 ns. A 0.65 pF
@@ -265,8 +281,11 @@ Findings of the plan's second review and probes
      - the node budget of ``skv_i2v`` in ``doc/spec.rst`` (section "Nodes"), from ``i2v_nodes``
        on the schematic and on the extracted netlist at commit 1f3ab04: the input node settles
        with 3.5 ns at half a unit and a T node crosses 300 mV in 3.2 ns on one unit at ss,
-       extracted. Not built yet: the node budget of ``skv_mod4`` (step 4) and ``mod4_tr`` at ss
-       for the 0 to 1 and 3 to 4 unit steps (``mod4_delay``); pending row ``skv:spec:mod4_*``
+       extracted. The node budget of ``skv_mod4`` (section Nodes of ``doc/spec.rst``, from
+       ``mod4_nodes`` on the schematic at commit 450721c) adds up to about 83 ns at ss for a step
+       that crosses the detector and ends 0.3 unit from a trip, most of it the slew of ``gate``
+       from its clamp and of ``detect`` on 0.2 unit. Not built yet: ``mod4_tr`` at ss for the 0 to
+       1 and 3 to 4 unit steps (``mod4_delay``); pending row ``skv:spec:mod4_delay``
    * - R20
      - The unit sinks reach 88% of their current only at 0.23 V, so ``i2v_gap`` needs REF within
        0.533 to 0.607 V at ss. A PMOS diode from VDD gave 0.46 V at ss, and REF = VBN missed both
@@ -306,8 +325,8 @@ Findings of the plan's second review and probes
      - high
      - The levels, off-levels, mismatch and power rows come first. The delay row keeps its limit,
        is measured on every design and stands pending with the attempts made.
-     - not built yet: step 4, ``mod4_tr`` on every design with its value in the pending row, and
-       the node budget in ``doc/spec.rst``
+     - the node budget of ``skv_mod4`` in ``doc/spec.rst`` (R19). Not built yet: ``mod4_tr`` on
+       every design with its value in the pending row ``skv:spec:mod4_delay``
    * - R24
      - A routing probe found no access point on a 0.20 um pin with other Metal2 0.21 um from its
        side (DRT-0073), because the router's Via2 pad is 0.21 um wide. At 0.22 um each pin had
@@ -351,9 +370,14 @@ probes and R29 to R31 from one reviewer of the changed plan. R26 and R31 belong 
      - high
      - The subtraction node is held at REF by a regulated common-gate device, and M5 is copied
        into the converter through a cascode biased from a replica stack.
-     - not built yet: ``skv_mod4``, ``mod4_dc`` printing the subtraction node and the sink's
-       current and drain voltage at each centre and at 4.3 units; pending row
-       ``skv:spec:mod4_*``
+     - ``mod4_dc`` prints the subtraction node and the tail's current and drain voltage at
+       each centre and at 4.3 units. A PMOS common gate into M5 is driven by an amplifier that
+       compares the node with REF, with an NMOS turn-round so that its gate can near ground. In
+       ``signoff run`` at commit a190efb the node sat at 574 to 613 mV (slow) and 592 to 620 mV (typ), inside
+       windows of 575 to 685 and 575 to 690 mV, and the front read 2.73% and 0.93% at its worst
+       centre. The loop gain falls to about 1 above 3 units at ss, where the node rises as with a
+       plain common gate (section "The subtraction node" of ``skv_mod4``). M5's copy reads 1.0 to
+       4.7% high, not the planned 3%, at 0.3 unit at ss
    * - R27
      - With plain tails each ``skv_thr`` sank 102.1 to 103.0% of a unit along the whole sweep at
        tt and up to 104.7% at ff, 1.32 V and -40 C, so the adder's level 3 read 8 to 9% high.
@@ -364,8 +388,8 @@ probes and R29 to R31 from one reviewer of the changed plan. R26 and R31 belong 
      - ``thr_unit_error`` at both corners, and the whole-sweep row ``i2v_chain_on_whole``:
        each pair of ``i2v_dc`` within 0.38% (typ) and 1.52% (slow) of a unit over every input
        at least 0.3 unit above its trip, on the schematic and on the extracted cells in
-       ``signoff run`` at commit 6ad674c (``tests/fixtures/i2v_dc_schematic.txt``). ``thr_tail_move`` stays pending (R29). Not built yet:
-       ``mod4_level_error`` at level 3
+       ``signoff run`` at commit 6ad674c (``tests/fixtures/i2v_dc_schematic.txt``). ``thr_tail_move`` stays pending (R29). In ``signoff run`` at commit a190efb level 3 of ``skv_mod4`` read
+       300.93% (typ) and 302.71% (slow), within ``mod4_level_error``
    * - R28
      - At tt the gap fell to 283 mV at -40 C and 275 mV at 125 C, trip3 read 238% at 1.32 V, and
        over 40 fresh samples at ss trip3 spread 3.0% per sigma with two samples below 240%.
@@ -408,8 +432,12 @@ probes and R29 to R31 from one reviewer of the changed plan. R26 and R31 belong 
      - medium
      - The loop is compensated, its gate is clamped or keeps a standing current, and benches
        bound the amplifier by the rails.
-     - not built yet: ``skv_mod4``, ``mod4_tr`` with the 3 to 4.3, 4.3 to 3 and 0 to 1 steps;
-       pending row ``skv:spec:mod4_*``
+     - the loop has a phase margin of 84 to 95 degrees (12 without its compensation), the clamp
+       XM37 holds ``gate`` at 430 to 750 mV while no remainder flows, and every bench bounds the
+       amplifier by the rails. The row ``mod4_start`` ramps the supply from 0 V with IN at 0, 3 and
+       7 units at both corners, and OUT lay within 0.008% of a unit of its DC level in
+       ``signoff run`` at commit a190efb. Not built yet: ``mod4_tr`` with the 3 to 4.3, 4.3 to 3 and 0 to 1 steps;
+       pending row ``skv:spec:mod4_delay``
 
 Review of the cascoded cells
 ----------------------------
@@ -459,7 +487,7 @@ done with them:
      - Not fixed in this step. The converter's node budget (section Nodes of ``skv_i2v``) is
        small-signal and holds VBN still. VBN must be stiff where the adder switches.
      - not built yet: ``mod4_tr`` at ss with the real ``skv_bias`` (step 4), with the bias kick
-       rows; pending row ``skv:spec:mod4_*``
+       rows; pending row ``skv:spec:mod4_delay``
    * - F4
      - REF follows the PMOS corner: at ff, 1.08 V and 125 C it read 499.9 mV, under the window's
        low edge of 513.3 mV, and the gap was 286.6 mV (283 to 289 mV over 30 samples). The chain

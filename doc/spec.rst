@@ -1901,6 +1901,48 @@ nodeset, as in ``bias_start``. The deck integrates with gear, because the trapez
 on the receiver's input current by a few percent of a unit at twice the time step. On the
 schematic at commit e86b78c the distance was at most 0.004% of a unit.
 
+Layout
+~~~~~~
+
+``layout/skv_mod4.py`` draws the front (274 sites) and places the drawn ``skv_i2v`` (206 sites)
+and three ``skv_thr`` (87 sites each) beside it in the same row, so the cell is 741 sites
+(355.68 um) wide and its rails, taps, wells and VBN join by abutment. The converter and the pairs
+are placed as they are drawn, with their own REF generator and cascode bias. IN is on column 2 at
+the left end, and OUT on column 273, the last column of the front. The nets between the sections
+run on Metal3 tracks:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - net
+     - track (y = k x 0.42 um)
+     - span
+   * - REF
+     - 12
+     - the whole cell: XM36, XM22, the converter and the three pairs
+   * - ``into``, T1
+     - 14
+     - the front to the converter's IN, and T1 to the first pair
+   * - T2
+     - 15
+     - the converter to the second pair
+   * - ``detect``, ``subtract``, T3
+     - 17
+     - within the front, and T3 to the third pair
+   * - ``gate``
+     - 18
+     - within the front
+   * - OUT
+     - 20
+     - the OUT pin to the three pairs' OUT
+
+No wire runs on the tracks either side of REF or OUT. Tracks 0, 1, 3 to 6, 19 and 21 to 24 are
+free over the whole cell. OUT_N of each pair goes to the VDD rail. The extraction at commit
+a190efb gives 522.6 fF of wiring in all, 46.8 fF on ``into``, 45.8 fF on REF, 29.2 fF on OUT and
+21 to 25 fF on ``subtract``, ``gate`` and ``remainder``. The largest coupling between two signal
+nets is 11.1 fF, between T1 and T2 on adjacent tracks.
+
 Device count
 ~~~~~~~~~~~~
 
@@ -1995,42 +2037,47 @@ Figures
    * - ``err_max_pct``
      - 0.93
      - 2.73
-     -
-     -
+     - 0.93
+     - 2.73
    * - ``off_err_max_pct``
      - 0.94
      - 2.84
-     -
-     -
+     - 0.94
+     - 2.84
    * - ``power_uw``
      - 441.5
      - 364.6
-     -
-     -
+     - 441.5
+     - 364.6
    * - ``input7_mv``
      - 527.9
      - 524.8
-     -
-     -
+     - 527.9
+     - 524.8
    * - ``subtract4p3_mv``
      - 603.5
      - 586.6
-     -
-     -
+     - 603.5
+     - 586.6
    * - ``sink4p3_pct``
      - 99.76
      - 99.84
-     -
-     -
+     - 99.76
+     - 99.84
    * - ``drain4p3_mv``
      - 585.5
      - 529.2
-     -
-     -
+     - 585.5
+     - 529.2
 
 The schematic columns come from ``signoff sim signoff/skv.toml mod4_dc --schematic --samples 0`` at
-commit 1a88b19, whose schematic is that of 450721c (``tests/fixtures/mod4_dc_schematic.txt``).
-The power meets ``mod4_power`` (800 uW) but not the goal of 400 uW at the typical corner.
+commit 1a88b19, whose schematic is that of 450721c (``tests/fixtures/mod4_dc_schematic.txt``), and
+the extracted ones from ``signoff run`` at commit a190efb, the layout of 741 sites (355.68 um). A
+DC sweep does not see the wiring's capacitance, and the extraction holds no resistance, so the two
+agree. In the same run ``mod4_start`` read at most 0.008% of a unit, and ``mod4_mismatch`` at most
+5.02% over 30 samples at the typical corner. ``mod4_off_level_mismatch`` read 39.5% in sample 4,
+where 6.3 units gave 239.5%, and stands in ``signoff/pending``. The power meets ``mod4_power``
+(800 uW) but not the goal of 400 uW at the typical corner.
 ``mod4_margin`` and ``mod4_deviation``, beside the paper's claim of about 40% input margin with
 under 5% output deviation, are not measured yet, and stand in ``signoff/pending``.
 

@@ -64,19 +64,6 @@ def gate_bar(devices, cover=()):
     return bottom, top
 
 
-def drain(device):
-    return device.terminal("D0" if "D0" in device.terminals else "D")
-
-
-def down(x, device, bottom):
-    """A strip of device carried on Metal1 down to bottom."""
-    cell.rect("Metal1", x - STRIP / 2, bottom, x + STRIP / 2, drain(device)[1] + OVERLAP)
-
-
-def up(x, device, top):
-    cell.rect("Metal1", x - STRIP / 2, drain(device)[3] - OVERLAP, x + STRIP / 2, top)
-
-
 # PMOS row: the REF diode, the REF copy and the mirror diode, then one cascode and two mirror halves
 # for IN and for each output
 NETS = ("IN", "T1", "T2", "T3")
@@ -111,14 +98,14 @@ third_grounds = strips(third)[1::3]
 # VSS: sources of the sinks
 for device, places in ((first, [first_ground]), (second, second_grounds), (third, third_grounds)):
     for x in places:
-        down(x, device, template.VSS_TOP - OVERLAP)
+        cell.down(device, x, template.VSS_TOP - OVERLAP)
 
 # VDD: sources of the mirror halves and of XM14, XM15
 for device in [half for net in NETS for half in halves[net]]:
     for x in strips(device)[1::2]:
-        up(x, device, template.VDD_BOTTOM + OVERLAP)
+        cell.up(device, x, template.VDD_BOTTOM + OVERLAP)
 for device in (xm14, xm15):
-    up(device.centre("S")[0], device, template.VDD_BOTTOM + OVERLAP)
+    cell.up(device, device.centre("S")[0], template.VDD_BOTTOM + OVERLAP)
 
 # VBN: the sinks' gate bar down on Metal1 beside the last sink, onto the Metal3 line
 vbn_bottom, vbn_top = gate_bar([first, second, third])
@@ -131,11 +118,11 @@ cell.stack(vbn_x, template.VBN_CENTRE, "Metal1", "Metal3", top_pad=False)
 in_strips = strips(cascodes["IN"])[1::2]
 in_bottom, in_top = gate_bar([half for net in NETS for half in halves[net]], in_strips)
 for x in in_strips:
-    down(x, cascodes["IN"], in_top - OVERLAP)
+    cell.down(cascodes["IN"], x, in_top - OVERLAP)
 
 # mirror: XM14 as a diode, the gate of XM15, the drain of XM13 and the cascode gates
 _, mirror_top = gate_bar([xm15, xm14], [mirror_x])
-down(mirror_x, xm14, mirror_top - OVERLAP)
+cell.down(xm14, mirror_x, mirror_top - OVERLAP)
 for device in cascodes.values():
     gate_bar([device])
 mirror_y = cascodes["IN"].centre("G0")[1]
@@ -173,7 +160,7 @@ cell.signal_pin("REF", column(strips(xm16)[2]), PIN_BOTTOM, OUTPUT_Y + PAD)
 ground_strips = strips(xm16)[0::2]
 ground_bottom, _ = gate_bar([xm16], ground_strips)
 for x in ground_strips:
-    down(x, xm16, ground_bottom + OVERLAP)
+    cell.down(xm16, x, ground_bottom + OVERLAP)
 x = ground_strips[0]
 cell.rect("Metal1", x - STRIP / 2, template.VSS_TOP - OVERLAP, x + STRIP / 2, ground_bottom + OVERLAP)
 

@@ -109,22 +109,10 @@ def gate_via(device, x):
     return y
 
 
-def drain(device):
-    return device.terminal("D0" if "D0" in device.terminals else "D")
-
-
-def down(device, x, bottom):
-    cell.rect("Metal1", x - STRIP / 2, bottom, x + STRIP / 2, drain(device)[1] + OVERLAP)
-
-
-def up(device, x, top):
-    cell.rect("Metal1", x - STRIP / 2, drain(device)[3] - OVERLAP, x + STRIP / 2, top)
-
-
 def diode(device, x, gate):
     """A strip at x joined on Metal1 to the gate contact beside it."""
     left, bottom, right, top = device.terminal(gate)
-    strip_bottom, strip_top = drain(device)[1], drain(device)[3]
+    strip_bottom, strip_top = device.drain()[1], device.drain()[3]
     if bottom > strip_top:
         cell.rect("Metal1", x - STRIP / 2, strip_top - OVERLAP, x + STRIP / 2, top)
     else:
@@ -209,24 +197,24 @@ pairs = [cell.instance(PAIR, front + template.width_of(CONVERTER_SITES + k * PAI
 # VDD: mirror sources and the sources of the loads, XM15 and XM33, and all of XM30
 vdd_top = template.VDD_BOTTOM + OVERLAP
 for x in strips(mirror)[0::2]:
-    up(mirror, x, vdd_top)
+    cell.up(mirror, x, vdd_top)
 for device in (xm15, xm33):
-    up(device, device.centre("S")[0], vdd_top)
+    cell.up(device, device.centre("S")[0], vdd_top)
 for x in strips(xm30):
-    up(xm30, x, vdd_top)
-up(left_load, strips(left_load)[1], vdd_top)
-up(right_load, strips(right_load)[1], vdd_top)
+    cell.up(xm30, x, vdd_top)
+cell.up(left_load, strips(left_load)[1], vdd_top)
+cell.up(right_load, strips(right_load)[1], vdd_top)
 
 # VSS: sources of the NMOS sinks, the stack and the amplifier
 vss_top = template.VSS_TOP - OVERLAP
 sink_strips = strips(sinks)
 for x in sink_strips[0:3:2] + sink_strips[5::2]:
-    down(sinks, x, vss_top)
-down(cascode_bias, strips(cascode_bias)[1], vss_top)
+    cell.down(sinks, x, vss_top)
+cell.down(cascode_bias, strips(cascode_bias)[1], vss_top)
 for x in strips(foot)[0::2]:
-    down(foot, x, vss_top)
-down(xm23, xm23.centre("D")[0], vss_top)
-down(turn, strips(turn)[1], vss_top)
+    cell.down(foot, x, vss_top)
+cell.down(xm23, xm23.centre("D")[0], vss_top)
+cell.down(turn, strips(turn)[1], vss_top)
 
 # XM37: gate and drain onto VSS, down past the end of the NMOS row
 diode(right_load, ground_x, "G2")
@@ -260,7 +248,7 @@ for index, device in enumerate(cascodes):
 _, bias_bottom, _, bias_top = xm11.terminal("G0")
 cell.rect("Metal1", xm11.terminal("G0")[0], bias_bottom, xm15.terminal("D")[2], bias_top)
 bias_strip = xm15.centre("D")[0]
-up(xm15, bias_strip, bias_top)
+cell.up(xm15, bias_strip, bias_top)
 diode(xm15, bias_strip, "G")
 cell.rect("Metal1", xm15.terminal("G")[0], xm15.terminal("G")[1], xm33.terminal("G")[2], xm15.terminal("G")[3])
 bias_x = strips(cascode_bias)[0]

@@ -43,6 +43,12 @@ def read_figures(output):
     return figures
 
 
+def show(figures):
+    """Print figures as 'name = value' lines, the form that signoff and read_figures read."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def measure(bench, circuit, folder, names, vdd=1.2, seconds=SECONDS, may_fail=()):
     """Run the .control block of bench on a stand-in circuit and return the figures it prints.
 

@@ -22,6 +22,9 @@ LANDING_LENGTH = 0.50
 VIAS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3")}
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VERTICAL = {"Metal2", "Metal4"}
+# Metal1 over a source or drain strip, and its overlap onto what it meets
+STRIP = 0.26
+OVERLAP = 0.05
 
 
 @functools.cache
@@ -55,20 +58,40 @@ def box(left, bottom, right, top):
     return db.Box(nm(left), nm(bottom), nm(right), nm(top))
 
 
-class Device:
-    """A device cell placed in a Skarv cell, with its terminals' Metal1 in the cell's coordinates."""
+def microns(found):
+    """(left, bottom, right, top) in um of a database box."""
+    return tuple(value * DBU for value in (found.left, found.bottom, found.right, found.top))
 
-    def __init__(self, name, instance, terminals):
+
+class Placed:
+    """A cell placed in a Skarv cell, with named shapes in the cell's coordinates."""
+
+    kind = "shape"
+
+    def __init__(self, name, instance, shapes):
         self.name = name
         self.instance = instance
-        self.terminals = terminals
+        self.shapes = shapes
+
+    def shape(self, key):
+        """The (left, bottom, right, top) in um of one named shape."""
+        if key not in self.shapes:
+            raise KeyError(f"{self.name} has no {self.kind} {key}; it has {', '.join(sorted(self.shapes))}")
+        return microns(self.shapes[key])
+
+
+class Device(Placed):
+    """A device cell placed in a Skarv cell, with its terminals' Metal1."""
+
+    kind = "terminal"
+
+    @property
+    def terminals(self):
+        return self.shapes
 
     def terminal(self, name):
         """The (left, bottom, right, top) in um of the Metal1 of one terminal (S, D, G, R1 and the like)."""
-        if name not in self.terminals:
-            raise KeyError(f"{self.name} has no terminal {name}; it has {', '.join(sorted(self.terminals))}")
-        return tuple(value * DBU for value in (self.terminals[name].left, self.terminals[name].bottom,
-                                               self.terminals[name].right, self.terminals[name].top))
+        return self.shape(name)
 
     def centre(self, name):
         left, bottom, right, top = self.terminal(name)
@@ -83,24 +106,21 @@ class Device:
     def outline(self, layer="Activ"):
         """(left, bottom, right, top) in um of one layer of the device in the cell's coordinates."""
         left, bottom, right, top = outline(self.name, layer)
-        found = box(left, bottom, right, top).transformed(self.instance.trans)
-        return tuple(value * DBU for value in (found.left, found.bottom, found.right, found.top))
+        return microns(box(left, bottom, right, top).transformed(self.instance.trans))
+
+    def drain(self):
+        """Metal1 of the first drain strip, D0, or of the one drain of a single finger."""
+        return self.terminal("D0" if "D0" in self.terminals else "D")
 
 
-class Instance:
-    """Another Skarv cell placed in this one, with its pin shapes in this cell's coordinates."""
+class Instance(Placed):
+    """Another Skarv cell placed in this one, with its pin shapes."""
 
-    def __init__(self, name, instance, pins):
-        self.name = name
-        self.instance = instance
-        self.pins = pins
+    kind = "pin"
 
     def pin(self, net):
         """The (left, bottom, right, top) in um of a pin's shape."""
-        if net not in self.pins:
-            raise KeyError(f"{self.name} has no pin {net}; it has {', '.join(sorted(self.pins))}")
-        return tuple(value * DBU for value in (self.pins[net].left, self.pins[net].bottom,
-                                               self.pins[net].right, self.pins[net].top))
+        return self.shape(net)
 
 
 class Cell:
@@ -119,6 +139,14 @@ class Cell:
 
     def rect(self, layer, left, bottom, right, top):
         self.shapes(layer).insert(box(left, bottom, right, top))
+
+    def down(self, device, x, bottom):
+        """The strip of device at x carried on Metal1 down to bottom."""
+        self.rect("Metal1", x - STRIP / 2, bottom, x + STRIP / 2, device.drain()[1] + OVERLAP)
+
+    def up(self, device, x, top):
+        """The strip of device at x carried on Metal1 up to top."""
+        self.rect("Metal1", x - STRIP / 2, device.drain()[3] - OVERLAP, x + STRIP / 2, top)
 
     def wire(self, layer, points, width):
         """A Manhattan wire through points (x, y) in um. Each segment runs width / 2 past its ends, so bends are square."""

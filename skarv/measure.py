@@ -5,6 +5,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from skarv.benchtest import show
+
 CURVES = {"i2v_dc": "i2v_dc.txt", "mod4_dc": "mod4_dc.txt"}
 OUTPUTS = ("t1", "t2", "t3")
 SHARES = ("share1", "share2", "share3")
@@ -207,8 +209,7 @@ def main(argv=None):
     except CurveError as error:
         print(f"measure: {error}")
         return 1
-    for name, figure in figures.items():
-        print(f"{name} = {figure:.6g}")
+    show(figures)
     return 0
 
 

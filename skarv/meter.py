@@ -4,7 +4,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from skarv.benchtest import BenchError
+from skarv.benchtest import BenchError, show
 from skarv.kit import simulate
 
 SCHEMATIC = Path("cells/skv_mod4.spice")
@@ -92,8 +92,7 @@ def main(argv=None):
     except (MeterError, BenchError) as error:
         print(f"meter: {error}")
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    show(figures)
     return 0
 
 

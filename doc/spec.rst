@@ -587,7 +587,7 @@ process and supply is its value at 125 C (section REF of ``skv_i2v``): 560 mV fo
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 13 13 13 13 13 13
+   :widths: 31 23 23 23
 
    * - figure
      - typ, REF 560 mV

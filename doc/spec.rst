@@ -1615,8 +1615,9 @@ two or three units. OUT_N of each pair goes to VDD.
 
 The subtraction node is held at REF by a regulated common gate. An amplifier (XM21 to XM29)
 compares ``subtract`` with REF and drives ``gate``, the gate of the PMOS common gate XM20. The
-node stays between 574 and 620 mV at both corners while the remainder goes from 0 to 3.3 units,
-where a plain common gate moved it 130 to 200 mV (finding R26).
+node stays between 588 and 626 mV at both corners over the whole sweep, where a plain common gate
+moved it 130 to 200 mV (finding R26). Half a unit stands in XM20 at every input, so that its loop
+stays closed while no remainder flows.
 
 .. list-table::
    :header-rows: 1
@@ -1693,6 +1694,14 @@ where a plain common gate moved it 130 to 200 mV (finding R26).
      - sg13_lv_pmos
      - w=2u l=1u
      - clamp, a PMOS diode from ``gate`` to ground
+   * - XM38, XM39
+     - sg13_lv_pmos
+     - w=2u l=1.5u, in series
+     - half a unit from ``bias`` into ``subtract``, standing in XM20
+   * - XM40, XM41
+     - sg13_lv_nmos
+     - w=4u l=4u, in series
+     - half a unit out of ``remainder``, so that M5 carries the remainder alone
    * - XM5, XM31
      - sg13_lv_nmos
      - w=8u l=2u ng=2, cascode w=32u l=1u ng=8
@@ -1740,28 +1749,32 @@ half through the NMOS turn-round XM28 and XM29, so that ``gate`` can swing from 
 near VDD. The amplifier's only high-impedance node is ``gate``, which carries XM30 (about 0.8 pF),
 so the loop has one dominant pole there and ``subtract`` follows it as a source. The loop gain,
 read with a 1 V AC source in series with the gate of XM21 (``python -m skarv.meter loop CORNER
-UNITS``, at commit 450721c), is 25.3 dB (typ) and 22.5 dB (slow) at 0.3 unit and 17.4 and 13.9 dB
-at 1 unit, with a unity-gain frequency of 9 to 14 MHz and a phase margin of 84 to 95 degrees.
-Without XM30 the margin fell to 12 degrees. Above about 3 units the gain falls to about 1 (1.4 dB
-at 3 units and -1.1 dB at 3.3 units, slow), because ``gate`` then nears ground and the output
+UNITS``, at commit b801169), is 23.4 dB (typ) and 20.2 dB (slow) with no remainder, 19.9 and 16.4 dB
+at 0.3 unit and 13.2 and 10.4 dB at 1 unit, with a unity-gain frequency of 8 to 14 MHz and a phase
+margin of 85 to 102 degrees. Without XM30 the margin fell to 20 degrees at 0.3 unit. Above about 3
+units the gain falls to about 1 (2.1 dB at 3.3 units at the typical corner, 0.06 dB at 3 units
+and below 0 dB at 3.3 units at the slow corner), because ``gate`` then nears ground and the output
 device of the turn-round leaves saturation. The node then rises as a plain common gate would, to
-613 mV at the slow corner, still inside its window.
+623 mV (slow) and 626 mV (typ), still inside its window.
 
-With no remainder (IN below 0.5 unit, or 3.5 to 4 units, where the tail takes more than M3 gives)
-nothing flows through XM20 and the amplifier drives ``gate`` up. XM37, a PMOS diode from ``gate``
-to ground, holds it at 430 to 750 mV, off the rail, so the gate has less to travel when a
-remainder appears again. The amplifier is bounded by the rails in every bench, and no ideal
-source stands in for it.
+With no remainder (IN below 0.5 unit, or 3.5 to 4 units, where the tail takes more than M3
+gives) a plain common gate would carry nothing, its loop would open and the amplifier would drive
+``gate`` up. XM38 and XM39 therefore source half a unit into ``subtract`` and XM40 and XM41 take it
+out again at ``remainder``, so XM20 carries the remainder and half a unit. Its loop then stays
+closed from 0 to 7.3 units, also where the tail takes up to half a unit more than M3 gives, and
+``gate`` stays between 59 and 204 mV over the sweep at both corners. Without them, at commit
+450721c, ``subtract`` fell to 574 mV and ``gate`` rose to 430 to 750 mV with no remainder.
+XM37, a PMOS diode from ``gate`` to ground, no longer conducts in DC. It bounds ``gate`` in a step
+that starves the common gate for longer than the standing half unit covers. The amplifier is bounded by the rails in every bench, and no ideal source stands in
+for it.
 
 The window of ``subtract`` was read with a source in series with the amplifier's REF input that
-moves the node above or below REF (``python -m skarv.meter front CORNER UNITS --shift V``, on
-the schematic at commit 450721c). The tail passes within 1% of 4 units from 505 mV (slow) and 555 mV
-(typ) upwards, and up to 690 mV at the typical corner, where it reads 1% high. M3 copies 7 units
-within 1% up to 685 mV at the slow corner. The common gate can pull the node no lower than about
-570 mV with 3 units through it, because its gate then reaches ground. The node therefore has a
-window of 575 to 685 mV at the slow corner and 575 to 690 mV at the typical corner, and it sits at
-574 to 613 mV and 592 to 620 mV. At the slow corner it sits within 5 mV of the lower edge while
-large remainders flow.
+moves the node above or below REF (``python -m skarv.meter front CORNER UNITS --shift V``, on the schematic at commit b801169). The
+tail passes within 1% of 4 units from 510 mV (slow) and 555 mV (typ) upwards, and up to 695 mV at
+the typical corner, where it reads 1% high. M3 copies 7 units within 1% up to 680 mV at the slow
+corner. The common gate can pull the node no lower than about 575 mV with 3.5 units through it,
+because its gate then reaches ground. The node therefore has a window of 575 to 680 mV at the slow
+corner and 575 to 695 mV at the typical corner, and it sits at 588 to 623 mV and 604 to 626 mV.
 
 M5 and the copy
 ~~~~~~~~~~~~~~~
@@ -1770,15 +1783,17 @@ M5 is a diode under a cascode whose gate ``cascode`` is one unit in a unit diode
 it through an equal cascode into the converter's input, which sits about 300 mV higher. The
 cascodes are wide and 1 um long and M5 is 2 um long, so that both halves keep the same drain
 voltage from 0.3 to 3.3 units. With M5 at 1 um and cascodes at 0.5 um, the diode side's cascode
-left saturation at small currents and the copy read 3 to 10% high. The copy now reads 1.0 to
-2.9% high at the typical corner and 1.0 to 4.7% at the slow corner, the most at 0.3 unit, where
-the converter is far from any trip.
+left saturation at small currents and the copy read 3 to 10% high. From 1 to 3.3 units the
+converter now receives 1.8 to 2.8% more than the remainder at the typical corner and -0.4 to
++0.6% at the slow corner. At 0.3 unit it receives 0.321 (typ) and 0.334 unit (slow), where the
+converter is far from any trip, because XM40 then takes the standing half unit with its drain at
+only 236 to 265 mV and passes less than XM39 gives.
 
 Budget at the slow corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The stacks at 1.08 V and 125 C, from ``signoff sim signoff/skv.toml mod4_dc --schematic`` and
-operating points of the same schematic at commit 450721c:
+operating points of the same schematic at commit b801169:
 
 .. list-table::
    :header-rows: 1
@@ -1791,24 +1806,24 @@ operating points of the same schematic at commit 450721c:
    * - replica, cascode and detector sink
      - ``detect`` at 286 mV at 3.3 units and 810 mV at 3.7 units, REF 579 mV
    * - pair and 4-unit tail
-     - tail drain 512 to 570 mV while steered onto ``subtract`` (4 to 7 units), 289 mV while
+     - tail drain 514 to 573 mV while steered onto ``subtract`` (4 to 7 units), 289 mV while
        steered into VDD
    * - replica, cascode and common gate
-     - ``subtract`` 574 to 613 mV, ``gate`` 76 to 200 mV with a remainder
+     - ``subtract`` 588 to 623 mV, ``gate`` 70 to 204 mV
    * - M5 and its cascode
-     - ``remainder`` 233 to 510 mV, M5's drain 169 to 219 mV
+     - ``remainder`` 94 to 508 mV, M5's drain 94 to 222 mV
    * - copy into the converter
-     - the copy's drain 173 to 292 mV, the converter's input 635 to 782 mV
+     - the copy's drain 174 to 388 mV, the converter's input 635 to 897 mV
    * - converter and pairs
      - as in ``skv_i2v`` and ``skv_thr``, OUT at 643 mV with three units into the receiver
 
 The level error at level 3 comes from the three pairs, because the converter only decides. Each
 part before it moves the remainder, which matters only near a trip. At 7 units and the slow corner
-M3 copies 6.980 units (0.3% low), the tail passes 4.018 units (0.4% high), 2.964 units flow through
-the common gate and 3.011 units reach the converter (the copy 1.6% high). The three pairs then sink
-302.7% of a unit, 0.9% over each. At the typical corner the same parts give 7.011, 4.004, 3.007
-and 3.091 units (the copy 2.8% high) and 300.9%. These are figures of
-``benches/second/mod4_front.sp`` through ``python -m skarv.meter front``, at commit 450721c.
+M3 copies 6.978 units (0.3% low), the tail passes 4.019 units (0.5% high), 3.426 units flow
+through the common gate with the standing half unit, and 2.981 units reach the converter (0.6%
+low). The three pairs then sink 302.7% of a unit, 0.9% over each. At the typical corner the same
+parts give 7.011, 4.006, 3.486 and 3.088 units (2.9% high) and 300.9%. These are figures of
+``benches/second/mod4_front.sp`` through ``python -m skarv.meter front``, at commit b801169.
 
 Nodes
 ~~~~~
@@ -1816,7 +1831,7 @@ Nodes
 ``mod4_nodes`` reads each inner node with a 1 A probe, its capacitance at 1 GHz, where the
 capacitance dominates the admittance, and its conductance at 1 kHz, with every loop of the cell
 closed. The time to move a node by 300 mV on one unit is C times 300 mV over the unit. Figures of
-``signoff sim signoff/skv.toml mod4_nodes --schematic`` at commit 450721c:
+``signoff sim signoff/skv.toml mod4_nodes --schematic`` at commit b801169:
 
 .. list-table::
    :header-rows: 1
@@ -1830,49 +1845,49 @@ closed. The time to move a node by 300 mV on one unit is C times 300 mV over the
      - 300 mV on one unit (ns), slow
    * - IN
      - 1
-     - 285 / 269
+     - 287 / 271
      - 157.4
      - 1.7
-     - 8.6
+     - 8.7
    * - ``detect``
      - 3.5
-     - 74 / 73
+     - 74 / 74
      - 5.0
      - 14.8
      - 2.3
    * - ``sink``
      - 4
-     - 149 / 109
-     - 320.6
-     - 0.34
-     - 3.5
+     - 155 / 98
+     - 687.0
+     - 0.14
+     - 3.1
    * - ``subtract``
      - 1
-     - 110 / 109
-     - 1097
-     - 0.10
-     - 3.5
+     - 117 / 116
+     - 1043
+     - 0.11
+     - 3.7
    * - ``gate``
      - 1
-     - 852 / 812
-     - 55.7
-     - 14.6
-     - 25.9
+     - 853 / 815
+     - 57.6
+     - 14.2
+     - 26.0
    * - ``remainder``
      - 1
-     - 240 / 239
-     - 93.9
-     - 2.5
-     - 7.6
+     - 245 / 246
+     - 94.3
+     - 2.6
+     - 7.9
    * - ``into``
      - 1
-     - 415 / 389
-     - 159.4
-     - 2.4
+     - 416 / 388
+     - 157.7
+     - 2.5
      - 12.4
    * - OUT
      - 1
-     - 375 / 352
+     - 378 / 355
      - 159.5
      - 2.2
      - 11.3
@@ -1880,12 +1895,11 @@ closed. The time to move a node by 300 mV on one unit is C times 300 mV over the
 ``detect`` is the high-impedance node of the detector. It slews on the difference between the
 replica and the sink, 0.2 unit at 3.3 or 3.7 units, and must cross about 500 mV, which takes about
 20 ns at the slow corner. ``gate`` slews on the amplifier's output current, at most one unit. It
-moves about 125 mV between a remainder of 0.3 and 3.3 units, 11 ns, and from the clamp it travels
-230 to 510 mV before XM20 carries 0.3 unit, up to 44 ns. The T nodes of the converter add 3.6 ns
+moves at most 135 mV over the sweep, 12 ns. The T nodes of the converter add 3.6 ns
 each on one unit and up to 12 ns on 0.3 unit (section skv_i2v, Nodes). The worst step crosses the
 detector's threshold and ends 0.3 unit from a trip, as 3 to 4.3 units does. Its delay adds up to
-about 20 (``detect``) + 44 (``gate`` from the clamp) + 2.5 (``remainder``) + 2.4 (``into``) + 12
-(a T node on 0.3 unit) + 2.2 (OUT), about 83 ns at the slow corner. That sum is an upper estimate,
+about 20 (``detect``) + 12 (``gate``) + 2.6 (``remainder``) + 2.5 (``into``) + 12 (a T node on
+0.3 unit) + 2.2 (OUT), about 51 ns at the slow corner. That sum is an upper estimate,
 because the nodes move partly at once. It stands against the 5 ns of ``mod4_delay`` and the
 paper's 290 ns. Finding R23 expects the 5 ns to be out of reach
 at a 10 uA unit, and ``mod4_tr`` is the step that measures it.
@@ -1899,7 +1913,7 @@ which rises with the bias, and compares OUT 4 us later with its DC level from an
 of the same circuit. The bias cell's zero-current point is kept out of that operating point by a
 nodeset, as in ``bias_start``. The deck integrates with gear, because the trapezoidal method rang
 on the receiver's input current by a few percent of a unit at twice the time step. On the
-schematic at commit e86b78c the distance was at most 0.004% of a unit.
+schematic at commit b801169 the distance was at most 0.004% of a unit.
 
 Layout
 ~~~~~~
@@ -1963,19 +1977,19 @@ stand, and runs a case whose schematic has one device more.
      - capacitor
      - total
    * - skv_mod4
-     - 32
-     - 50
+     - 34
+     - 52
      - 0
      - 0
      - 0
-     - 82
+     - 86
    * - skv_mod4 and one skv_bias
-     - 36
-     - 55
+     - 38
+     - 57
      - 0
      - 5
      - 0
-     - 96
+     - 100
    * - the 1986 paper, Wilson source included
      - 12
      - 15
@@ -1985,7 +1999,7 @@ stand, and runs a case whose schematic has one device more.
      - 40
 
 The paper needs 40 devices with its Wilson source, because an NPN pair steers a unit in two
-devices and a diode stack gives its reference. The port needs 96, most of them for the cascodes
+devices and a diode stack gives its reference. The port needs 100, most of them for the cascodes
 that hold the copies within 1 to 3% at 1.08 V, the amplifier of the subtraction node, and the unit
 tails and cascode bias of each ``skv_thr``.
 

@@ -40,6 +40,13 @@ XM29 gate turn VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 XM30 VDD gate VDD VDD sg13_lv_pmos w=16u l=4u ng=8
 XM37 VSS VSS gate VDD sg13_lv_pmos w=2u l=1u ng=1
 
+* half a unit stands in the common gate, in at subtract and out again at remainder, so that its
+* loop stays closed while no remainder flows
+XM38 stand bias VDD VDD sg13_lv_pmos w=2u l=1.5u ng=1
+XM39 subtract bias stand VDD sg13_lv_pmos w=2u l=1.5u ng=1
+XM40 remainder VBN back VSS sg13_lv_nmos w=4u l=4u ng=1
+XM41 back VBN VSS VSS sg13_lv_nmos w=4u l=4u ng=1
+
 * M5, a cascoded diode, and its cascoded copy into the converter
 XM5 foot remainder VSS VSS sg13_lv_nmos w=8u l=2u ng=2
 XM31 remainder cascode foot VSS sg13_lv_nmos w=32u l=1u ng=8
@@ -56,5 +63,5 @@ Xpair1 t1 REF OUT VDD VDD VSS VBN skv_thr
 Xpair2 t2 REF OUT VDD VDD VSS VBN skv_thr
 Xpair3 t3 REF OUT VDD VDD VSS VBN skv_thr
 
-XM38 half VBN VSS VSS sg13_lv_nmos w=4u l=4u ng=1
+XM42 half VBN VSS VSS sg13_lv_nmos w=4u l=4u ng=1
 .ends skv_mod4

@@ -284,9 +284,6 @@ a row to the table.
    * - ``nmos_w4_l4_nf2``
      - ``sg13_lv_nmos``
      - w 4, l 4, nf 2, gate contacts above (``skv_mod4`` XM14 and XM34)
-   * - ``nmos_w4_l4``
-     - ``sg13_lv_nmos``
-     - w 4, l 4, gate contacts above (``skv_mod4`` XM23)
    * - ``nmos_w4_l05_nf16``
      - ``sg13_lv_nmos``
      - w 4, l 0.5, nf 16, gate contacts above (``skv_mod4`` XM18 and XM36, eight fingers each)

@@ -3,7 +3,7 @@ from skarv.draw import VIA_ENCLOSURE, VIA_SIZE, Cell, size
 
 CONVERTER = "skv_i2v"
 PAIR = "skv_thr"
-FRONT_SITES = 274
+FRONT_SITES = 283
 CONVERTER_SITES = 206
 PAIR_SITES = 87
 SITES = FRONT_SITES + CONVERTER_SITES + 3 * PAIR_SITES
@@ -28,14 +28,14 @@ LEFT_LOAD = "pmos_w2_l1_nf2"
 RIGHT_LOAD = "pmos_w2_l1_nf3"
 SINKS = "nmos_w4_l4_nf9"
 CASCODE_BIAS = "nmos_w4_l4_nf2"
-UNIT = "nmos_w4_l4"
+UNITS = "nmos_w4_l4_nf3"
 STEERING = "nmos_w4_l05_nf16"
 STACK = "nmos_w4_l1_nf8"
 FOOT = "nmos_w4_l2_nf4"
 INPUT = "nmos_w4_l1_nf2"
 TURN = "nmos_w2_l1_nf2"
 FINGERS = {MIRROR: 48, CASCODE: 8, COMMON_GATE: 16, COMPENSATION: 8, LEFT_LOAD: 2, RIGHT_LOAD: 3, SINKS: 9,
-           CASCODE_BIAS: 2, STEERING: 16, STACK: 8, FOOT: 4, INPUT: 2, TURN: 2}
+           CASCODE_BIAS: 2, UNITS: 3, STEERING: 16, STACK: 8, FOOT: 4, INPUT: 2, TURN: 2}
 
 # horizontal Metal2 over the PMOS strips; nets leave the row downwards from OUTPUT_Y
 OUTPUT_Y = 7.21
@@ -151,7 +151,8 @@ def patch(x, y, lane_y):
 
 
 # PMOS row, left to right: the input mirror XM1 to XM3 with their cascodes, the bias diode XM15 and
-# XM33, the common gate XM20, the compensation XM30, then the amplifier loads
+# XM33, the half unit XM38 and XM39, the common gate XM20, the compensation XM30, then the amplifier
+# loads
 pmos_bottom = template.PMOS_ACTIV_TOP - size(MIRROR)[1]
 in_x = COLUMNS["IN"] * template.PIN_PITCH
 mirror = cell.put(MIRROR, in_x + 0.54, pmos_bottom)
@@ -163,7 +164,9 @@ for _ in range(3):
 xm11, xm12, xm13 = cascodes
 xm15 = cell.put(DIODE, x, pmos_bottom)
 xm33 = cell.put(DIODE, xm15.outline()[2] + GAP, pmos_bottom)
-xm20 = cell.put(COMMON_GATE, xm33.outline()[2] + GAP, pmos_bottom)
+xm38 = cell.put(DIODE, xm33.outline()[2] + GAP, pmos_bottom)
+xm39 = cell.put(DIODE, xm38.outline()[2] + GAP, pmos_bottom)
+xm20 = cell.put(COMMON_GATE, xm39.outline()[2] + GAP, pmos_bottom)
 xm30 = cell.put(COMPENSATION, xm20.outline()[2] + GAP, pmos_bottom)
 left_load = cell.put(LEFT_LOAD, xm30.outline()[2] + GAP, pmos_bottom)
 right_load = cell.put(RIGHT_LOAD, left_load.outline()[2] + GAP, pmos_bottom)
@@ -173,7 +176,8 @@ right_load = cell.put(RIGHT_LOAD, left_load.outline()[2] + GAP, pmos_bottom)
 vdd_x = strips(xm13)[-1] + PAD + METAL2_SPACING + WIRE / 2
 
 # NMOS row: the sinks and the steering pair under the mirror and its cascodes, XM14 and XM34 under
-# XM15 and XM33, the stack under XM20, then the amplifier under its loads
+# XM15 to XM39, the stack under XM20, then the amplifier under its loads. The amplifier's tail XM23
+# shares one device with XM40 and XM41, whose strips are remainder, back, VSS and amp.
 nmos_bottom = template.NMOS_ACTIV_BOTTOM
 steering = cell.put(STEERING, vdd_x - 0.50 - size(STEERING)[0], nmos_bottom)
 sinks = cell.put(SINKS, steering.outline()[0] - 0.50 - size(SINKS)[0], nmos_bottom)
@@ -187,19 +191,20 @@ ground_x = strips(right_load)[3]
 turn = cell.put(TURN, ground_x - 0.80 - size(TURN)[0], nmos_bottom + size(SINKS)[1] - size(TURN)[1])
 xm22 = cell.put(INPUT, turn.outline()[0] - GAP - size(INPUT)[0], nmos_bottom)
 xm21 = cell.put(INPUT, xm22.outline()[0] - GAP - size(INPUT)[0], nmos_bottom)
-xm23 = cell.put(UNIT, xm21.outline()[0] - GAP - size(UNIT)[0], nmos_bottom)
+units = cell.put(UNITS, xm21.outline()[0] - GAP - size(UNITS)[0], nmos_bottom)
 
 # the converter and the three pairs beside the front
 front = template.width_of(FRONT_SITES)
 converter = cell.instance(CONVERTER, front)
 pairs = [cell.instance(PAIR, front + template.width_of(CONVERTER_SITES + k * PAIR_SITES)) for k in range(3)]
 
-# VDD: mirror sources and the sources of the loads, XM15 and XM33, and all of XM30
+# VDD: mirror sources and the sources of the loads, XM15, XM33 and XM38, and all of XM30
 vdd_top = template.VDD_BOTTOM + OVERLAP
 for x in strips(mirror)[0::2]:
     cell.up(mirror, x, vdd_top)
 for device in (xm15, xm33):
     cell.up(device, device.centre("S")[0], vdd_top)
+cell.up(xm38, xm38.centre("D")[0], vdd_top)
 for x in strips(xm30):
     cell.up(xm30, x, vdd_top)
 cell.up(left_load, strips(left_load)[1], vdd_top)
@@ -213,7 +218,8 @@ for x in sink_strips[0:3:2] + sink_strips[5::2]:
 cell.down(cascode_bias, strips(cascode_bias)[1], vss_top)
 for x in strips(foot)[0::2]:
     cell.down(foot, x, vss_top)
-cell.down(xm23, xm23.centre("D")[0], vss_top)
+units_strips = strips(units)
+cell.down(units, units_strips[2], vss_top)
 cell.down(turn, strips(turn)[1], vss_top)
 
 # XM37: gate and drain onto VSS, down past the end of the NMOS row
@@ -226,8 +232,8 @@ gate_bar(sinks)
 to_vbn(sinks, (sink_strips[4] + sink_strips[5]) / 2)
 gate_bar(cascode_bias, 0, 0)
 to_vbn(cascode_bias, sum(strips(cascode_bias)[0:2]) / 2)
-gate_bar(xm23)
-to_vbn(xm23, xm23.centre("G")[0])
+gate_bar(units)
+to_vbn(units, units.centre("G1")[0])
 
 # IN: the pin, the mirror gate bar and the drains of XM11
 cell.signal_pin("IN", COLUMNS["IN"], PIN_BOTTOM, OUTPUT_Y + PAD)
@@ -244,17 +250,23 @@ for index, device in enumerate(cascodes):
     lane(places, DRAIN_Y[net])
     cell.label(net, "Metal2", places[4], DRAIN_Y[net])
 
-# bias: the cascode gates on top, across to the drain of XM15, which is also its own gate and XM33's
+# bias: the cascode gates on top, across to the drain of XM15, which is also its own gate and those
+# of XM33, XM38 and XM39
 _, bias_bottom, _, bias_top = xm11.terminal("G0")
 cell.rect("Metal1", xm11.terminal("G0")[0], bias_bottom, xm15.terminal("D")[2], bias_top)
 bias_strip = xm15.centre("D")[0]
 cell.up(xm15, bias_strip, bias_top)
 diode(xm15, bias_strip, "G")
-cell.rect("Metal1", xm15.terminal("G")[0], xm15.terminal("G")[1], xm33.terminal("G")[2], xm15.terminal("G")[3])
+cell.rect("Metal1", xm15.terminal("G")[0], xm15.terminal("G")[1], xm39.terminal("G")[2], xm15.terminal("G")[3])
 bias_x = strips(cascode_bias)[0]
 bias_y = gate_via(xm15, bias_x)
 riser(bias_x, TOP_Y, bias_y)
 cell.via1(bias_x, TOP_Y)
+
+# stand: XM38 into XM39 on Metal1 across the gap
+stand_left, stand_bottom, _, stand_top = xm38.terminal("S")
+stand_y = (stand_bottom + stand_top) / 2
+cell.rect("Metal1", stand_left, stand_y - STRIP / 2, xm39.terminal("D")[2], stand_y + STRIP / 2)
 
 # cascode: XM33's drain into the gate bar of XM34, XM32 and XM31, which XM34 takes as a diode
 cascode_strip = xm33.centre("D")[0]
@@ -294,13 +306,13 @@ riser(vdd_x, MIDDLE_Y, VDD_VIA)
 cell.via1(vdd_x, VDD_VIA)
 gate_bar(steering, 8, 15)
 
-# subtract: XM13's drains, XM18's drains, the sources of XM20 and the gates of XM21
+# subtract: XM13's drains, XM18's drains, XM39's drain, the sources of XM20 and the gates of XM21
 xm13_strips = strips(xm13)
 lane(xm13_strips[1::2], OUTPUT_Y)
 lane(steering_strips[1:8:2], TOP_Y, [xm13_strips[1]])
 riser(xm13_strips[1], TOP_Y, OUTPUT_Y)
 xm20_strips = strips(xm20)
-lane(xm20_strips[0::2], OUTPUT_Y)
+lane([xm39.centre("S")[0]] + xm20_strips[0::2], OUTPUT_Y)
 xm21_strips = strips(xm21)
 gate_bar(xm21)
 subtract_drop = xm21.centre("G0")[0]
@@ -311,7 +323,8 @@ patch(xm20_strips[0], TRACKS["subtract"], OUTPUT_Y)
 metal3(TRACKS["subtract"], [xm13_strips[7], xm20_strips[0], subtract_drop])
 cell.label("subtract", "Metal2", xm13_strips[3], OUTPUT_Y)
 
-# remainder: XM20's drains over XM30 and down to the gates of XM5 and XM6, and XM31's drains
+# remainder: XM20's drains over XM30 and down to the gates of XM5 and XM6, and the drains of XM31
+# and XM40
 foot_strips = strips(foot)
 gate_bar(foot)
 remainder_x = foot.centre("G2")[0]
@@ -319,7 +332,7 @@ lane(xm20_strips[1::2], UPPER_Y, [remainder_x])
 riser(remainder_x, gate_via(foot, remainder_x), UPPER_Y)
 xm31_strips = strips(xm31)
 entry_x = foot.centre("G0")[0]
-lane(xm31_strips[1::2], TOP_Y, [entry_x])
+lane(xm31_strips[1::2] + units_strips[:1], TOP_Y)
 riser(entry_x, TOP_Y, gate_via(foot, entry_x))
 cell.label("remainder", "Metal2", remainder_x, UPPER_Y)
 
@@ -380,7 +393,7 @@ cell.via1(left_strips[2], OUTPUT_Y)
 jog([(left_strips[2], OUTPUT_Y), (turn_x, OUTPUT_Y), (turn_x, turn_y)])
 
 # amp: the sources of XM21 and XM22 and the drain of XM23
-lane([xm23.centre("S")[0], xm21_strips[1], xm22_strips[1]], MIDDLE_Y)
+lane([units_strips[3], xm21_strips[1], xm22_strips[1]], MIDDLE_Y)
 cell.label("amp", "Metal2", xm21_strips[1], MIDDLE_Y)
 
 # REF: the gates of XM36 and XM22, the converter's REF and the pairs' REF

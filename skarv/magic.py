@@ -67,7 +67,6 @@ DEVICES = [
     Device("pmos_w2_l1_nf3", "sg13_lv_pmos", {"w": 2, "l": 1, "nf": 3} | MOS | GATE_BELOW),
     Device("nmos_w4_l4_nf9", "sg13_lv_nmos", {"w": 4, "l": 4, "nf": 9} | MOS | GATE_ABOVE),
     Device("nmos_w4_l4_nf2", "sg13_lv_nmos", {"w": 4, "l": 4, "nf": 2} | MOS | GATE_ABOVE),
-    Device("nmos_w4_l4", "sg13_lv_nmos", {"w": 4, "l": 4, "nf": 1} | MOS | GATE_ABOVE),
     Device("nmos_w4_l05_nf16", "sg13_lv_nmos", {"w": 4, "l": 0.5, "nf": 16} | MOS | GATE_ABOVE),
     Device("nmos_w4_l1_nf8", "sg13_lv_nmos", {"w": 4, "l": 1, "nf": 8} | MOS | GATE_ABOVE),
     Device("nmos_w4_l2_nf4", "sg13_lv_nmos", {"w": 4, "l": 2, "nf": 4} | MOS | GATE_ABOVE),

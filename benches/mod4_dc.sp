@@ -22,6 +22,10 @@ Xnext next next supply supply sg13_lv_pmos w=32u l=0.5u ng=16
 Bsink drain 0 V = v(xmod4.sink)
 Xsink drain vbn 0 0 sg13_lv_nmos w=16u l=4u ng=4 mm_ok=0
 
+* Where the receiver's input steps by a unit, ngspice spends most of the sweep in dynamic gmin
+* stepping. It is turned off, and source stepping still takes over at a point that fails.
+.options gminsteps=0
+
 .control
 dc Vunits 0 7.3 0.01
 let unit = -i(Vyard)

@@ -92,7 +92,7 @@ def test_main_fails_without_figures(tmp_path, capsys, name):
 
 
 def test_hand_reading_of_the_typical_curve():
-    # row 702 of the curve reads '7.0000000000e+00  3.0092976601e+02', the worst centre at the typical corner
+    # row 702 of the curve reads '7.0000000000e+00  3.0092980361e+02', the worst centre at the typical corner
     figures = mod4(read_curve(CURVE, MOD4_COLUMNS))
-    assert figures["level7_pct"] == pytest.approx(300.92976601, abs=1e-6)
-    assert figures["err_max_pct"] == pytest.approx(0.92976601, abs=1e-6)
+    assert figures["level7_pct"] == pytest.approx(300.92980361, abs=1e-6)
+    assert figures["err_max_pct"] == pytest.approx(0.92980361, abs=1e-6)

@@ -2085,7 +2085,7 @@ Figures
      - 529.2
 
 The schematic columns come from ``signoff sim signoff/skv.toml mod4_dc --schematic --samples 0`` at
-commit 1a88b19, whose schematic is that of 450721c (``tests/fixtures/mod4_dc_schematic.txt``), and
+commit 21d9296, whose schematic is that of b801169 (``tests/fixtures/mod4_dc_schematic.txt``), and
 the extracted ones from ``signoff run`` at commit a190efb, the layout of 741 sites (355.68 um). A
 DC sweep does not see the wiring's capacitance, and the extraction holds no resistance, so the two
 agree. In the same run ``mod4_start`` read at most 0.008% of a unit, and ``mod4_mismatch`` at most

@@ -246,7 +246,7 @@ a row to the table.
    * - ``nmos_w4_l4_nf3``
      - ``sg13_lv_nmos``
      - w 4, l 4, nf 3, gate contacts above (``skv_i2v`` XM5, XM6 and XM13, and XM7 to XM9;
-       ``skv_thr`` XM3, XM5 and XM6)
+       ``skv_thr`` XM3, XM5 and XM6; ``skv_mod4`` XM23, XM40 and XM41)
    * - ``pmos_w2_l05_nf8``
      - ``sg13_lv_pmos``
      - w 2, l 0.5, nf 8, gate contacts below (``skv_i2v`` XM1 to XM4, two for each)
@@ -259,7 +259,8 @@ a row to the table.
      - w 2, l 0.5, nf 4, gate contacts below (``skv_thr`` XM8)
    * - ``pmos_w2_l15``
      - ``sg13_lv_pmos``
-     - w 2, l 1.5, gate contacts below (``skv_i2v`` XM14, XM15; ``skv_mod4`` XM15, XM33)
+     - w 2, l 1.5, gate contacts below (``skv_i2v`` XM14, XM15; ``skv_mod4`` XM15, XM33, XM38,
+       XM39)
    * - ``pmos_w2_l06_nf3``
      - ``sg13_lv_pmos``
      - w 2, l 0.6, nf 3, gate contacts below (``skv_i2v`` XM16)

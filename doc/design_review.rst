@@ -40,9 +40,9 @@ Findings of the plan's review
        REF with a PMOS replica against an NMOS sink, and in the same run an ``skv_thr`` on each Tk
        and the cell's REF sank at OUT within 2.81% of a unit at 0.3 unit above its trip
        (``i2v_chain_on``) and at most 0.048% at 0.3 unit below (``i2v_chain_off``). The adder: in
-       ``signoff run`` at commit a190efb the extracted ``skv_mod4``, loaded by a second one, read its eight levels
-       within 0.93% (typ) and 2.73% (slow) of a unit (``mod4_level_error``), with OUT taken from
-       the converter-driven side of each pair
+       ``signoff run`` at commit ab79522 the extracted ``skv_mod4``, loaded by a second one, read its eight
+       levels within 0.93% (typ) and 2.71% (slow) of a unit (``mod4_level_error``), with OUT taken
+       from the converter-driven side of each pair
    * - R2
      - One pair cannot steer to 1% at 150 mV and 125 C. The off share was 3.8% at 150 mV and 0.10%
        at 300 mV.
@@ -66,7 +66,7 @@ Findings of the plan's review
        input diode of ``skv_i2v`` at 510.6 mV at 7 units at ss in ``signoff run`` at commit 1f3ab04.
        The stacks of ``skv_mod4`` are budgeted at ss in its section "Budget at the slow corner",
        written before its layout, and its input diode needs 524.8 mV at 7 units at ss in
-       ``signoff run`` at commit a190efb. ``mod4_dc`` drives its input from the yardstick and loads OUT with a second
+       ``signoff run`` at commit ab79522. ``mod4_dc`` drives its input from the yardstick and loads OUT with a second
        ``skv_mod4``, whose converter and pairs are real cells
    * - R4
      - Two-level CML with NMOS source followers collapsed its tail at ss (10.6 uA of 40 uA and a
@@ -87,10 +87,10 @@ Findings of the plan's review
        three cascoded tails), the last meets it at both corners with a cascode gate held at
        0.71 V by an ideal source. Attempt 5, the cell since commit 6ad674c, cascodes the tail
        with a gate made in the cell and set for OUT (R27, R29): OUT reads 99.44% (typ) and
-       100.39% (slow), and the move 4.88% and 4.25%. In ``signoff run`` at commit a190efb level 3 of
+       100.39% (slow), and the move 4.88% and 4.25%. In ``signoff run`` at commit ab79522 level 3 of
        ``skv_mod4``, three such units, read 300.93% (typ) and 302.71% (slow), and the 4-unit tail
-       of the adder passed 99.76% and 99.84% of 4 units at 4.3 units with its drain at 586 and
-       529 mV (``sink4p3_pct``, ``drain4p3_mv``)
+       of the adder passed 99.79% and 99.86% of 4 units at 4.3 units with its drain at 587 and
+       531 mV (``sink4p3_pct``, ``drain4p3_mv``)
    * - R6
      - Judging each mismatch sample against a yardstick that has mismatch itself fails
        ``mod4_mismatch`` with about 87% probability for a perfect cell.
@@ -175,8 +175,8 @@ Findings of the plan's review
      - the schematic test (``tests/test_schematic.py``), which reads ``cells/skv_mod4.spice`` too:
        its detector sink and 4-unit tail are unit fingers. The replicas of ``skv_mod4`` are
        cascoded, and M3 copies 4.3 and 7 units within 0.3% (``python -m skarv.meter front`` at
-       commit 450721c). Levels 4 to 7 read as 0 to 3 within 0.93% (typ) and 2.73% (slow) in
-       ``signoff run`` at commit a190efb
+       commit b801169). Levels 4 to 7 read as 0 to 3 within 0.93% (typ) and 2.71% (slow) in
+       ``signoff run`` at commit ab79522
 
 Cases of the second review
 --------------------------
@@ -216,9 +216,9 @@ run at one corner or both. The others are kept as rules for their cells in ``doc
      - Own binding rows for ``skv_mod4`` and ``skv_qfa``: every output stays within the tolerance
        with the total input 0.3 unit above and below every level, at both corners and over
        mismatch.
-     - ``mod4_off_level`` and ``mod4_off_level_mismatch``. In ``signoff run`` at commit a190efb the first held
-       within 0.94% (typ) and 2.84% (slow), and the second failed in one of 30 samples at the
-       typical corner (39.5% at 6.3 units, seed 4), which stands in ``signoff/pending``. Not built
+     - ``mod4_off_level`` and ``mod4_off_level_mismatch``. In ``signoff run`` at commit ab79522 the first held
+       within 0.94% (typ) and 2.83% (slow), and the second failed in 4 of 30 samples at the
+       typical corner (up to 82.3% at 6.3 units, seed 14), which stands in ``signoff/pending``. Not built
        yet: step 5, ``skv_qfa``
    * - C3
      - ``skv_thr`` has a REF input, but only ``skv_mod4`` makes REF inside. In the demo block
@@ -267,9 +267,9 @@ Findings of the plan's second review and probes
      - high
      - A common-gate device holds the subtraction node at a fixed voltage between it and M5.
      - ``mod4_dc`` prints the subtraction node, the tail's current and its drain voltage at
-       each centre and at 4.3 units. In ``signoff run`` at commit a190efb IN = 4.3 read 0.0008% (typ) and 0.003%
-       (slow) of a unit, the node sat at 604 and 587 mV, and every point 0.3 unit from a centre
-       lay within 0.94% and 2.84% (``mod4_off_level``)
+       each centre and at 4.3 units. In ``signoff run`` at commit ab79522 IN = 4.3 read at most
+       0.003% of a unit, the node sat at 606 (typ) and 590 mV (slow), and every point 0.3 unit
+       from a centre lay within 0.94% and 2.83% (``mod4_off_level``)
    * - R19
      - With L = 0.5 um mirrors and input diodes of seven 4 um fingers, OUT settled in 40 ns
        (0 to 1 unit) to 147 ns (3 to 4 units) against ``mod4_delay`` at 5 ns. A 0.65 pF
@@ -282,9 +282,9 @@ Findings of the plan's second review and probes
        on the schematic and on the extracted netlist at commit 1f3ab04: the input node settles
        with 3.5 ns at half a unit and a T node crosses 300 mV in 3.2 ns on one unit at ss,
        extracted. The node budget of ``skv_mod4`` (section Nodes of ``doc/spec.rst``, from
-       ``mod4_nodes`` on the schematic at commit 450721c) adds up to about 83 ns at ss for a step
-       that crosses the detector and ends 0.3 unit from a trip, most of it the slew of ``gate``
-       from its clamp and of ``detect`` on 0.2 unit. Not built yet: ``mod4_tr`` at ss for the 0 to
+       ``mod4_nodes`` on the schematic at commit b801169) adds up to about 51 ns at ss for a step
+       that crosses the detector and ends 0.3 unit from a trip, most of it the slew of ``detect``
+       on 0.2 unit, of a T node on 0.3 unit and of ``gate``. Not built yet: ``mod4_tr`` at ss for the 0 to
        1 and 3 to 4 unit steps (``mod4_delay``); pending row ``skv:spec:mod4_delay``
    * - R20
      - The unit sinks reach 88% of their current only at 0.23 V, so ``i2v_gap`` needs REF within
@@ -373,11 +373,13 @@ probes and R29 to R31 from one reviewer of the changed plan. R26 and R31 belong 
      - ``mod4_dc`` prints the subtraction node and the tail's current and drain voltage at
        each centre and at 4.3 units. A PMOS common gate into M5 is driven by an amplifier that
        compares the node with REF, with an NMOS turn-round so that its gate can near ground. In
-       ``signoff run`` at commit a190efb the node sat at 574 to 613 mV (slow) and 592 to 620 mV (typ), inside
-       windows of 575 to 685 and 575 to 690 mV, and the front read 2.73% and 0.93% at its worst
-       centre. The loop gain falls to about 1 above 3 units at ss, where the node rises as with a
-       plain common gate (section "The subtraction node" of ``skv_mod4``). M5's copy reads 1.0 to
-       4.7% high, not the planned 3%, at 0.3 unit at ss
+       ``signoff run`` at commit ab79522 the node sat at 588 to 623 mV (slow) and 604 to 626 mV (typ), inside
+       windows of 575 to 680 and 575 to 695 mV, and the front read 2.71% and 0.93% at its worst
+       centre. Half a unit stands in the common gate, so its loop stays closed with no
+       remainder. The loop gain falls to about 1 above 3 units at ss, where the node rises as
+       with a plain common gate (section "The subtraction node" of ``skv_mod4``). The converter
+       receives up to 2.8% more than the remainder from 1 to 3.3 units at tt, and 11% more at 0.3
+       unit at ss, not the planned 3%
    * - R27
      - With plain tails each ``skv_thr`` sank 102.1 to 103.0% of a unit along the whole sweep at
        tt and up to 104.7% at ff, 1.32 V and -40 C, so the adder's level 3 read 8 to 9% high.
@@ -432,11 +434,12 @@ probes and R29 to R31 from one reviewer of the changed plan. R26 and R31 belong 
      - medium
      - The loop is compensated, its gate is clamped or keeps a standing current, and benches
        bound the amplifier by the rails.
-     - the loop has a phase margin of 84 to 95 degrees (12 without its compensation), the clamp
-       XM37 holds ``gate`` at 430 to 750 mV while no remainder flows, and every bench bounds the
-       amplifier by the rails. The row ``mod4_start`` ramps the supply from 0 V with IN at 0, 3 and
-       7 units at both corners, and OUT lay within 0.008% of a unit of its DC level in
-       ``signoff run`` at commit a190efb. Not built yet: ``mod4_tr`` with the 3 to 4.3, 4.3 to 3 and 0 to 1 steps;
+     - the loop has a phase margin of 85 to 102 degrees (20 without its compensation, at
+       commit b801169), half a unit stands in the common gate so that ``gate`` stays between 59
+       and 204 mV over the sweep, the clamp XM37 bounds it in a step, and every bench bounds the
+       amplifier by the rails. The row ``mod4_start`` ramps the supply from 0 V with IN at 0, 3
+       and 7 units at both corners, and OUT lay within 0.008% of a unit of its DC level in
+       ``signoff run`` at commit ab79522. Not built yet: ``mod4_tr`` with the 3 to 4.3, 4.3 to 3 and 0 to 1 steps;
        pending row ``skv:spec:mod4_delay``
 
 Review of the cascoded cells

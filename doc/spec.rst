@@ -1918,11 +1918,10 @@ schematic at commit b801169 the distance was at most 0.004% of a unit.
 Layout
 ~~~~~~
 
-``layout/skv_mod4.py`` draws the front (274 sites) and places the drawn ``skv_i2v`` (206 sites)
-and three ``skv_thr`` (87 sites each) beside it in the same row, so the cell is 741 sites
-(355.68 um) wide and its rails, taps, wells and VBN join by abutment. The converter and the pairs
-are placed as they are drawn, with their own REF generator and cascode bias. IN is on column 2 at
-the left end, and OUT on column 273, the last column of the front. The nets between the sections
+``layout/skv_mod4.py`` draws the front (283 sites) and places the drawn ``skv_i2v`` (206 sites)
+and three ``skv_thr`` (87 sites each) beside it in the same row, so the cell is 750 sites
+(360.00 um) wide and its rails, taps, wells and VBN join by abutment. The converter and the pairs
+are placed as they are drawn, with their own REF generator and cascode bias. IN is on column 2 at the left end, and OUT on column 282, the last column of the front. The nets between the sections
 run on Metal3 tracks:
 
 .. list-table::
@@ -1952,9 +1951,8 @@ run on Metal3 tracks:
      - the OUT pin to the three pairs' OUT
 
 No wire runs on the tracks either side of REF or OUT. Tracks 0, 1, 3 to 6, 19 and 21 to 24 are
-free over the whole cell. OUT_N of each pair goes to the VDD rail. The extraction at commit
-a190efb gives 522.6 fF of wiring in all, 46.8 fF on ``into``, 45.8 fF on REF, 29.2 fF on OUT and
-21 to 25 fF on ``subtract``, ``gate`` and ``remainder``. The largest coupling between two signal
+free over the whole cell. OUT_N of each pair goes to the VDD rail. The extraction at commit d32e23b gives 531.4 fF of wiring in all, 47.3 fF on ``into``, 46.3 fF on
+REF, 29.3 fF on OUT and 22 to 25 fF on ``subtract``, ``gate`` and ``remainder``. The largest coupling between two signal
 nets is 11.1 fF, between T1 and T2 on adjacent tracks.
 
 Device count
@@ -2050,47 +2048,49 @@ Figures
      - extracted, slow
    * - ``err_max_pct``
      - 0.93
-     - 2.73
+     - 2.71
      - 0.93
-     - 2.73
+     - 2.71
    * - ``off_err_max_pct``
      - 0.94
-     - 2.84
+     - 2.83
      - 0.94
-     - 2.84
+     - 2.83
    * - ``power_uw``
-     - 441.5
-     - 364.6
-     - 441.5
-     - 364.6
+     - 447.3
+     - 369.0
+     - 447.3
+     - 369.0
    * - ``input7_mv``
      - 527.9
      - 524.8
      - 527.9
      - 524.8
    * - ``subtract4p3_mv``
-     - 603.5
-     - 586.6
-     - 603.5
-     - 586.6
+     - 605.8
+     - 590.4
+     - 605.8
+     - 590.4
    * - ``sink4p3_pct``
-     - 99.76
-     - 99.84
-     - 99.76
-     - 99.84
+     - 99.79
+     - 99.86
+     - 99.79
+     - 99.86
    * - ``drain4p3_mv``
-     - 585.5
-     - 529.2
-     - 585.5
-     - 529.2
+     - 587.4
+     - 530.9
+     - 587.4
+     - 530.9
 
 The schematic columns come from ``signoff sim signoff/skv.toml mod4_dc --schematic --samples 0`` at
 commit 21d9296, whose schematic is that of b801169 (``tests/fixtures/mod4_dc_schematic.txt``), and
-the extracted ones from ``signoff run`` at commit a190efb, the layout of 741 sites (355.68 um). A
+the extracted ones from ``signoff run`` at commit ab79522, the layout of 750 sites (360.00 um). A
 DC sweep does not see the wiring's capacitance, and the extraction holds no resistance, so the two
 agree. In the same run ``mod4_start`` read at most 0.008% of a unit, and ``mod4_mismatch`` at most
-5.02% over 30 samples at the typical corner. ``mod4_off_level_mismatch`` read 39.5% in sample 4,
-where 6.3 units gave 239.5%, and stands in ``signoff/pending``. The power meets ``mod4_power``
+3.66% over 30 samples at the typical corner. ``mod4_off_level_mismatch`` read up to 82.3% (sample
+14), and 5 of the 30 samples put more than 10% of a unit on an off-level point: 6.3 units in all
+five, where the remainder of 2.3 units lies 0.2 unit under trip3, and 2.3 units in one. The row
+stands in ``signoff/pending``. The power meets ``mod4_power``
 (800 uW) but not the goal of 400 uW at the typical corner.
 ``mod4_margin`` and ``mod4_deviation``, beside the paper's claim of about 40% input margin with
 under 5% output deviation, are not measured yet, and stand in ``signoff/pending``.

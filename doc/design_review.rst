@@ -436,8 +436,8 @@ probes and R29 to R31 from one reviewer of the changed plan. R26 and R31 belong 
        bound the amplifier by the rails.
      - the loop has a phase margin of 85 to 102 degrees (20 without its compensation, at
        commit b801169), half a unit stands in the common gate so that ``gate`` stays between 59
-       and 204 mV over the sweep, the clamp XM37 bounds it in a step, and every bench bounds the
-       amplifier by the rails. The row ``mod4_start`` ramps the supply from 0 V with IN at 0, 3
+       and 204 mV over the sweep, the clamp XM37 is there for a step that starves the common gate
+       (no transient has run it yet), and every bench bounds the amplifier by the rails. The row ``mod4_start`` ramps the supply from 0 V with IN at 0, 3
        and 7 units at both corners, and OUT lay within 0.008% of a unit of its DC level in
        ``signoff run`` at commit ab79522. Not built yet: ``mod4_tr`` with the 3 to 4.3, 4.3 to 3 and 0 to 1 steps;
        pending row ``skv:spec:mod4_delay``

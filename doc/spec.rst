@@ -1685,7 +1685,8 @@ stays closed while no remainder flows.
    * - XM21 to XM29
      - both
      - pair w=8u l=1u, the rest w=2u l=1u
-     - amplifier: pair on ``subtract`` and REF with a unit tail, PMOS diodes and copies, NMOS turn-round
+     - amplifier: pair on ``subtract`` and REF with a unit tail, PMOS diodes and copies, NMOS
+       turn-round
    * - XM30
      - sg13_lv_pmos
      - w=16u l=4u ng=8
@@ -1727,24 +1728,25 @@ The front
 ~~~~~~~~~
 
 The input diode and both replicas sit under cascodes on ``bias``, as in ``skv_i2v``, so M3 copies
-the input within 0.5% from 0.3 to 7 units at both corners and M2 sets the detector's threshold. Below 3.5 units
-the detector sink is forced into its linear region and ``detect`` sits at the drain voltage at
-which it passes the replica's current. The unit sinks reach 94% of their current only at about
-0.3 V, so ``detect`` is 321 mV (typ) and 286 mV (slow) at 3.3 units, too high to keep a switch in
-series with the tail open. A first schematic with such a switch sank 1.3 units of the tail at 3.3
-units at the typical corner. The pair compares ``detect`` with REF instead. At 3.7 units
-``detect`` is 929 and 810 mV, so it lies 231 to 332 mV from REF on either side of the threshold.
-At 3.3 units the pair lets 0.003 unit of the tail onto ``subtract`` at the slow corner, and at 3.7
-units the tail takes all that M3 gives. While the tail is steered into VDD, its drain sits at REF less
-a gate-source voltage (284 and 289 mV) and it passes 94% of 4 units, which does not reach OUT.
+the input within 0.5% from 0.3 to 7 units at both corners and M2 sets the detector's threshold.
+Below 3.5 units the detector sink is forced into its linear region and ``detect`` sits at the drain
+voltage at which it passes the replica's current. The unit sinks reach 94% of their current only at
+about 0.3 V, so ``detect`` is 321 mV (typ) and 286 mV (slow) at 3.3 units, too high to keep a
+switch in series with the tail open. A first schematic with such a switch sank 1.3 units of the
+tail at 3.3 units at the typical corner. The pair compares ``detect`` with REF instead. At 3.7
+units ``detect`` is 929 and 810 mV, so it lies 231 to 332 mV from REF on either side of the
+threshold. At 3.3 units the pair let 0.003 unit of the tail onto ``subtract`` at the slow corner,
+and at 3.7 units the tail took all that M3 gave (``python -m skarv.meter front`` at commit 450721c,
+before the standing half unit). While the tail is steered into VDD, its drain sits at REF less a
+gate-source voltage (284 and 289 mV) and it passes 94% of 4 units, which does not reach OUT.
 
 The subtraction node
 ~~~~~~~~~~~~~~~~~~~~
 
 XM20 is a PMOS whose source is ``subtract`` and whose drain is M5, so the node sees the low
-impedance of its source. Its gate must fall to about 70 mV (typ) and 85 mV (slow) with 3.3 units
-through it, which a five-transistor amplifier cannot reach because its output stops at its own tail
-node (about 0.3 V). The amplifier therefore mirrors both halves of its pair to the output, one
+impedance of its source. Its gate must fall to about 59 mV (typ) and 70 mV (slow) with 3.8 units
+through it, which a five-transistor amplifier cannot reach because its output stops at its own
+tail node (about 0.3 V). The amplifier therefore mirrors both halves of its pair to the output, one
 half through the NMOS turn-round XM28 and XM29, so that ``gate`` can swing from near ground to
 near VDD. The amplifier's only high-impedance node is ``gate``, which carries XM30 (about 0.8 pF),
 so the loop has one dominant pole there and ``subtract`` follows it as a source. The loop gain,
@@ -1757,24 +1759,26 @@ and below 0 dB at 3.3 units at the slow corner), because ``gate`` then nears gro
 device of the turn-round leaves saturation. The node then rises as a plain common gate would, to
 623 mV (slow) and 626 mV (typ), still inside its window.
 
-With no remainder (IN below 0.5 unit, or 3.5 to 4 units, where the tail takes more than M3
-gives) a plain common gate would carry nothing, its loop would open and the amplifier would drive
-``gate`` up. XM38 and XM39 therefore source half a unit into ``subtract`` and XM40 and XM41 take it
-out again at ``remainder``, so XM20 carries the remainder and half a unit. Its loop then stays
-closed from 0 to 7.3 units, also where the tail takes up to half a unit more than M3 gives, and
-``gate`` stays between 59 and 204 mV over the sweep at both corners. Without them, at commit
-450721c, ``subtract`` fell to 574 mV and ``gate`` rose to 430 to 750 mV with no remainder.
-XM37, a PMOS diode from ``gate`` to ground, no longer conducts in DC. It bounds ``gate`` in a step
-that starves the common gate for longer than the standing half unit covers. The amplifier is bounded by the rails in every bench, and no ideal source stands in
-for it.
+With no remainder (IN below 0.5 unit, or 3.5 to 4 units, where the tail takes more than M3 gives) a
+plain common gate would carry nothing, its loop would open and the amplifier would drive ``gate``
+up. XM38 and XM39 therefore source half a unit into ``subtract`` and XM40 and XM41 take it out
+again at ``remainder``, so XM20 carries the remainder and half a unit. Its loop then stays closed
+from 0 to 7.3 units, also where the tail takes up to half a unit more than M3 gives, and ``gate``
+stays between 59 and 204 mV over the sweep at both corners. Without them, at commit 450721c,
+``subtract`` fell to 574 mV and ``gate`` rose to 430 to 750 mV with no remainder. XM37, a PMOS
+diode from ``gate`` to ground, no longer conducts in DC. It is there to bound ``gate`` in a step
+that starves the common gate for longer than the standing half unit covers, which no transient
+bench has run yet (``mod4_tr`` comes with the next step). The amplifier is bounded by the
+rails in every bench, and no ideal source stands in for it.
 
 The window of ``subtract`` was read with a source in series with the amplifier's REF input that
-moves the node above or below REF (``python -m skarv.meter front CORNER UNITS --shift V``, on the schematic at commit b801169). The
-tail passes within 1% of 4 units from 510 mV (slow) and 555 mV (typ) upwards, and up to 695 mV at
-the typical corner, where it reads 1% high. M3 copies 7 units within 1% up to 680 mV at the slow
-corner. The common gate can pull the node no lower than about 575 mV with 3.5 units through it,
-because its gate then reaches ground. The node therefore has a window of 575 to 680 mV at the slow
-corner and 575 to 695 mV at the typical corner, and it sits at 588 to 623 mV and 604 to 626 mV.
+moves the node above or below REF (``python -m skarv.meter front CORNER UNITS --shift V``, on the
+schematic at commit b801169). The tail passes within 1% of 4 units from 510 mV (slow) and 555 mV
+(typ) upwards, and up to 695 mV at the typical corner, where it reads 1% high. M3 copies 7 units
+within 1% up to 680 mV at the slow corner. The common gate can pull the node no lower than about
+575 mV with 3.5 units through it, because its gate then reaches ground. The node therefore has a
+window of 575 to 680 mV at the slow corner and 575 to 695 mV at the typical corner, and it sits at
+588 to 623 mV and 604 to 626 mV.
 
 M5 and the copy
 ~~~~~~~~~~~~~~~
@@ -1918,11 +1922,12 @@ schematic at commit b801169 the distance was at most 0.004% of a unit.
 Layout
 ~~~~~~
 
-``layout/skv_mod4.py`` draws the front (283 sites) and places the drawn ``skv_i2v`` (206 sites)
-and three ``skv_thr`` (87 sites each) beside it in the same row, so the cell is 750 sites
-(360.00 um) wide and its rails, taps, wells and VBN join by abutment. The converter and the pairs
-are placed as they are drawn, with their own REF generator and cascode bias. IN is on column 2 at the left end, and OUT on column 282, the last column of the front. The nets between the sections
-run on Metal3 tracks:
+``layout/skv_mod4.py`` draws the front (283 sites) and places the drawn ``skv_i2v`` (206 sites) and
+three ``skv_thr`` (87 sites each) beside it in the same row, so the cell is 750 sites (360.00 um)
+wide and its rails, taps, wells and VBN join by abutment. The converter and the pairs are placed as
+they are drawn, with their own REF generator and cascode bias. IN is on column 2 at the left end,
+and OUT on column 282, the last column of the front. The nets between the sections run on Metal3
+tracks:
 
 .. list-table::
    :header-rows: 1
@@ -1950,10 +1955,11 @@ run on Metal3 tracks:
      - 20
      - the OUT pin to the three pairs' OUT
 
-No wire runs on the tracks either side of REF or OUT. Tracks 0, 1, 3 to 6, 19 and 21 to 24 are
-free over the whole cell. OUT_N of each pair goes to the VDD rail. The extraction at commit d32e23b gives 531.4 fF of wiring in all, 47.3 fF on ``into``, 46.3 fF on
-REF, 29.3 fF on OUT and 22 to 25 fF on ``subtract``, ``gate`` and ``remainder``. The largest coupling between two signal
-nets is 11.1 fF, between T1 and T2 on adjacent tracks.
+No wire runs on the tracks either side of REF or OUT. Tracks 0, 1, 3 to 6, 19 and 21 to 24 are free
+over the whole cell. OUT_N of each pair goes to the VDD rail. The extraction at commit d32e23b
+gives 531.4 fF of wiring in all, 47.3 fF on ``into``, 46.3 fF on REF, 29.3 fF on OUT and 22 to 25
+fF on ``subtract``, ``gate`` and ``remainder``. The largest coupling between two signal nets is
+11.1 fF, between T1 and T2 on adjacent tracks.
 
 Device count
 ~~~~~~~~~~~~

@@ -56,6 +56,14 @@ the first run built. The budget of CI is 60 minutes on two cores.
      - 338 s
      - 1157 s
      - 287 s
+   * - 447cdfe
+     - venv, 451 tests (with ``mod4_dc`` through ``signoff sim`` and its second methods), the same
+       cells and ``skv_mod4`` built and extracted, sign-off with five faults and the rows of
+       ``mod4_dc`` (30 mismatch samples at the typical corner) and ``mod4_start``, ending in
+       SIGNOFF OPEN; the 8-core run was of 2cb5b03, which differs from 447cdfe in documents only
+     - 713 s
+     - 2226 s
+     - 637 s
 
 The sign-off runs its checks side by side. In the two-core run of 44a0fce the longest were spec
 (29 s), logic (26 s), drc (24 s), abutment (23 s) and faults (21 s), and pytest took 13 s. In the
@@ -67,3 +75,9 @@ pytest 22 s. In the two-core run of f2aa73d they were spec (60 s), logic (56 s),
 (50 s) and drc (23 s), faults took 25 s and pytest 35 s. In the two-core run of f934cb4 spec and logic, which share their runs, took
 1036 s, abutment 49 s, faults 49 s and drc 35 s, and pytest 55 s. The mismatch and temperature rows
 run ``i2v_dc`` and ``thr_dc`` about 160 times on the extracted netlists, and they set the time.
+
+In the two-core run of 447cdfe spec and logic took 2053 s, abutment 62 s, faults 68 s and drc 36 s,
+and pytest 93 s. The 32 runs of ``mod4_dc`` on the extracted ``skv_mod4`` and its receiver set most
+of the time. In a sign-off on six cores at ab79522 they took 76 to 137 s each, where they had taken
+up to 264 s on eight cores at a190efb, before half a unit stood in the common gate and dynamic gmin
+stepping was turned off in the deck. A two-core run of CI took 3362 s at a7b9221, which had neither.

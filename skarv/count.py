@@ -17,12 +17,12 @@ PAPER_TOTAL = 40
 
 def library(paths):
     """{name: Subcircuit} over every file, each name defined once."""
-    found = {}
+    found, origin = {}, {}
     for path in paths:
         for name, body in read(path).items():
             if name in found:
-                raise Unreadable(f"{path}: .subckt {name} is defined in more than one file")
-            found[name] = body
+                raise Unreadable(f"{path}: .subckt {name} is already defined in {origin[name]}")
+            found[name], origin[name] = body, path
     return found
 
 
@@ -31,7 +31,8 @@ def count(name, subcircuits, inside=()):
     if name not in subcircuits:
         raise Unreadable(f"no .subckt {name}")
     if name in inside:
-        raise Unreadable(f".subckt {name} instantiates itself")
+        loop = " -> ".join((*inside[inside.index(name):], name))
+        raise Unreadable(f".subckt {name} instantiates itself: {loop}")
     found = collections.Counter()
     for one in subcircuits[name].instances:
         copies = value(one.parameters.get("m", "1"), one.name)

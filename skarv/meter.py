@@ -57,14 +57,18 @@ def run(deck, meters, figures, corner, values, folder, schematic=SCHEMATIC):
     folder = Path(folder)
     cell = folder / schematic.name
     cell.write_text(metered(schematic.read_text(), meters))
-    text = deck.read_text()
+    written = folder / deck.name
+    written.write_text(set_values(deck.read_text(), values, deck))
+    return simulate(written, corner, [*OTHERS, cell], folder, figures)
+
+
+def set_values(text, values, deck):
+    """The deck text with its one .param line set to values, each to 6 significant digits."""
     lines = re.findall(r"^\.param (.*)$", text, flags=re.M)
     if len(lines) != 1 or [pair.split("=")[0] for pair in lines[0].split()] != list(values):
         raise MeterError(f"{deck} must set exactly {' '.join(values)} on one .param line")
     line = ".param " + " ".join(f"{name}={value:.6g}" for name, value in values.items())
-    written = folder / deck.name
-    written.write_text(re.sub(r"^\.param .*$", line, text, flags=re.M))
-    return simulate(written, corner, [*OTHERS, cell], folder, figures)
+    return re.sub(r"^\.param .*$", line, text, flags=re.M)
 
 
 def front(corner, values, folder, schematic=SCHEMATIC):

@@ -1,4 +1,5 @@
 import collections
+import re
 from pathlib import Path
 
 import pytest
@@ -34,11 +35,28 @@ def test_multiplier_and_repeated_subcircuits():
     assert found == collections.Counter({"NMOS": 4, "PMOS": 2, "resistor": 1})
 
 
+def test_multiplier_on_a_subcircuit():
+    found = count("top", library([CASES / "count_multiplied.spice"]))
+    assert found == collections.Counter({"NMOS": 6, "PMOS": 3, "resistor": 1})
+
+
 @pytest.mark.parametrize("name, message", [("count_unknown", "unknown nokit_nmos"),
-                                           ("count_itself", "instantiates itself")])
+                                           ("count_itself", "instantiates itself: top -> top"),
+                                           ("count_loop", "instantiates itself: first -> second -> first"),
+                                           ("count_m_zero", "X1 has m=0"),
+                                           ("count_m_fraction", "XM1 has m=1.5")])
 def test_unreadable_schematics_fail(name, message):
     with pytest.raises(Unreadable, match=message):
         count("top", library([CASES / f"{name}.spice"]))
+
+
+def test_subcircuit_defined_twice_fails():
+    with pytest.raises(Unreadable, match="defined twice"):
+        library([CASES / "count_pair_twice.spice"])
+    first, second = CASES / "count_twice.spice", CASES / "count_other_pair.spice"
+    for paths in ([first, second], [second, first]):
+        with pytest.raises(Unreadable, match=re.escape(f"{paths[1]}: .subckt pair is already defined in {paths[0]}")):
+            library(paths)
 
 
 def test_missing_file_and_cell_fail(capsys):

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from skarv.benchtest import read_figures
 from skarv.measure import MOD4_COLUMNS, CurveError, main, mod4, read_curve
 
 CASES = Path("tests/cases")
@@ -46,8 +47,9 @@ def test_nominal_curve():
         [0.2, 101.5, 201.5, 301.5, 0.2, 101.5, 201.5, 301.5], abs=EXACT)
 
 
-# the worst centre lies on level 2 in one case and on level 7 in the other, once above and once below
-@pytest.mark.parametrize("name, worst", [("centre_worst_low", 6.0), ("centre_worst_high", 7.0)])
+# the worst centre lies on level 2, on level 7 and on level 0, above and below its ideal
+@pytest.mark.parametrize("name, worst", [("centre_worst_low", 6.0), ("centre_worst_high", 7.0),
+                                         ("centre_worst_zero", 8.0)])
 def test_worst_centre(name, worst):
     assert measured(name)["err_max_pct"] == pytest.approx(worst, abs=EXACT)
 
@@ -56,6 +58,12 @@ def test_worst_centre(name, worst):
 @pytest.mark.parametrize("name", ["off_worst_below", "off_worst_above"])
 def test_worst_off_level(name):
     figures = measured(name)
+    assert figures["off_err_max_pct"] == pytest.approx(9.0, abs=EXACT)
+    assert figures["err_max_pct"] == pytest.approx(1.5, abs=EXACT)
+
+
+def test_last_reading_at_7_3_units():
+    figures = measured("off_worst_last")
     assert figures["off_err_max_pct"] == pytest.approx(9.0, abs=EXACT)
     assert figures["err_max_pct"] == pytest.approx(1.5, abs=EXACT)
 
@@ -76,10 +84,25 @@ def test_either_side_of_the_limit(name, figure, row, value, inside):
     assert (found <= locked(row)["max"]) is inside
 
 
+def test_step_either_side_of_the_limit():
+    assert measured("nominal")["err_max_pct"] == pytest.approx(1.5, abs=EXACT)
+    with pytest.raises(CurveError, match="steps by up to 0.0100001 unit, coarser than 0.01"):
+        measured("step_just_coarse")
+
+
 @pytest.mark.parametrize("name, message", FAILING)
 def test_unreadable_curves_fail(name, message):
     with pytest.raises(CurveError, match=message):
         measured(name)
+
+
+def test_main_prints_the_figures(tmp_path, capsys):
+    shutil.copy(case("nominal"), tmp_path / "mod4_dc.txt")
+    assert main(["mod4_dc", str(tmp_path)]) == 0
+    figures = read_figures(capsys.readouterr().out)
+    assert figures["err_max_pct"] == pytest.approx(1.5, abs=EXACT)
+    assert figures["off_err_max_pct"] == pytest.approx(1.5, abs=EXACT)
+    assert figures["level3_pct"] == pytest.approx(301.5, abs=EXACT)
 
 
 @pytest.mark.parametrize("name", [name for name, _ in FAILING] + ["missing"])

@@ -22,14 +22,17 @@ CASES = {
     "nominal": {},
     "centre_worst_low": {"offsets": {**NOMINAL["offsets"], 2: 6.0, 7: -4.0}},
     "centre_worst_high": {"offsets": {**NOMINAL["offsets"], 2: 4.0, 7: -7.0}},
+    "centre_worst_zero": {"offsets": {**NOMINAL["offsets"], 0: 8.0, 7: -5.0}},
     "off_worst_below": {"pulls": ((2.65, 2.75, 291.0), (5.25, 5.35, 104.0))},
     "off_worst_above": {"pulls": ((2.65, 2.75, 296.0), (5.25, 5.35, 109.0))},
     "off_above_zero": {"pulls": ((0.25, 0.35, 8.0),)},
+    "off_worst_last": {"pulls": ((7.3, 7.3, 309.0), (6.7, 6.7, 305.0))},
     "centre_past": {"offsets": {**NOMINAL["offsets"], 5: 10.01}},
     "centre_within": {"offsets": {**NOMINAL["offsets"], 5: 9.99}},
     "off_past": {"pulls": ((6.3, 6.3, 210.01),)},
     "off_within": {"pulls": ((6.3, 6.3, 209.99),)},
     "coarse": {"step": 0.02, "points": 366},
+    "step_just_coarse": {"step": STEP * (1 + 1e-5)},
     "short_sweep": {"points": 721},
     "garbled": {"spoil": "garbled"},
     "no_share": {"spoil": "no_share"},
@@ -56,7 +59,7 @@ def share(x, offsets):
 def rows(values):
     table = [list(NAMES)]
     for index in range(values["points"]):
-        x = round(index * values["step"], 2)
+        x = round(index * values["step"], 9)
         value = share(x, values["offsets"])
         for first, last, pulled in values["pulls"]:
             if first - 1e-9 <= x <= last + 1e-9:

@@ -9,9 +9,13 @@ Xyard yard vbn 0 0 sg13_lv_nmos w=4u l=4u ng=1 mm_ok=0
 * the input in units of the yardstick, which follows the bias up
 Bin in 0 I = {units} * -i(Vyard)
 Xmod4 in out supply 0 vbn skv_mod4
+
+* the receiver's input diode and its cascode, as drawn in skv_mod4, in place of a second adder
 Vout receiver out 0
-Xreceiver receiver next supply 0 vbn skv_mod4
-Xnext next next supply supply sg13_lv_pmos w=32u l=0.5u ng=16
+Xdiode drain receiver supply supply sg13_lv_pmos w=32u l=0.5u ng=16
+Xcascode receiver cascode drain supply sg13_lv_pmos w=16u l=0.5u ng=8
+Xcascode_sink cascode vbn 0 0 sg13_lv_nmos w=4u l=4u ng=1
+Xcascode_diode cascode cascode supply supply sg13_lv_pmos w=2u l=1.5u ng=1
 
 * The bias cell also has a zero-current operating point, which the DC level must not take.
 .nodeset v(xbias.b)=0.8 v(xbias.p)=0.7 v(xbias.a)=0.44

@@ -1,13 +1,13 @@
 skv_thr budget of the tail at the OUT side, IN 300 mV above the lowest REF of each corner's process and supply
 
-* REF of skv_i2v at 125 C, told apart by the supply
-.param lowest={vdd > 1.14 ? 0.560 : 0.579}
+* REF of skv_i2v at 125 C, its lowest at each corner's process and supply
+.include ref.inc
 Vsupply supply 0 {vdd}
 Xbias supply 0 vbn skv_bias
 Vyard yard 0 {vdd/2}
 Xyard yard vbn 0 0 sg13_lv_nmos w=4u l=4u ng=1 mm_ok=0
-Vref ref 0 {lowest}
-Vin in 0 {lowest + 0.3}
+Vref ref 0 {ref_hot}
+Vin in 0 {ref_hot + 0.3}
 Xthr in ref out out_n supply 0 vbn skv_thr
 Vout receiver out 0
 Xreceiver receiver receiver supply supply sg13_lv_pmos w=32u l=0.5u ng=16

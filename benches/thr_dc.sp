@@ -1,7 +1,7 @@
 skv_thr dc: OUT and OUT_N against IN - REF, each output loaded by a receiver input diode
 
-* REF of skv_i2v at each corner, told apart by the supply
-.param ref={vdd > 1.14 ? 0.597 : 0.579}
+* REF of skv_i2v at each corner
+.include ref.inc
 Vsupply supply 0 {vdd}
 Xbias supply 0 vbn skv_bias
 Vyard yard 0 {vdd/2}

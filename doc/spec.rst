@@ -55,9 +55,15 @@ Corners
      - 1.08 V
      - 125 C
      - wcs
+   * - ``fast_1p32V_m40C``
+     - ff
+     - 1.32 V
+     - -40 C
+     - bcs
 
-The supply step of the line figure goes upward from each corner's VDD, because 1.08 V is the
-lowest supply that the kit characterises.
+The fast corner is that of the kit's fast Liberty. Every row holds at all three corners, and the
+mismatch rows draw their 30 samples at each. The supply step of the line figure goes upward from
+each corner's VDD, because 1.08 V is the lowest supply that the kit characterises.
 
 skv_bias
 --------
@@ -550,7 +556,10 @@ cascode saturates, the foot (the drain of the unit device XM3) is held near the 
 gate-source voltage plus the difference of the two, about 0.6 to 0.65 V. XM9 was first a
 sixteenth of the cascode (w=2u), which held the foot near 0.5 V. The unit is defined with its drain
 at VDD/2, so at 1.32 V and -40 C each pair then sank 2% under the unit, and in a mismatch sample
-5.3% (finding F1 of the review of this design, ``doc/design_review.rst``). The gate tracks the
+5.3% (finding F1 of the review of this design, in the design review). With XM9 at 1 um the
+cascode gate rose by 62 mV at the typical corner, and the whole-sweep figure of ``i2v_dc`` at tt,
+1.32 V and -40 C fell from 2.00 to 1.07% (``signoff sim signoff/skv.toml i2v_dc --schematic
+--corner typ_1p20V_25C --at vdd=1.32 --at temp=-40``, before and after the change). The gate tracks the
 unit device and the cascode over process and temperature. A gate taken from a PMOS diode on VDD
 would fall at -40 C, where the cascode needs more gate-source voltage. The branch draws 1.5 units,
 and the cell puts three unit gates on VBN (XM3, XM5 and XM6), so it counts as three unit tails
@@ -559,10 +568,10 @@ against the 128 that one ``skv_bias`` may drive.
 REF
 ~~~
 
-REF is the output of the generator in ``skv_i2v``, 597 mV at the typical corner and 579 mV at the
-slow corner (section REF of ``skv_i2v``). ``thr_dc`` holds REF at these values with an ideal
-source, which tells the corners apart by the supply. Every other bench and the adder take REF from
-the REF pin of an ``skv_i2v``, and a placed ``skv_thr`` must do the same.
+REF is the output of the generator in ``skv_i2v``, whose value at each corner is stated once in
+the table of section REF of ``skv_i2v``. ``thr_dc``, ``thr_steer`` and ``thr_budget`` hold REF at
+that value with an ideal source, from ``benches/ref.inc``. Every other bench and the adder take REF
+from the REF pin of an ``skv_i2v``, and a placed ``skv_thr`` must do the same.
 
 Receivers
 ~~~~~~~~~
@@ -691,13 +700,17 @@ these rows on the same bench.
      - ``on7_pct``, OUT with IN 300 mV above REF and seven units in its receiver
    * - ``thr_on_mismatch``
      - 95 to 105%
-     - ``on_pct`` in each of 30 mismatch samples at both corners
+     - ``thr_steer.on_pct`` in each of 30 mismatch samples at every corner
    * - ``thr_off_mismatch``
      - at most 1%
-     - ``off_pct`` in each of 30 mismatch samples at both corners
+     - ``thr_steer.off_pct`` in each of 30 mismatch samples at every corner
 
 ``thr_dc`` sweeps IN - REF from -450 to 450 mV in 1 mV steps and reads the unit from a
-yardstick at every point. A 5% or 95% crossing that the sweep does not reach leaves its end of
+yardstick at every point. The mismatch rows run on ``thr_steer``, which holds one pair and its two
+receivers and sweeps IN - REF from -300 to 300 mV in 10 mV steps, and prints ``on_pct`` and
+``off_pct`` at the ends. ``tests/test_sample_benches.py`` runs it on the schematic at every corner
+and fails where either figure lies more than 0.1% of a unit from that of ``thr_dc`` in
+``tests/fixtures/thr_dc_schematic.txt``. A 5% or 95% crossing that the sweep does not reach leaves its end of
 the sweep in place, so the span then reads at least 450 mV and the row fails. The bench's entry
 lets only those two measures fail (``may_fail``). ``tests/test_thr_measure.py`` runs the
 bench's control block on stand-in curves: spans of 299 and 301 mV, OUT at 94.9, 95.1, 104.9 and
@@ -933,7 +946,9 @@ XM13 sinks one unit from the PMOS diode XM14, and XM15 copies it into XM16, a PM
 REF to ground, so REF is its source-gate voltage at one unit. REF is referred to ground, as the
 NMOS levels of the converter are, but it follows the PMOS corner: at 1.2 V and 25 C it read 579 mV
 at sf and 613 mV at fs, and at ff, 1.08 V and 125 C it fell below the low edge of the window
-(finding F4 of the review of this design). Its bulk is the NWell at VDD, so REF rises with the supply by
+(finding F4 of the review of this design). There REF read 499.9 mV against the window's low edge
+of 513.3 mV, the gap was 286.6 mV (283 to 289 mV over 30 samples), and the chain held within
+0.16% (decks of that review on the schematics at commit 53b573c). Its bulk is the NWell at VDD, so REF rises with the supply by
 about 14% of it, which lifts the sinks as the unit's own definition does. REF does not depend on
 IN. Two NMOS diodes in series, the earlier generator, fell 1.1 mV/K. The PMOS diode falls about
 0.3 mV/K, which holds the trips over temperature better than a steeper fall would (the sinks'
@@ -947,25 +962,43 @@ level plus 300 mV) and ``window_high_mv`` (the lowest high level less 300 mV).
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 20 30
+   :widths: 22 10 12 16 18 22
 
    * - corner
+     - VDD (V)
      - REF (mV)
+     - REF at 125 C (mV)
      - window (mV)
      - row
    * - ``typ_1p20V_25C``
+     - 1.20
      - 597
+     - 560
      - 481 to 728
      - ``i2v_ref_typ``, 517 to 663
    * - ``slow_1p08V_125C``
+     - 1.08
+     - 579
      - 579
      - 522 to 603
      - ``i2v_ref_slow``, 541 to 603
+   * - ``fast_1p32V_m40C``
+     - 1.32
+     - 583
+     - 541
+     - 456 to 832
+     - ``i2v_ref_fast``, 460 to 830
 
-These are the values of REF in the library, stated here once, from the schematic at commit
-6156c7e. The rows keep the windows of the earlier converter, which lie inside the new ones. The
-window is narrowest at the slow corner, where it is set by T3 at both ends, and REF sits 57 mV
-from its low edge and 23 mV from its high edge.
+These are the values of REF in the library, stated here once. The typical and slow ones come from
+the schematic at commit 6156c7e, and the fast ones from ``signoff sim signoff/skv.toml i2v_dc
+--schematic --samples 0 --corner fast_1p32V_m40C`` at commit 7027618, which read 582.8 mV, 541.5 mV
+at 125 C and a window of 455.9 to 832.2 mV. ``python -m skarv.ref`` writes them into
+``benches/ref.inc``, which every bench that holds REF from a source includes, and the test
+``tests/test_ref.py`` fails when the include differs from this table. The decks tell the corners
+apart by their supply. The rows of the typical and slow corners keep the windows of the earlier
+converter, which lie inside the new ones, and the row of the fast corner keeps its window less 4 mV
+at each edge. The window is narrowest at the slow corner, where it is set by T3 at both ends, and
+REF sits 57 mV from its low edge and 23 mV from its high edge.
 
 REF over temperature, from ``signoff sim signoff/skv.toml i2v_dc --schematic --samples 0`` with the
 rows at -40 and 125 C at commit 6156c7e, in mV:
@@ -1105,12 +1138,18 @@ drain nodes between each replica and its cascode, and the T nodes carry the casc
 place of the replicas'. A T node's conductance at its trip is now about half, because the
 cascodes raise the replicas' output resistance.
 
+The budget holds VBN still. In a step from 0 to 2.8 units (finding F3 of the review of the
+cascoded cells, on the schematics at commit 53b573c) VBN rose from 442.5 to 480.3 mV, and REF
+overshot by 52 mV and settled in 74 to 104 ns. T3 crossed REF 104 ns after the step, against
+18.6 ns with VBN from an ideal source.
+
 Rows of the project
 ~~~~~~~~~~~~~~~~~~~
 
 Besides the locked rows ``i2v_trip1`` to ``i2v_trip3`` and ``i2v_gap``, ``signoff/skv.toml``
 holds these rows on ``i2v_dc``. The temperature rows run at -40 and 125 C at each corner's process
-and supply, and the mismatch rows over 30 samples at both corners.
+and supply. The mismatch rows run over 30 samples at every corner on ``i2v_trips`` (section
+Measurement).
 
 .. list-table::
    :header-rows: 1
@@ -1122,7 +1161,7 @@ and supply, and the mismatch rows over 30 samples at both corners.
    * - ``i2v_input``
      - at most 550 mV
      - ``input7_mv``, the source-gate voltage of the input diode at 7 units
-   * - ``i2v_ref_typ``, ``i2v_ref_slow``
+   * - ``i2v_ref_typ``, ``i2v_ref_slow``, ``i2v_ref_fast``
      - the window at each corner
      - ``ref_mv``, REF at IN = 0, each row at its own corner only
    * - ``i2v_chain_on``
@@ -1186,6 +1225,14 @@ every point and both edges, so a dip of an OUT current far from its trip shows i
 
 The first column must be the sweep's scale (``v-sweep``), and a sweep that steps by more than 0.01
 unit anywhere fails.
+
+The mismatch rows run on ``i2v_trips``, the same circuit swept from 0 to 3.3 units, 0.8 unit past
+trip3, without the operating points of the stack budget that ``i2v_dc`` runs after its sweep. It
+is measured by the same code and prints the same figures less ``whole_on_error_pct`` and
+``whole_off_pct``, which need the whole sweep. On the extracted cells it takes about a third of the
+time of ``i2v_dc``. ``tests/test_sample_benches.py`` runs it on the schematic at every corner and
+fails where a trip or a chain figure lies more than 0.1% of a unit, or the gap more than 0.5 mV,
+from ``i2v_dc`` in ``tests/fixtures/i2v_dc_schematic.txt``.
 
 ``tests/test_i2v_measure.py`` runs the measurement on stand-in curves in ``tests/cases``, made by
 ``tests/cases/make_i2v_curves.py``. Their trips lie between points. Each level leaves REF at
@@ -1344,6 +1391,12 @@ within 2.98% and at most 0.029%. At tt, 1.32 V and -40 C over 30 samples the cha
 draw other devices, read trip3 down to 236.42% there and, at tt and 1.2 V, one sample of
 ``i2v_trip3_mismatch`` at 239.47%. The trips spread about 3 points of a unit per sigma, which
 leaves 240 to 260% about 2.6 sigma from the centre at 1.2 V and less at 1.32 V.
+
+The draw of finding R28 had put trip3 at 239.14% (seed 20261235) and 238.94% (seed 20261242) at
+the slow corner. ``signoff sim signoff/skv.toml i2v_dc --corner slow_1p08V_125C --samples 2 --seed
+S`` on the extracted cells at commit 6ad674c read trip3 at 250.64 and 252.81% with seed 20261235
+and at 250.65 and 246.35% with seed 20261242, and every mismatch row of ``i2v_dc`` met its limit in
+those four samples.
 
 The planted fault ``tests/faults/i2v_replica_half.patch`` halves the W of XM2, the replica on
 T1, in the schematic and in the layout. In the faults check of ``signoff run`` at commit
@@ -1793,6 +1846,351 @@ converter now receives 1.8 to 2.8% more than the remainder at the typical corner
 converter is far from any trip, because XM40 then takes the standing half unit with its drain at
 only 236 to 265 mV and passes less than XM39 gives.
 
+Mismatch budget
+~~~~~~~~~~~~~~~
+
+An off-level input gives its own level as long as the current into the converter (``into``) stays
+on its side of trip3, where OUT crosses 250% of a unit and the third pair takes over. An input 0.3 unit
+off its level leaves 0.2 unit between ``into`` and trip3 when every part is exact. The distance is
+trip3 less ``into`` at 2.3 and 6.3 units of input, and ``into`` less trip3 at 2.7 and 6.7 units, in
+units of ``into``. ``benches/second/mod4_budget.sp`` sweeps the input from 2 to 3 and from 6 to 7
+units in steps of 0.01 unit, in units of a yardstick device without mismatch, with OUT loaded by a
+receiver input drawn as XM1, XM11, XM14 and XM15 of ``skv_mod4``. ``skarv/budget.py`` runs it on a
+copy of the schematic with 0 V sources at the drains of XM13, XM18, XM20, XM31, XM32, XM39 and XM40
+(``skarv/meter.py``). The deck reads ``into`` from the source at XM32, trip3 where OUT crosses 250%,
+and the edge of ``mod4_off_level_mismatch``, where OUT lies 15% of a unit off its level.
+
+Mismatch is turned on in one group of devices at a time, with mm_ok=0 on every other device of the
+kit, including those of ``skv_bias``, the receiver and the yardstick. The run with every device
+draws each sample as ``signoff`` does, with mismatch on every device but the yardstick. Each run
+has 30 samples, seeds 1 to 30 of the kit's mismatch sections at ``typ_1p20V_25C`` and
+``slow_1p08V_125C``. A device with mm_ok=0 takes no number from the generator, so a group alone
+draws other numbers than the same seed draws with every device on. The runs are therefore
+independent samples and are compared only in variance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - group
+     - instances
+   * - input diode and replicas
+     - XM1, XM11, XM2, XM12, XM3 and XM13, and the cascode bias XM14 and XM15
+   * - detector, pair and tail
+     - XM4, XM16, XM17, XM18, XM36 and XM19
+   * - common gate and amplifier
+     - XM20, XM21 to XM29, XM30 and XM37
+   * - standing half unit
+     - XM38 to XM41
+   * - M5 and its copy
+     - XM5, XM31, XM6, XM32, XM33 and XM34
+   * - converter
+     - every device of Xconverter (``skv_i2v``)
+   * - pairs
+     - every device of Xpair1 to Xpair3 (``skv_thr``)
+
+The tables below are generated by ``python -m skarv.budget run build/budget/7027618`` on the
+schematics of commit 7027618, which are those of e22101c, and pasted here. The command prints two
+more tables, the sigma of ``into`` and the mean distance by group. For each group of the front the
+sigma of ``into`` is that of the distance. For the converter and the pairs it is at most 0.001
+unit, so their rows below are sigmas of trip3 alone. The mean distance of every group lies within
+0.011 unit of the distance without mismatch.
+
+.. list-table:: Sigma of the distance to trip3 (unit)
+   :header-rows: 1
+
+   * - group
+     - typ 2.3
+     - typ 2.7
+     - typ 6.3
+     - typ 6.7
+     - slow 2.3
+     - slow 2.7
+     - slow 6.3
+     - slow 6.7
+   * - input diode and replicas
+     - 0.040
+     - 0.044
+     - 0.068
+     - 0.068
+     - 0.033
+     - 0.036
+     - 0.058
+     - 0.057
+   * - detector, pair and tail
+     - 0.000
+     - 0.000
+     - 0.015
+     - 0.015
+     - 0.000
+     - 0.000
+     - 0.011
+     - 0.011
+   * - common gate and amplifier
+     - 0.000
+     - 0.000
+     - 0.002
+     - 0.002
+     - 0.000
+     - 0.000
+     - 0.002
+     - 0.002
+   * - standing half unit
+     - 0.004
+     - 0.004
+     - 0.004
+     - 0.004
+     - 0.003
+     - 0.003
+     - 0.003
+     - 0.003
+   * - M5 and its copy
+     - 0.029
+     - 0.031
+     - 0.029
+     - 0.031
+     - 0.022
+     - 0.022
+     - 0.022
+     - 0.022
+   * - converter
+     - 0.032
+     - 0.032
+     - 0.032
+     - 0.032
+     - 0.028
+     - 0.028
+     - 0.028
+     - 0.028
+   * - pairs
+     - 0.001
+     - 0.001
+     - 0.001
+     - 0.001
+     - 0.001
+     - 0.001
+     - 0.001
+     - 0.001
+   * - every device
+     - 0.060
+     - 0.062
+     - 0.072
+     - 0.072
+     - 0.050
+     - 0.051
+     - 0.061
+     - 0.060
+   * - root of the sum of the groups' variances
+     - 0.060
+     - 0.063
+     - 0.082
+     - 0.083
+     - 0.048
+     - 0.051
+     - 0.068
+     - 0.069
+   * - sum of the groups' variances over the variance with every device
+     - 0.97
+     - 1.04
+     - 1.30
+     - 1.34
+     - 0.95
+     - 1.01
+     - 1.27
+     - 1.30
+
+With every device on, the sigma is 0.072 unit at 6.3 and 6.7 units at the typical corner and 0.060
+to 0.062 unit at 2.3 and 2.7 units. The sum of the groups' variances is 0.95 to 1.34 times the
+variance with every device. Thirty samples give a sigma to about 13% (one standard deviation),
+and the share of a group accordingly. A second set, seeds 31 to 60
+(``python -m skarv.budget run build/budget/7027618_31 --first 31`` at commit e22101c), gives 0.072
+unit with every device at 6.3 units (typ) again, a ratio of 0.74 to 0.92, and 0.047 instead of
+0.068 unit for the input diode and replicas at 6.3 units (typ). The input mirror has the largest
+share of the variance at 6.3 and 6.7 units in both sets, 68 and 71% in the first (typ and slow) as
+in finding R33, but 51 and 53% in the second. At 2.3 and 2.7 units at the typical corner, where the
+tail is steered away, the input mirror (0.029 to 0.044 unit), the converter (0.032) and M5's copy
+(0.028 to 0.031) weigh about the same.
+
+The parts without mismatch are given at 2.3 and 6.3 units as the shift that each gives ``into``:
+M3's copy is XM13's current less the input, the 4-unit tail is what XM18 should pass (4 units at
+6.3 and none at 2.3) less what it passes, the standing half unit is what XM39 sources into ``subtract`` less what XM40 takes out
+at ``remainder``, and M5's copy is ``into`` less the current in XM31. The four add up to ``into``
+less the remainder ("front in all"), and the command fails when they differ by more than 0.001
+unit. "trip3 of the converter" is ``into`` where T3 crosses REF, less 2.5 units, and "trip3 at
+OUT" is ``into`` where OUT crosses 250%, less 2.5 units.
+
+.. list-table:: Parts without mismatch (unit)
+   :header-rows: 1
+
+   * - part
+     - typ 2.3
+     - typ 6.3
+     - slow 2.3
+     - slow 6.3
+     - fast 2.3
+     - fast 6.3
+   * - M3's copy
+     - +0.003
+     - +0.010
+     - +0.003
+     - -0.010
+     - +0.005
+     - +0.032
+   * - 4-unit tail
+     - -0.000
+     - -0.003
+     - -0.000
+     - -0.012
+     - -0.000
+     - +0.048
+   * - standing half unit
+     - +0.002
+     - +0.002
+     - -0.023
+     - -0.023
+     - +0.028
+     - +0.028
+   * - M5's copy
+     - +0.052
+     - +0.052
+     - +0.037
+     - +0.036
+     - +0.070
+     - +0.076
+   * - front in all
+     - +0.057
+     - +0.062
+     - +0.017
+     - -0.008
+     - +0.104
+     - +0.184
+   * - trip3 of the converter
+     - -0.014
+     - -0.014
+     - +0.006
+     - +0.006
+     - -0.054
+     - -0.054
+   * - trip3 at OUT
+     - -0.007
+     - -0.007
+     - +0.013
+     - +0.013
+     - -0.046
+     - -0.046
+   * - trip3 less the row's edge
+     - +0.025
+     - +0.025
+     - +0.031
+     - +0.030
+     - +0.022
+     - +0.022
+   * - distance to trip3
+     - +0.136
+     - +0.131
+     - +0.197
+     - +0.222
+     - +0.050
+     - -0.030
+
+At ``fast_1p32V_m40C`` and 6.3 units M3 copies 0.032 unit high, the tail passes 0.048 unit too
+little, the standing half unit leaves 0.028 unit in the remainder and M5's copy adds 0.076 unit,
+while trip3 lies 0.054 unit low at the converter and 0.046 unit low at OUT. The converter then
+receives 2.484 units, as in finding R32, which is 0.030 unit past trip3 without mismatch, and OUT
+reads 286%. The fast corner therefore fails the off-level point at 6.3 units before any
+mismatch. At the typical corner M5's copy is the largest part (+0.052 unit), and the distance at
+6.3 units is 0.131 unit.
+
+.. list-table:: Distance over sigma
+   :header-rows: 1
+
+   * - corner and input (units)
+     - distance without mismatch
+     - sigma with every device
+     - distance over sigma
+     - largest share of the groups' variances
+     - distance to the row's edge over sigma
+     - samples past trip3
+     - samples with OUT more than 15% off
+   * - typ 2.3
+     - 0.136
+     - 0.060
+     - 2.3
+     - input diode and replicas, 46%
+     - 1.8
+     - 1
+     - 2
+   * - typ 2.7
+     - 0.282
+     - 0.062
+     - 4.6
+     - input diode and replicas, 50%
+     - 4.2
+     - 0
+     - 0
+   * - typ 6.3
+     - 0.131
+     - 0.072
+     - 1.8
+     - input diode and replicas, 68%
+     - 1.5
+     - 2
+     - 2
+   * - typ 6.7
+     - 0.285
+     - 0.072
+     - 4.0
+     - input diode and replicas, 68%
+     - 3.6
+     - 0
+     - 0
+   * - slow 2.3
+     - 0.197
+     - 0.050
+     - 4.0
+     - input diode and replicas, 46%
+     - 3.4
+     - 0
+     - 0
+   * - slow 2.7
+     - 0.208
+     - 0.051
+     - 4.1
+     - input diode and replicas, 51%
+     - 3.5
+     - 0
+     - 0
+   * - slow 6.3
+     - 0.222
+     - 0.061
+     - 3.7
+     - input diode and replicas, 71%
+     - 3.2
+     - 0
+     - 0
+   * - slow 6.7
+     - 0.175
+     - 0.060
+     - 2.9
+     - input diode and replicas, 70%
+     - 2.4
+     - 0
+     - 0
+
+At 6.3 units and the typical corner the distance is 1.8 sigma to trip3 and 1.5 sigma to the row's
+edge (seeds 31 to 60 give the same), where finding R33 gave 1.5 to 1.7 sigma. Two of the 30
+samples lie past trip3 there and two put OUT more than 15% of a unit off its level, against two and
+three of seeds 31 to 60 and 4 of 30 in finding R33. A seed's numbers fall on other devices in another bench, so the counts
+agree only as samples of the same spread.
+
+The redesign must first remove the systematic error of M5's copy (0.052 unit at the typical corner
+and 0.076 unit at the fast one) and, at the fast corner, that of the tail and the standing half
+unit, because without mismatch they leave 0.131 of the 0.2 unit at 6.3 units (typ) and put the fast
+corner past trip3. With the distance at 0.2 unit, the present sigma of 0.072 unit would leave 2.8
+sigma to trip3. The mismatch of the input mirror, M3 against M1 at 6.3 units, must then come down,
+since it gives 51 to 68% of the variance there, and the converter's trip3 and M5's copy (0.028 to
+0.032 unit each at the typical corner) come next.
+
 Budget at the slow corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -2010,8 +2408,26 @@ tails and cascode bias of each ``skv_thr``.
 Rows of the project
 ~~~~~~~~~~~~~~~~~~~
 
-Besides the locked rows ``mod4_level_error``, ``mod4_off_level`` and ``mod4_power``, the row
-``mod4_start`` (at most 1% of a unit) holds the start-up at 0, 3 and 7 units at both corners.
+Besides the locked rows ``mod4_level_error``, ``mod4_off_level`` and ``mod4_power`` on ``mod4_dc``
+and ``mod4_mismatch`` and ``mod4_off_level_mismatch`` on ``mod4_levels``, ``signoff/skv.toml``
+holds these rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 54
+
+   * - row
+     - limit
+     - figure
+   * - ``mod4_start``
+     - at most 1%
+     - ``mod4_start.start_error_pct`` at 0, 3 and 7 units at every corner
+   * - ``mod4_level_error_temperature``
+     - at most 10%
+     - ``mod4_levels.err_max_pct`` at -40 and 125 C at each corner's process and supply
+   * - ``mod4_off_level_temperature``
+     - at most 10%
+     - ``mod4_levels.off_err_max_pct`` at -40 and 125 C at each corner's process and supply
 
 Measurement
 ~~~~~~~~~~~
@@ -2028,6 +2444,25 @@ included and the bias cell and the load left out. The deck writes OUT in % of a 
 ``sink*_pct`` and ``drain*_mv`` at each centre and at 4.3 units (``4p3``). The tail's current is
 read from a 4-unit device without mismatch whose drain is held at the tail's drain voltage,
 in % of 4 units of the yardstick.
+
+The sample and temperature rows run on ``mod4_levels``, in which OUT is loaded by the input stage
+of a receiving ``skv_mod4`` (the input diode XM1 under its cascode XM11, and the cascode's bias XM14
+and XM15, as drawn) in place of a whole second adder. The same input stage takes OUT, so OUT's
+current is the same, and the receiver's own switching, which sets most of the time of ``mod4_dc``,
+is left out. The sweep comes up from 0 to 3.4 units and down from 7.3 to 3.6 units in steps of
+0.01 unit, because each switch of the detector near 3.5 units sends ngspice back to a convergence
+from zero, and no judged input lies between 3.4 and 3.6 units. ``python3 -m skarv.measure
+mod4_levels`` reads both pieces (``mod4_levels_up.txt`` and ``mod4_levels_down.txt``) and reads
+each input on the piece that holds it. Both benches print OUT at every judged input: ``level0_pct``
+to ``level7_pct`` at the centres, and ``below1_pct`` to ``below7_pct`` and ``above0_pct`` to
+``above7_pct`` 0.3 unit below and above them. ``tests/test_mod4_levels.py`` runs ``mod4_levels``
+on the schematic at every corner and fails where any of these 23 readings lies more than 0.1% of a
+unit from that of ``mod4_dc`` in ``tests/fixtures/mod4_dc_schematic.txt``, and its unit tests hold
+that a reading 0.2% apart, in either direction, or a missing reading fails the comparison, and
+that an input in the gap between the pieces fails the measurement.
+
+``mod4_start`` loads OUT with the same input stage, because the row is about the adder's own
+start-up, and the receiver's took most of each run.
 
 ``tests/test_mod4_measure.py`` runs the measurement on stand-in curves made by
 ``tests/cases/make_mod4_curves.py``: unequal centre errors with the worst on level 2 in one curve
@@ -2104,7 +2539,7 @@ under 5% output deviation, are not measured yet, and stand in ``signoff/pending`
 Rules for cells not drawn yet
 -----------------------------
 
-These rules come from the second review of the plan (``doc/design_review.rst``, cases C1 to C3)
+These rules come from the second review of the plan (design review, cases C1 to C3)
 and bind the cells when they are drawn.
 
 - A two-level CML cell draws no DC current through its signal pins. Its lower inputs use the

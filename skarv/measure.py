@@ -7,7 +7,7 @@ from pathlib import Path
 
 from skarv.benchtest import show
 
-CURVES = {"i2v_dc": "i2v_dc.txt", "mod4_dc": "mod4_dc.txt"}
+CURVES = {"i2v_dc": ["i2v_dc.txt"], "i2v_trips": ["i2v_trips.txt"], "mod4_dc": ["mod4_dc.txt"], "mod4_levels": ["mod4_levels_up.txt", "mod4_levels_down.txt"]}
 OUTPUTS = ("t1", "t2", "t3")
 SHARES = ("share1", "share2", "share3")
 COLUMNS = ("units", *(f"v({name})" for name in OUTPUTS), "v(ref)", *SHARES)
@@ -18,6 +18,8 @@ STEP = 0.01
 LEVELS = range(8)
 MODULUS = 4
 LEAST_POINTS = 10
+AGREE = 0.1
+WHOLE = ("whole_on_error_pct", "whole_off_pct")
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "skv.limits.toml"
 
 
@@ -25,11 +27,12 @@ class CurveError(Exception):
     pass
 
 
-def read_curve(path, columns=COLUMNS, scale_name=SCALE):
+def read_curve(path, columns=COLUMNS, scale_name=SCALE, falling=False):
     """{column: values} of a file that ngspice's wrdata wrote with one scale and vector names.
 
     Lines that start with # are passed over. The first column must be the scale, every column named must be
-    there, every row must hold a finite number in every column, and the scale must rise at every row.
+    there, every row must hold a finite number in every column, and the scale must rise at every row, or fall at
+    every row where falling is set, in which case the rows are returned in rising order.
     """
     path = Path(path)
     if not path.exists():
@@ -59,11 +62,13 @@ def read_curve(path, columns=COLUMNS, scale_name=SCALE):
         if not all(math.isfinite(value) for value in values):
             raise CurveError(f"{path}:{number}: a value that is not finite")
         rows.append(values)
+    if falling:
+        rows.reverse()
     if len(rows) < LEAST_POINTS:
         raise CurveError(f"{path} holds {len(rows)} points, fewer than {LEAST_POINTS}")
     scale = [row[0] for row in rows]
     if any(later <= earlier for earlier, later in zip(scale, scale[1:])):
-        raise CurveError(f"{path}: the scale does not rise at every row")
+        raise CurveError(f"{path}: the scale does not {'fall' if falling else 'rise'} at every row")
     curve = {columns[0]: scale}
     for name in columns[1:]:
         index = names.index(name)
@@ -164,34 +169,68 @@ def i2v(curve, away=AWAY, gap=None):
     return figures
 
 
+def i2v_trips(curve, away=AWAY, gap=None):
+    """The figures of i2v_trips, the sweep up to 0.8 unit past trip3: those of i2v_dc less the whole-sweep ones."""
+    figures = i2v(curve, away, gap)
+    for name in WHOLE:
+        del figures[name]
+    return figures
+
+
 def check_step(scale, step=STEP):
     coarsest = max(later - earlier for earlier, later in zip(scale, scale[1:]))
     if coarsest > step * (1 + 1e-6):
         raise CurveError(f"the sweep steps by up to {coarsest:g} unit, coarser than {step:g}")
 
 
-def mod4(curve, away=AWAY):
-    """The figures of mod4_dc from its transfer curve, OUT in % of a unit against IN in units.
-
-    A level's error is OUT's distance from 100 x (IN mod 4) at the centre; the off-level error is the same distance
-    with the input away above and below the centre, above only at 0."""
-    scale, share = curve["units"], curve["share"]
-    check_step(scale)
-    figures, centres, offs = {}, [], []
+def judged(away=AWAY):
+    """(name, input, ideal) of every input that the level and off-level rows read: each centre, and away below and
+    above it, above only at 0."""
+    points = []
     for level in LEVELS:
         ideal = 100 * (level % MODULUS)
-        found = at(scale, share, level)
-        figures[f"level{level}_pct"] = found
-        centres.append(abs(found - ideal))
-        for side in (-away, away):
-            if level + side >= 0:
-                offs.append(abs(at(scale, share, level + side) - ideal))
+        points.append((f"level{level}_pct", level, ideal))
+        if level - away >= 0:
+            points.append((f"below{level}_pct", level - away, ideal))
+        points.append((f"above{level}_pct", level + away, ideal))
+    return points
+
+
+def mod4(*curves, away=AWAY):
+    """The figures of mod4_dc and mod4_levels from a transfer curve, OUT in % of a unit against IN in units.
+
+    A level's error is OUT's distance from 100 x (IN mod 4) at the centre; the off-level error is the same distance
+    with the input away above and below the centre, above only at 0. OUT is printed at each of these inputs. The
+    curve may come in pieces that leave a gap between them, and each input is read on the piece that holds it."""
+    for curve in curves:
+        check_step(curve["units"])
+    figures, centres, offs = {}, [], []
+    for name, where, ideal in judged(away):
+        holding = [curve for curve in curves if curve["units"][0] <= where <= curve["units"][-1]]
+        if not holding:
+            raise CurveError(f"{name}: {where:g} units lies on no piece of the sweep")
+        found = at(holding[0]["units"], holding[0]["share"], where)
+        figures[name] = found
+        (centres if name.startswith("level") else offs).append(abs(found - ideal))
     figures["err_max_pct"] = max(centres)
     figures["off_err_max_pct"] = max(offs)
     return figures
 
 
-MEASURES = {"i2v_dc": (i2v, COLUMNS), "mod4_dc": (mod4, MOD4_COLUMNS)}
+def disagreements(full, light, names, tolerance=AGREE):
+    """Figures of two benches that differ by more than tolerance, as lines of text.
+
+    full and light are {figure: value}; a name missing from either is a disagreement too."""
+    found = []
+    for name in names:
+        if name not in full or name not in light:
+            found.append(f"{name} is missing from {'the full' if name not in full else 'the light'} bench")
+        elif not abs(full[name] - light[name]) <= tolerance:
+            found.append(f"{name}: {full[name]:.6g} against {light[name]:.6g}, more than {tolerance:g} apart")
+    return found
+
+
+MEASURES = {"i2v_dc": (i2v, COLUMNS), "i2v_trips": (i2v_trips, COLUMNS), "mod4_dc": (mod4, MOD4_COLUMNS), "mod4_levels": (mod4, MOD4_COLUMNS)}
 
 
 def main(argv=None):
@@ -205,7 +244,8 @@ def main(argv=None):
         return 1
     try:
         measure, columns = MEASURES[args.bench]
-        figures = measure(read_curve(Path(folder) / CURVES[args.bench], columns))
+        curves = [read_curve(Path(folder) / name, columns, falling=name.endswith("_down.txt")) for name in CURVES[args.bench]]
+        figures = measure(*curves)
     except CurveError as error:
         print(f"measure: {error}")
         return 1

@@ -198,7 +198,8 @@ def test_failed_deck_fails(tmp_path):
 
 def test_locked_corners():
     assert locked_corners() == {TYPICAL: Corner("tt", 1.2, 25.0, "typ", "typ"),
-                                SLOW: Corner("ss", 1.08, 125.0, "wcs", "wcs")}
+                                SLOW: Corner("ss", 1.08, 125.0, "wcs", "wcs"),
+                                "fast_1p32V_m40C": Corner("ff", 1.32, -40.0, "bcs", "bcs")}
 
 
 @pytest.mark.parametrize("text", ["", "[[corner]]\nname = \"typ\"\n", "[[corner]\n"])

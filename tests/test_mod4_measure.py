@@ -14,7 +14,7 @@ CURVE = Path("tests/fixtures/mod4_dc_typ_curve.txt")
 EXACT = 1e-6
 FAILING = [
     ("coarse", "coarser than 0.01"),
-    ("short_sweep", "7.3 lies outside the sweep"),
+    ("short_sweep", "7.3 units lies on no piece of the sweep"),
     ("garbled", ":42: a value that is no number"),
     ("no_share", "has no column share"),
 ]

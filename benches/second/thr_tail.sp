@@ -1,7 +1,7 @@
 skv_thr tail current with IN 300 mV above REF, read from the tail device itself
 
-* REF of skv_i2v at each corner, told apart by the supply
-.param ref={vdd > 1.14 ? 0.597 : 0.579}
+* REF of skv_i2v at each corner
+.include ../ref.inc
 Vsupply supply 0 {vdd}
 Xbias supply 0 vbn skv_bias
 Vref ref 0 {ref}

@@ -1,0 +1,43 @@
+import subprocess
+
+import pytest
+
+from skarv import benchtest
+from skarv.kit import CORNERS
+from skarv.measure import WHOLE, disagreements, i2v_trips, read_curve
+
+# figures that the sample rows of each light bench judge, and how far from the full bench each may lie
+I2V_PERCENT = ["trip1_pct", "trip2_pct", "trip3_pct", "chain_on_error_pct", "chain_off_pct"]
+I2V_MV = ["gap_mv"]
+THR_PERCENT = ["on_pct", "off_pct"]
+PERCENT, MILLIVOLTS = 0.1, 0.5
+
+
+def sim(bench, folder):
+    command = ["signoff", "sim", "signoff/skv.toml", bench, "--schematic", "--samples", "0", "--out", str(folder)]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=600)
+    assert result.returncode in (0, 1), f"{' '.join(command)} failed:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}"
+    return benchtest.read_runs(folder, bench)
+
+
+@pytest.fixture(scope="module")
+def light(tmp_path_factory):
+    return {bench: sim(bench, tmp_path_factory.mktemp(bench)) for bench in ("i2v_trips", "thr_steer")}
+
+
+def test_trips_leave_out_the_whole_sweep(tmp_path):
+    figures = i2v_trips(read_curve("tests/cases/i2v_nominal.txt"))
+    assert not set(WHOLE) & set(figures) and {*I2V_PERCENT, *I2V_MV} <= set(figures)
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_i2v_trips_agrees_with_i2v_dc(light, corner):
+    full = benchtest.read_sim_file("tests/fixtures/i2v_dc_schematic.txt", "i2v_dc")[corner]
+    found = light["i2v_trips"][corner]
+    assert disagreements(full, found, I2V_PERCENT, PERCENT) + disagreements(full, found, I2V_MV, MILLIVOLTS) == []
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_thr_steer_agrees_with_thr_dc(light, corner):
+    full = benchtest.read_sim_file("tests/fixtures/thr_dc_schematic.txt", "thr_dc")[corner]
+    assert disagreements(full, light["thr_steer"][corner], THR_PERCENT, PERCENT) == []

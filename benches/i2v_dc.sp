@@ -41,12 +41,6 @@ wrdata i2v_dc.txt v(t1) v(t2) v(t3) v(ref) share1 share2 share3
 
 meas dc input7_mv find input_mv at=7
 meas dc ref_mv find ref_now at=0
-
-* operating points of the stack budget, read with show
-foreach input 7 0.2 0.8 1.2 1.8 2.2 2.8
-  alter Vunits dc=$input
-  op
-end
 .endc
 
 .end

@@ -26,16 +26,17 @@ Xreceiver3 receiver3 receiver3 supply supply sg13_lv_pmos w=32u l=0.5u ng=16
 Xreceiver3_n out3_n out3_n supply supply sg13_lv_pmos w=32u l=0.5u ng=16
 
 .control
-dc Vunits 0 3.3 0.01
+dc Vunits 3.3 0 -0.01
 let unit = -i(Vyard)
 let share1 = 100 * i(Vout1) / unit
 let share2 = 100 * i(Vout2) / unit
 let share3 = 100 * i(Vout3) / unit
 
-* curves for skarv.measure, which finds the trips, the gap and the chain
+* curves for skarv.measure, which finds the trips, the gap and the chain; the sweep comes down,
+* because a sweep up from zero input needs one more convergence from zero, half of the run
 set wr_singlescale
 set wr_vecnames
-wrdata i2v_trips.txt v(t1) v(t2) v(t3) v(ref) share1 share2 share3
+wrdata i2v_trips_down.txt v(t1) v(t2) v(t3) v(ref) share1 share2 share3
 .endc
 
 .end

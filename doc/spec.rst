@@ -1226,11 +1226,10 @@ every point and both edges, so a dip of an OUT current far from its trip shows i
 The first column must be the sweep's scale (``v-sweep``), and a sweep that steps by more than 0.01
 unit anywhere fails.
 
-The mismatch rows run on ``i2v_trips``, the same circuit swept from 0 to 3.3 units, 0.8 unit past
-trip3, without the operating points of the stack budget that ``i2v_dc`` runs after its sweep. It
-is measured by the same code and prints the same figures less ``whole_on_error_pct`` and
-``whole_off_pct``, which need the whole sweep. On the extracted cells it takes about a third of the
-time of ``i2v_dc``. ``tests/test_sample_benches.py`` runs it on the schematic at every corner and
+The mismatch rows run on ``i2v_trips``, the same circuit swept down from 3.3 units, 0.8 unit past
+trip3, to 0. A sweep up from zero input needs one more convergence from zero, which took half of
+each run. It is measured by the same code and prints the same figures less ``whole_on_error_pct`` and
+``whole_off_pct``, which need the whole sweep, and ``input7_mv`` and ``ref_mv``. ``tests/test_sample_benches.py`` runs it on the schematic at every corner and
 fails where a trip or a chain figure lies more than 0.1% of a unit, or the gap more than 0.5 mV,
 from ``i2v_dc`` in ``tests/fixtures/i2v_dc_schematic.txt``.
 

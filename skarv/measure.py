@@ -7,7 +7,7 @@ from pathlib import Path
 
 from skarv.benchtest import show
 
-CURVES = {"i2v_dc": ["i2v_dc.txt"], "i2v_trips": ["i2v_trips.txt"], "mod4_dc": ["mod4_dc.txt"], "mod4_levels": ["mod4_levels_up.txt", "mod4_levels_down.txt"]}
+CURVES = {"i2v_dc": ["i2v_dc.txt"], "i2v_trips": ["i2v_trips_down.txt"], "mod4_dc": ["mod4_dc.txt"], "mod4_levels": ["mod4_levels_up.txt", "mod4_levels_down.txt"]}
 OUTPUTS = ("t1", "t2", "t3")
 SHARES = ("share1", "share2", "share3")
 COLUMNS = ("units", *(f"v({name})" for name in OUTPUTS), "v(ref)", *SHARES)

@@ -50,7 +50,7 @@ def test_falling_piece_read_as_rising_fails(tmp_path):
         read_curve(piece(tmp_path / "down.txt", 3.6, 7.3, falling=True), MOD4_COLUMNS)
 
 
-def test_main_reads_both_pieces(tmp_path, capsys):
+def test_main_reads_every_piece(tmp_path, capsys):
     pieces(tmp_path, level=lambda units: 100 * (int(units + 0.5) % 4) + (5 if units > 6.9 else 0))
     assert main(["mod4_levels", str(tmp_path)]) == 0
     figures = benchtest.read_figures(capsys.readouterr().out)

@@ -41,3 +41,16 @@ def test_i2v_trips_agrees_with_i2v_dc(light, corner):
 def test_thr_steer_agrees_with_thr_dc(light, corner):
     full = benchtest.read_sim_file("tests/fixtures/thr_dc_schematic.txt", "thr_dc")[corner]
     assert disagreements(full, light["thr_steer"][corner], THR_PERCENT, PERCENT) == []
+
+
+def test_trips_read_from_a_falling_sweep(tmp_path, capsys):
+    from skarv.measure import main
+    lines = open("tests/cases/i2v_nominal.txt").read().splitlines()
+    header = [line for line in lines if line.startswith("#") or line.split()[0] == "v-sweep"]
+    rows = [line for line in lines if line not in header]
+    (tmp_path / "i2v_trips_down.txt").write_text("\n".join(header + rows[::-1]) + "\n")
+    assert main(["i2v_trips", str(tmp_path)]) == 0
+    falling = benchtest.read_figures(capsys.readouterr().out)
+    assert falling == pytest.approx(i2v_trips(read_curve("tests/cases/i2v_nominal.txt")))
+    (tmp_path / "i2v_trips_down.txt").write_text("\n".join(header + rows) + "\n")
+    assert main(["i2v_trips", str(tmp_path)]) == 1

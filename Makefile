@@ -18,7 +18,7 @@ venv: $(VENV)/.done
 
 $(VENV)/.done: pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
-	$(VENV)/bin/pip install --no-cache-dir --disable-pip-version-check -q "klayout>=0.30" "pytest>=7"
+	$(VENV)/bin/pip install --no-cache-dir --disable-pip-version-check -q "klayout>=0.30" "pytest>=7" "pytest-xdist>=3"
 	touch $@
 
 build/devices/.done: magic/devices.tcl skarv/magic.py | venv
@@ -45,6 +45,6 @@ views: cells
 	cp $(LEF) lef/
 
 test: venv
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n 2 --dist loadfile
 	$(MAKE) all
 	$(SIGNOFF) run signoff/skv.toml

@@ -427,16 +427,16 @@ review of the changed plan (section "Probes after ``skv_mod4``").
      - high
      - The fast corner ``fast_1p32V_m40C`` joins the specification. The front's systematic errors
        are redesigned in the next step, and the misses stand in ``signoff/pending``.
-     - every row at three corners, and ``mod4_level_error_temperature`` and
-       ``mod4_off_level_temperature`` on ``mod4_levels`` at -40 and 125 C at each corner
+     - ``signoff run`` at d7237bc, every row at three corners: ``mod4_off_level`` 86.18% (fast),
+       ``mod4_off_level_temperature`` 86.17 and 100.18% (fast), both pending
    * - R33
      - Over 30 samples at tt, 4 put a third unit on OUT at 6.3 units (82% off). Trip3 lay
        1.5 to 1.7 sigma away, and the input mirror gave 68 to 71% of the sigma.
      - high
      - The mismatch is budgeted by device group. The redesign removes the copy error first, then
        adds gate area where the budget says.
-     - the budget in the specification (section ``skv_mod4``, Mismatch budget).
-       ``mod4_off_level_mismatch`` pending until the redesign
+     - the budget (specification, ``skv_mod4``, Mismatch budget): 1.8 sigma at 6.3 units (typ).
+       ``mod4_off_level_mismatch`` pending: 4, 0 and 22 of 30 outside (typ, slow, fast)
    * - R34
      - An adder whose input came from off VBN left its 10% band at a unit move of -1.6%, while a
        step from 3 to 4.3 units moved the unit by -12% and +23% for about 500 ns.
@@ -450,13 +450,13 @@ review of the changed plan (section "Probes after ``skv_mod4``").
      - high
      - Sample and temperature rows run on a bench whose OUT is loaded by the receiver's input
        stage. The two-adder bench runs once a corner.
-     - ``mod4_levels``, checked against ``mod4_dc`` by ``tests/test_mod4_levels.py``, times in
-       "Run times"
+     - ``mod4_levels`` within 0.1% of ``mod4_dc`` at 23 inputs (``tests/test_mod4_levels.py``),
+       about 15 s a sample against about 180 s (extracted, "Run times")
    * - R36
      - The least distance from an off-level input to its trip is 0.126 unit at tt and below zero
        at ff, and ``thr_dc`` judged the pair at ff at 597 mV where ``skv_i2v`` makes 582.8 mV.
      - medium
      - The mismatch rows run at all three corners. REF is stated once a corner in the
        specification, and the centred trips hold at every corner or stand pending.
-     - the mismatch rows at three corners, ``thr_dc`` and ``thr_budget`` on REF from the
-       specification. ``i2v_trip*_centred`` at the fast corner pending
+     - ``benches/ref.inc`` from the REF table (``tests/test_ref.py``), 583 mV at the fast corner.
+       ``i2v_trip*_centred`` 47.95, 146.29, 244.57% (fast), pending

@@ -65,6 +65,73 @@ The fast corner is that of the kit's fast Liberty. Every row holds at all three 
 mismatch rows draw their 30 samples at each. The supply step of the line figure goes upward from
 each corner's VDD, because 1.08 V is the lowest supply that the kit characterises.
 
+The figures of the extracted cells at the fast corner, from ``signoff run signoff/skv.toml`` at
+commit d7237bc (the rows at the other corners are given in each cell's section):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 32 20
+
+   * - row
+     - ``fast_1p32V_m40C``
+     - limit
+     - state
+   * - ``bias_unit``
+     - 10.17 uA
+     - 7 to 13 uA
+     - met
+   * - ``bias_line``, ``bias_power``
+     - 4.00%, 38.1 uW
+     - at most 5%, at most 60 uW
+     - met
+   * - ``bias_kick``, ``bias_settle_max``
+     - 5.81%, 301.8 ns
+     - at most 10%, at most 1000 ns
+     - met
+   * - ``thr_on``, ``thr_off``, ``thr_span``
+     - 97.84%, 0.0011%, 220.0 mV
+     - 95 to 105%, at most 1%, at most 300 mV
+     - met
+   * - ``thr_unit_error``, ``thr_on_n``
+     - 2.16%, 92.41%
+     - at most 3%, 90 to 110%
+     - met
+   * - ``thr_tail_move``
+     - 5.43%
+     - at most 3%
+     - pending, as at the other corners
+   * - ``i2v_trip1`` to ``i2v_trip3``
+     - 47.95, 146.29, 244.57%
+     - 40 to 60, 140 to 160, 240 to 260%
+     - met
+   * - ``i2v_trip1_centred`` to ``i2v_trip3_centred``
+     - the same
+     - 48 to 52, 148 to 152, 248 to 252%
+     - pending
+   * - ``i2v_gap``, ``i2v_ref_fast``, ``i2v_input``
+     - 426.8 mV, 582.8 mV, 496.3 mV
+     - at least 300 mV, 460 to 830 mV, at most 550 mV
+     - met
+   * - ``i2v_chain_on``, ``i2v_chain_off``
+     - 1.75%, 0.0005%
+     - at most 5%, at most 1%
+     - met
+   * - ``mod4_level_error``, ``mod4_power``
+     - 5.04%, 504.6 uW
+     - at most 10%, at most 800 uW
+     - met
+   * - ``mod4_off_level``
+     - 86.18%
+     - at most 10%
+     - pending
+   * - ``mod4_start``
+     - at most 0.005%
+     - at most 1%
+     - met
+
+At the fast corner the replicas of the converter copy high and the trips sit 2 to 5 points low,
+so an input 0.3 unit off its level may cross a trip. 6.3 units then read 286.2% of a unit.
+
 skv_bias
 --------
 
@@ -806,7 +873,9 @@ the layout, and the cell is 41.76 um wide (420.9 um2), against 21.6 um with the 
      - none
 
 Over 30 mismatch samples at each corner in the same run, OUT read 98.22 to 101.79% of a unit
-(``thr_on_mismatch``) and its leak at most 0.110% (``thr_off_mismatch``).
+(``thr_on_mismatch``) and its leak at most 0.110% (``thr_off_mismatch``). On ``thr_steer`` in
+``signoff run`` at commit d7237bc, OUT read 98.22 to 101.22% (typ), 99.39 to 101.79% (slow) and
+96.42 to 100.07% (fast), and the leak at most 0.0116, 0.1097 and 0.0012%.
 
 The planted fault ``tests/faults/thr_swapped.patch`` swaps IN and REF on the pair, in the
 schematic and in the layout. In the faults check of ``signoff run`` at commit 6ad674c the
@@ -1384,7 +1453,12 @@ In the same run at -40 and 125 C at both corners, the trips read 48.42 to 49.52%
 151.31% and 246.99 to 253.16%, and each pair sank within 1.45% of a unit 0.3 unit above its trip
 and at most 0.038% 0.3 unit below it. Over 30 mismatch samples at each corner the trips read 47.28
 to 51.25%, 141.88 to 153.50% and 241.18 to 255.11%, the gap at least 319.7 mV, and the chain
-within 2.98% and at most 0.029%. At tt, 1.32 V and -40 C over 30 samples the chain held within
+within 2.98% and at most 0.029%. On ``i2v_trips`` in ``signoff run`` at commit d7237bc, the 30
+samples of the fast corner put the trips at 45.99 to 50.78%, 138.14 to 151.44% and 235.92 to
+251.53%, with one sample below ``i2v_trip2_mismatch`` (sample 9) and one below
+``i2v_trip3_mismatch`` (sample 26), both in ``signoff/pending``. The gap was at least 424.4 mV
+and the chain within 4.29% and at most 0.0005% there, and the typical and slow corners read as
+before. At tt, 1.32 V and -40 C over 30 samples the chain held within
 3.56% (``i2v_chain_on_high_supply``), and trip3 read 238.23 to 253.61%, one sample outside
 (``i2v_trip3_high_supply``, in ``signoff/pending``). The same rows on the schematic, whose samples
 draw other devices, read trip3 down to 236.42% there and, at tt and 1.2 V, one sample of
@@ -2526,14 +2600,57 @@ The schematic columns come from ``signoff sim signoff/skv.toml mod4_dc --schemat
 commit 21d9296, whose schematic is that of b801169 (``tests/fixtures/mod4_dc_schematic.txt``), and
 the extracted ones from ``signoff run`` at commit ab79522, the layout of 750 sites (360.00 um). A
 DC sweep does not see the wiring's capacitance, and the extraction holds no resistance, so the two
-agree. In the same run ``mod4_start`` read at most 0.008% of a unit, and ``mod4_mismatch`` at most
-3.66% over 30 samples at the typical corner. ``mod4_off_level_mismatch`` read up to 82.3% (sample
-14), and 5 of the 30 samples put more than 10% of a unit on an off-level point: 6.3 units in all
-five, where the remainder of 2.3 units lies 0.2 unit under trip3, and 2.3 units in one. The row
-stands in ``signoff/pending``. The power meets ``mod4_power``
-(800 uW) but not the goal of 400 uW at the typical corner.
-``mod4_margin`` and ``mod4_deviation``, beside the paper's claim of about 40% input margin with
-under 5% output deviation, are not measured yet, and stand in ``signoff/pending``.
+agree. In the same run ``mod4_start`` read at most 0.008% of a unit. The power meets
+``mod4_power`` (800 uW) but not the goal of 400 uW at the typical corner.
+
+The sample and temperature rows, from ``signoff run signoff/skv.toml`` at commit d7237bc on
+``mod4_levels`` (the temperature rows from ``signoff sim signoff/skv.toml mod4_levels --samples 0``
+on the extracted cells at 5aeab7c, whose deck gives the same readings):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - row
+     - ``typ_1p20V_25C``
+     - ``slow_1p08V_125C``
+     - ``fast_1p32V_m40C``
+   * - ``mod4_mismatch``, worst of 30
+     - 3.67%
+     - 4.56%
+     - 8.29%
+   * - ``mod4_off_level_mismatch``, worst of 30
+     - 82.28% (sample 14)
+     - 11.25% (sample 15)
+     - 99.63% (sample 24)
+   * - samples outside 15%
+     - 4 (13, 14, 20, 22)
+     - none
+     - 22
+   * - ``mod4_level_error_temperature``, -40 and 125 C
+     - 0.52, 2.77%
+     - 0.61, 2.71%
+     - 5.04, 0.54%
+   * - ``mod4_off_level_temperature``, -40 and 125 C
+     - 0.59, 3.26%
+     - 2.04, 2.83%
+     - 86.17, 100.18%
+
+Every sample outside 15% at the typical corner reads a third unit at 6.3 units, where the remainder
+of 2.3 units lies 0.13 unit under trip3 (section Mismatch budget). At the fast corner the inputs of
+4.3, 5.3 and 6.3 units fail, because the front's systematic errors and the low trips leave no
+distance before mismatch. At 125 C there, 4.3 units read one unit. ``mod4_off_level``,
+``mod4_off_level_mismatch`` and ``mod4_off_level_temperature`` stand in ``signoff/pending`` until
+the redesign of the front and the converter. ``mod4_margin`` and ``mod4_deviation``, beside the
+paper's claim of about 40% input margin with under 5% output deviation, are stretch rows that
+are not measured yet. They gate nothing, and they come with ``mod4_tr``.
+
+The planted fault ``tests/faults/mod4_subtraction_cut.patch`` ties the drain of XM18 to VDD in the
+schematic and in the layout, so the 4-unit tail never reaches ``subtract`` and inputs of 4 to 7
+units read three units. The faults check holds the patched copy to
+``mod4_level_error_temperature``, whose six runs of ``mod4_levels`` take about a sixth of the time
+of the three runs of ``mod4_dc`` behind ``mod4_level_error``. In ``signoff run`` at commit d7237bc,
+where it was held to ``mod4_level_error``, it read 302.9% of a unit at the slow corner.
 
 Rules for cells not drawn yet
 -----------------------------

@@ -9,7 +9,7 @@ the bias rail VBN, which `skv_bias` drives.
 ## Commands
 
     make          # the main job: every cell, its LEF and its extraction, into build/
-    make test     # pytest, then make, then signoff run signoff/skv.toml once
+    make test     # pytest on two workers, then make, then signoff run signoff/skv.toml once
 
 `make views` copies the built LEF into `lef/` for a commit. `.ci/run` creates the Python venv
 under `build/` and calls `make test`.
@@ -33,7 +33,7 @@ and the library is not finished while that list holds a row.
 | OpenROAD and OpenSTA | as shipped with OpenROAD-flow-scripts |
 | signoff | the machine's sign-off command |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` |
-| Python | 3.11 with `venv`; the `klayout` and `pytest` packages are installed from PyPI into `build/venv` |
+| Python | 3.11 with `venv`; the `klayout`, `pytest` and `pytest-xdist` packages are installed from PyPI into `build/venv` |
 
 No named package has been replaced.
 

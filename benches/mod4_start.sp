@@ -27,7 +27,7 @@ Xcascode_diode cascode cascode supply supply sg13_lv_pmos w=2u l=1.5u ng=1
 .control
 op
 let level_dc = 100 * i(Vout) / -i(Vyard)
-tran 2n 4u
+tran 10n 4u
 let share = 100 * i(Vout) / -i(Vyard)
 meas tran level_start_pct find share at=4u
 let start_error_pct = abs(level_start_pct - op1.level_dc)

@@ -2387,8 +2387,10 @@ supply from 0 V to the corner's VDD in 100 ns with IN held at 0, 3 or 7 units of
 which rises with the bias, and compares OUT 4 us later with its DC level from an operating point
 of the same circuit. The bias cell's zero-current point is kept out of that operating point by a
 nodeset, as in ``bias_start``. The deck integrates with gear, because the trapezoidal method rang
-on the receiver's input current by a few percent of a unit at twice the time step. On the
-schematic at commit b801169 the distance was at most 0.004% of a unit.
+on the receiver's input current by a few percent of a unit at twice the time step. The step is
+at most 10 ns, so the ramp takes ten steps. On the extracted cells at 3 units and the typical
+corner, steps of 2, 10 and 20 ns gave the same distance to seven digits, and 10 ns took half the
+time of 2 ns. On the schematic at commit b801169 the distance was at most 0.004% of a unit.
 
 Layout
 ~~~~~~
@@ -2522,11 +2524,13 @@ The sample and temperature rows run on ``mod4_levels``, in which OUT is loaded b
 of a receiving ``skv_mod4`` (the input diode XM1 under its cascode XM11, and the cascode's bias XM14
 and XM15, as drawn) in place of a whole second adder. The same input stage takes OUT, so OUT's
 current is the same, and the receiver's own switching, which sets most of the time of ``mod4_dc``,
-is left out. The sweep comes up from 0 to 3.4 units and down from 7.3 to 3.6 units in steps of
-0.01 unit, because each switch of the detector near 3.5 units sends ngspice back to a convergence
-from zero, and no judged input lies between 3.4 and 3.6 units. ``python3 -m skarv.measure
-mod4_levels`` reads both pieces (``mod4_levels_up.txt`` and ``mod4_levels_down.txt``) and reads
-each input on the piece that holds it. Both benches print OUT at every judged input: ``level0_pct``
+is left out. The sweep comes up from 0 to 3.4 units in steps of 0.01 unit and down from 7.3 to
+3.6 units in steps of 0.02 unit, because each switch of the detector near 3.5 units sends ngspice
+back to a convergence from zero, and no judged input lies between 3.4 and 3.6 units. Coming down,
+the larger step converges at every trip, and going up it does not. ``python3 -m skarv.measure
+mod4_levels`` reads both pieces (``mod4_levels_up.txt`` and ``mod4_levels_down.txt``), each input
+on the piece that holds it, and fails where a judged input is no point of the sweep, so that no
+reading is interpolated. Both benches print OUT at every judged input: ``level0_pct``
 to ``level7_pct`` at the centres, and ``below1_pct`` to ``below7_pct`` and ``above0_pct`` to
 ``above7_pct`` 0.3 unit below and above them. ``tests/test_mod4_levels.py`` runs ``mod4_levels``
 on the schematic at every corner and fails where any of these 23 readings lies more than 0.1% of a

@@ -19,6 +19,8 @@ LEVELS = range(8)
 MODULUS = 4
 LEAST_POINTS = 10
 AGREE = 0.1
+LEVELS_STEP = 0.02
+POINT = 1e-6
 WHOLE = ("whole_on_error_pct", "whole_off_pct")
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "skv.limits.toml"
 
@@ -196,19 +198,22 @@ def judged(away=AWAY):
     return points
 
 
-def mod4(*curves, away=AWAY):
+def mod4(*curves, away=AWAY, step=STEP, on_points=False):
     """The figures of mod4_dc and mod4_levels from a transfer curve, OUT in % of a unit against IN in units.
 
     A level's error is OUT's distance from 100 x (IN mod 4) at the centre; the off-level error is the same distance
     with the input away above and below the centre, above only at 0. OUT is printed at each of these inputs. The
-    curve may come in pieces that leave a gap between them, and each input is read on the piece that holds it."""
+    curve may come in pieces that leave a gap between them, and each input is read on the piece that holds it. With
+    on_points, every judged input must be a point of the sweep, so that no reading is interpolated."""
     for curve in curves:
-        check_step(curve["units"])
+        check_step(curve["units"], step)
     figures, centres, offs = {}, [], []
     for name, where, ideal in judged(away):
         holding = [curve for curve in curves if curve["units"][0] <= where <= curve["units"][-1]]
         if not holding:
             raise CurveError(f"{name}: {where:g} units lies on no piece of the sweep")
+        if on_points and not any(abs(point - where) < POINT for point in holding[0]["units"]):
+            raise CurveError(f"{name}: {where:g} units is no point of the sweep")
         found = at(holding[0]["units"], holding[0]["share"], where)
         figures[name] = found
         (centres if name.startswith("level") else offs).append(abs(found - ideal))
@@ -230,7 +235,12 @@ def disagreements(full, light, names, tolerance=AGREE):
     return found
 
 
-MEASURES = {"i2v_dc": (i2v, COLUMNS), "i2v_trips": (i2v_trips, COLUMNS), "mod4_dc": (mod4, MOD4_COLUMNS), "mod4_levels": (mod4, MOD4_COLUMNS)}
+def levels(*curves):
+    """The figures of mod4_levels, whose pieces may step by LEVELS_STEP and hold every judged input as a point."""
+    return mod4(*curves, step=LEVELS_STEP, on_points=True)
+
+
+MEASURES = {"i2v_dc": (i2v, COLUMNS), "i2v_trips": (i2v_trips, COLUMNS), "mod4_dc": (mod4, MOD4_COLUMNS), "mod4_levels": (levels, MOD4_COLUMNS)}
 
 
 def main(argv=None):

@@ -4,7 +4,7 @@ import pytest
 
 from skarv import benchtest
 from skarv.kit import CORNERS
-from skarv.measure import AGREE, MOD4_COLUMNS, CurveError, disagreements, judged, main, mod4, read_curve
+from skarv.measure import AGREE, MOD4_COLUMNS, CurveError, disagreements, judged, levels, main, mod4, read_curve
 
 FIXTURE = "tests/fixtures/mod4_dc_schematic.txt"
 JUDGED = [name for name, _, _ in judged()]
@@ -20,9 +20,9 @@ def piece(path, start, stop, step=0.01, falling=False, level=lambda units: 100 *
     return path
 
 
-def pieces(tmp_path, **options):
+def pieces(tmp_path, down_step=0.02, **options):
     up = piece(tmp_path / "mod4_levels_up.txt", 0, 3.4, **options)
-    down = piece(tmp_path / "mod4_levels_down.txt", 3.6, 7.3, falling=True, **options)
+    down = piece(tmp_path / "mod4_levels_down.txt", 3.6, 7.3, step=down_step, falling=True, **options)
     return read_curve(up, MOD4_COLUMNS), read_curve(down, MOD4_COLUMNS, falling=True)
 
 
@@ -33,9 +33,23 @@ def test_judged_inputs():
 
 
 def test_pieces_read_each_input(tmp_path):
-    figures = mod4(*pieces(tmp_path))
+    figures = levels(*pieces(tmp_path))
     assert figures["err_max_pct"] == pytest.approx(0, abs=1e-9)
     assert figures["level7_pct"] == pytest.approx(300) and figures["below4_pct"] == pytest.approx(0)
+
+
+def test_levels_step_just_past_fails(tmp_path):
+    assert levels(*pieces(tmp_path, down_step=0.02))["err_max_pct"] == pytest.approx(0, abs=1e-9)
+    with pytest.raises(CurveError, match="coarser than 0.02"):
+        levels(*pieces(tmp_path, down_step=0.0205))
+
+
+def test_judged_input_between_points_fails(tmp_path):
+    up = read_curve(piece(tmp_path / "up.txt", 0, 3.4), MOD4_COLUMNS)
+    down = read_curve(piece(tmp_path / "down.txt", 3.61, 7.31, step=0.02, falling=True), MOD4_COLUMNS, falling=True)
+    with pytest.raises(CurveError, match="is no point of the sweep"):
+        levels(up, down)
+    assert mod4(up, read_curve(piece(tmp_path / "fine.txt", 3.61, 7.31, falling=True), MOD4_COLUMNS, falling=True))
 
 
 def test_reading_in_the_gap_fails(tmp_path):

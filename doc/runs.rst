@@ -4,7 +4,8 @@ Run times
 Each landing that changes the run records here the wall time of ``.ci/run`` on a fresh clone with
 an empty HOME, once on the whole machine (8 cores) and once restricted to two cores with
 ``taskset -c 0,1 .ci/run``, and the time of ``signoff run signoff/skv.toml`` alone on the tree that
-the first run built. The budget of CI is 60 minutes on two cores.
+the first run built. The budget of CI is 30 minutes on two cores while the central cells grow, so
+that the full adder, the characterisation and the block fit in the 60 minutes of the whole.
 
 .. list-table::
    :header-rows: 1
@@ -81,3 +82,79 @@ and pytest 93 s. The 32 runs of ``mod4_dc`` on the extracted ``skv_mod4`` and it
 of the time. In a sign-off on six cores at ab79522 they took 76 to 137 s each, where they had taken
 up to 264 s on eight cores at a190efb, before half a unit stood in the common gate and dynamic gmin
 stepping was turned off in the deck. A two-core run of CI took 3362 s at a7b9221, which had neither.
+
+Runs of each bench
+------------------
+
+The time of one extracted run of each bench at ``typ_1p20V_25C``, from ``signoff sim
+signoff/skv.toml BENCH --corner typ_1p20V_25C --samples 0 -j 1`` on one core while CI ran on two
+others (at 5aeab7c, at d8f9ea0 for ``mod4_levels`` and ``mod4_start``, and with the sweep of the
+next commit for ``i2v_trips``), read from the run
+folder, with the number of runs that ``signoff run`` makes of it, the faults check included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 38 12 14 20
+
+   * - bench
+     - what it runs
+     - one run (s)
+     - runs
+     - CPU time (s)
+   * - ``mod4_levels``
+     - the adder into a receiver's input stage, two pieces of the sweep
+     - 14.1
+     - 90 + 6 + 6
+     - 1440
+   * - ``i2v_trips``
+     - the converter and three pairs, 3 units down to 0
+     - 2.6
+     - 90 + 30
+     - 310
+   * - ``mod4_dc``
+     - two adders, 0 to 7.3 units
+     - 189
+     - 3
+     - 570
+   * - ``i2v_dc``
+     - the converter and three pairs, 0 to 7.3 units
+     - 10.8
+     - 9 + 3
+     - 130
+   * - ``mod4_start``
+     - a 4 us start-up of the adder at one input
+     - 10.1
+     - 9
+     - 90
+   * - ``thr_steer``
+     - one pair, IN - REF from -300 to 300 mV
+     - 0.9
+     - 90
+     - 80
+   * - ``thr_dc``
+     - three pairs, IN - REF from -450 to 450 mV
+     - 4.1
+     - 3 + 3
+     - 25
+   * - ``bias_load``, ``bias_start``, ``bias_dc``
+     - the bias cell
+     - 5.7, 2.0, 0.7
+     - 3, 3 + 3, 3
+     - 35
+   * - ``mod4_nodes``, ``i2v_nodes``, ``i2v_copy``
+     - budgets, read by hand
+     - 172, 12.5, 1.4
+     - none
+     -
+
+The sample rows set the time. Before this landing the sample and temperature rows of the adder ran
+on ``mod4_dc`` (about 180 s a run on the extracted cells), those of the converter on ``i2v_dc``
+with seven operating points after its sweep (17 s), and the start-up with a second adder as the
+load (22 s). ``mod4_levels`` loads OUT with the receiver's input stage, which left 24 s for the whole
+sweep, and leaves out the detector's switch, which took a third of that. ``i2v_trips`` sweeps down,
+because a sweep up from zero input needs one more convergence from zero, and in steps of 0.02
+unit, which took it from 5.5 to 2.6 s. ``i2v_dc`` no longer runs
+the operating points, which printed nothing. ``mod4_start`` takes the receiver's input stage and
+steps of 10 ns. The faults check holds the subtraction fault to the six runs of ``mod4_levels``
+over temperature in place of three runs of ``mod4_dc``.
+

@@ -1295,10 +1295,14 @@ every point and both edges, so a dip of an OUT current far from its trip shows i
 The first column must be the sweep's scale (``v-sweep``), and a sweep that steps by more than 0.01
 unit anywhere fails.
 
-The mismatch rows run on ``i2v_trips``, the same circuit swept down from 3.3 units, 0.8 unit past
-trip3, to 0. A sweep up from zero input needs one more convergence from zero, which took half of
-each run. It is measured by the same code and prints the same figures less ``whole_on_error_pct`` and
-``whole_off_pct``, which need the whole sweep, and ``input7_mv`` and ``ref_mv``. ``tests/test_sample_benches.py`` runs it on the schematic at every corner and
+The mismatch rows run on ``i2v_trips``, the same circuit swept down from 3 units, about 0.5 unit
+past trip3, to 0 in steps of 0.02 unit. A sweep up from zero input needs one more convergence from
+zero, which took half of each run. It is measured by the same code, which here allows steps of up
+to 0.02 unit, and prints the same figures less ``whole_on_error_pct`` and ``whole_off_pct``, which
+need the whole sweep, and ``input7_mv`` and ``ref_mv``. The curves of ``signoff sim
+signoff/skv.toml i2v_dc --schematic --samples 0`` at commit d7237bc, read at every point and at every
+other point, gave trips at most 0.07 point of a unit apart at the three corners and at -40 and
+125 C, except 0.12 point for trip1 at the fast corner and 125 C, and gaps at most 0.14 mV apart. ``tests/test_sample_benches.py`` runs it on the schematic at every corner and
 fails where a trip or a chain figure lies more than 0.1% of a unit, or the gap more than 0.5 mV,
 from ``i2v_dc`` in ``tests/fixtures/i2v_dc_schematic.txt``.
 

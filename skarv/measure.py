@@ -20,6 +20,7 @@ MODULUS = 4
 LEAST_POINTS = 10
 AGREE = 0.1
 LEVELS_STEP = 0.02
+TRIPS_STEP = 0.02
 POINT = 1e-6
 WHOLE = ("whole_on_error_pct", "whole_off_pct")
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "skv.limits.toml"
@@ -127,14 +128,14 @@ def least_gap(path=LIMITS):
         raise CurveError(f"no i2v_gap row in {path}: {error!r}") from None
 
 
-def i2v(curve, away=AWAY, gap=None):
+def i2v(curve, away=AWAY, gap=None, step=STEP):
     """The figures of i2v_dc from its curves: trips in % of a unit, levels and gap in mV, and the chain.
 
     away is in units of the input and gap in V. The window is where REF keeps that gap from every level. The chain
     is read at away from each trip, and its whole figures over every input at least away from it."""
     gap = least_gap() if gap is None else gap
     scale, ref = curve["units"], curve["v(ref)"]
-    check_step(scale)
+    check_step(scale, step)
     figures, lows, highs, distance, ons, offs, whole_ons, whole_offs = {}, [], [], [], [], [], [], []
     for number, (name, share) in enumerate(zip(OUTPUTS, SHARES), 1):
         output = curve[f"v({name})"]
@@ -172,8 +173,9 @@ def i2v(curve, away=AWAY, gap=None):
 
 
 def i2v_trips(curve, away=AWAY, gap=None):
-    """The figures of i2v_trips, the sweep up to 0.8 unit past trip3: those of i2v_dc less the whole-sweep ones."""
-    figures = i2v(curve, away, gap)
+    """The figures of i2v_trips, the sweep up to about 0.5 unit past trip3 in steps of up to TRIPS_STEP: those of
+    i2v_dc less the whole-sweep ones."""
+    figures = i2v(curve, away, gap, TRIPS_STEP)
     for name in WHOLE:
         del figures[name]
     return figures

@@ -54,3 +54,14 @@ def test_trips_read_from_a_falling_sweep(tmp_path, capsys):
     assert falling == pytest.approx(i2v_trips(read_curve("tests/cases/i2v_nominal.txt")))
     (tmp_path / "i2v_trips_down.txt").write_text("\n".join(header + rows) + "\n")
     assert main(["i2v_trips", str(tmp_path)]) == 1
+
+
+def test_trips_step_just_past_fails(tmp_path):
+    from skarv.measure import CurveError, TRIPS_STEP
+    curve = read_curve("tests/cases/i2v_nominal.txt")
+    coarse = {name: values[::2] for name, values in curve.items()}
+    assert max(b - a for a, b in zip(coarse["units"], coarse["units"][1:])) == pytest.approx(TRIPS_STEP)
+    assert i2v_trips(coarse)["trip3_pct"] == pytest.approx(i2v_trips(curve)["trip3_pct"], abs=0.1)
+    coarser = {name: values[::3] for name, values in curve.items()}
+    with pytest.raises(CurveError, match="coarser than 0.02"):
+        i2v_trips(coarser)

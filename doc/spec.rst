@@ -874,7 +874,7 @@ the layout, and the cell is 41.76 um wide (420.9 um2), against 21.6 um with the 
 
 Over 30 mismatch samples at each corner in the same run, OUT read 98.22 to 101.79% of a unit
 (``thr_on_mismatch``) and its leak at most 0.110% (``thr_off_mismatch``). On ``thr_steer`` in
-``signoff run`` at commit d7237bc, OUT read 98.22 to 101.22% (typ), 99.39 to 101.79% (slow) and
+``signoff run`` in the two-core CI run of commit e134841, OUT read 98.22 to 101.22% (typ), 99.39 to 101.79% (slow) and
 96.42 to 100.07% (fast), and the leak at most 0.0116, 0.1097 and 0.0012%.
 
 The planted fault ``tests/faults/thr_swapped.patch`` swaps IN and REF on the pair, in the
@@ -1457,12 +1457,12 @@ In the same run at -40 and 125 C at both corners, the trips read 48.42 to 49.52%
 151.31% and 246.99 to 253.16%, and each pair sank within 1.45% of a unit 0.3 unit above its trip
 and at most 0.038% 0.3 unit below it. Over 30 mismatch samples at each corner the trips read 47.28
 to 51.25%, 141.88 to 153.50% and 241.18 to 255.11%, the gap at least 319.7 mV, and the chain
-within 2.98% and at most 0.029%. On ``i2v_trips`` in ``signoff run`` at commit d7237bc, the 30
-samples of the fast corner put the trips at 45.99 to 50.78%, 138.14 to 151.44% and 235.92 to
-251.53%, with one sample below ``i2v_trip2_mismatch`` (sample 9) and one below
-``i2v_trip3_mismatch`` (sample 26), both in ``signoff/pending``. The gap was at least 424.4 mV
-and the chain within 4.29% and at most 0.0005% there, and the typical and slow corners read as
-before. At tt, 1.32 V and -40 C over 30 samples the chain held within
+within 2.98% and at most 0.029%. On ``i2v_trips`` in ``signoff run`` in the two-core CI run of
+commit e134841, the 30 samples of the fast corner put the trips at 45.99 to 50.72%, 138.14 to
+151.43% and 235.92 to 251.53%, with one sample below ``i2v_trip2_mismatch`` (sample 9) and one
+below ``i2v_trip3_mismatch`` (sample 26), both in ``signoff/pending``. The gap was at least
+424.2 mV and the chain within 4.29% and at most 0.0005% there, and the typical and slow corners
+read within 0.1 point of a unit and 0.2 mV of the figures above. At tt, 1.32 V and -40 C over 30 samples the chain held within
 3.56% (``i2v_chain_on_high_supply``), and trip3 read 238.23 to 253.61%, one sample outside
 (``i2v_trip3_high_supply``, in ``signoff/pending``). The same rows on the schematic, whose samples
 draw other devices, read trip3 down to 236.42% there and, at tt and 1.2 V, one sample of
@@ -2611,9 +2611,8 @@ DC sweep does not see the wiring's capacitance, and the extraction holds no resi
 agree. In the same run ``mod4_start`` read at most 0.008% of a unit. The power meets
 ``mod4_power`` (800 uW) but not the goal of 400 uW at the typical corner.
 
-The sample and temperature rows, from ``signoff run signoff/skv.toml`` at commit d7237bc on
-``mod4_levels`` (the temperature rows from ``signoff sim signoff/skv.toml mod4_levels --samples 0``
-on the extracted cells at 5aeab7c, whose deck gives the same readings):
+The sample and temperature rows on ``mod4_levels``, from ``signoff run signoff/skv.toml`` in the
+two-core CI run of commit d8f9ea0:
 
 .. list-table::
    :header-rows: 1
@@ -2628,9 +2627,9 @@ on the extracted cells at 5aeab7c, whose deck gives the same readings):
      - 4.56%
      - 8.29%
    * - ``mod4_off_level_mismatch``, worst of 30
-     - 82.28% (sample 14)
-     - 11.25% (sample 15)
-     - 99.63% (sample 24)
+     - 82.30% (sample 14)
+     - 11.22% (sample 15)
+     - 99.62% (sample 24)
    * - samples outside 15%
      - 4 (13, 14, 20, 22)
      - none
@@ -2641,7 +2640,7 @@ on the extracted cells at 5aeab7c, whose deck gives the same readings):
      - 5.04, 0.54%
    * - ``mod4_off_level_temperature``, -40 and 125 C
      - 0.59, 3.26%
-     - 2.04, 2.83%
+     - 2.05, 2.83%
      - 86.17, 100.18%
 
 Every sample outside 15% at the typical corner reads a third unit at 6.3 units, where the remainder

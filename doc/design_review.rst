@@ -175,7 +175,7 @@ set for cells not drawn yet are in the specification, section "Rules for cells n
        against an i2v high of 0.84 V leaves 190 mV of the 300 mV needed.
      - high
      - REF leaves ``skv_i2v`` on a pin, made by the generator that ``skv_mod4`` uses, and the
-       demo block connects it. The changed plan was reviewed again (R18 to R25).
+       demo block connects it. The second review of the plan gave R18 to R25 on this change.
      - ``i2v_chain_on`` and ``i2v_chain_off`` on the REF pin, in ``signoff run`` at 6ad674c.
        Not built yet: step 6, the block that connects it
    * - C4

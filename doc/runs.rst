@@ -65,6 +65,26 @@ that the full adder, the characterisation and the block fit in the 60 minutes of
      - 713 s
      - 2226 s
      - 637 s
+   * - 5aeab7c
+     - venv, 581 tests (with ``mod4_levels``, ``i2v_trips`` and ``thr_steer`` against the full
+       benches at three corners), the same cells built and extracted, sign-off at three corners
+       with the sample rows on the light benches, ending in SIGNOFF OPEN
+     -
+     - 2086 s
+     -
+   * - d8f9ea0
+     - as 5aeab7c with 583 tests on two pytest workers, the subtraction fault held to
+       ``mod4_levels``, ``mod4_start`` on the receiver's input stage and ``mod4_levels`` coming
+       down in steps of 0.02, ending in SIGNOFF OPEN
+     -
+     - 1761 s
+     -
+   * - e134841
+     - as d8f9ea0 with 584 tests and ``i2v_trips`` coming down in steps of 0.02, ending in
+       SIGNOFF OPEN; the 8-core run was of 000eff4, which differs from e134841 in documents only
+     - 652 s
+     - 1752 s
+     - 485 s
 
 The sign-off runs its checks side by side. In the two-core run of 44a0fce the longest were spec
 (29 s), logic (26 s), drc (24 s), abutment (23 s) and faults (21 s), and pytest took 13 s. In the
@@ -82,6 +102,16 @@ and pytest 93 s. The 32 runs of ``mod4_dc`` on the extracted ``skv_mod4`` and it
 of the time. In a sign-off on six cores at ab79522 they took 76 to 137 s each, where they had taken
 up to 264 s on eight cores at a190efb, before half a unit stood in the common gate and dynamic gmin
 stepping was turned off in the deck. A two-core run of CI took 3362 s at a7b9221, which had neither.
+
+With the fast corner, every sample row runs at three corners. In the two-core run of e134841 spec
+and logic took 1484 s, faults 125 s, abutment 74 s and drc 49 s, and pytest 125 s. On eight
+cores at 000eff4 spec took 455 s, abutment 107 s and faults 86 s, and pytest 94 s. The 96 runs of
+``mod4_levels`` set most of the time, and those of the fast corner take about twice as long as the
+others (about 28 s against 14 s on one core), because their sweep up crosses trips that send
+ngspice back to a convergence from zero. The three runs of ``mod4_dc`` come next. The same CI took
+2086 s at 5aeab7c, before the pytest workers, the lighter faults and start-up runs and the coarser
+falling sweeps, so the two-core budget of 30 minutes is met with about 48 s to spare and leaves no
+room for the next cells without a cheaper sample bench.
 
 Runs of each bench
 ------------------

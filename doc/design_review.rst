@@ -168,8 +168,8 @@ set for cells not drawn yet are in the specification, section "Rules for cells n
      - high
      - ``skv_mod4`` and ``skv_qfa`` get binding rows with the input 0.3 unit above and below
        every level, at both corners and over mismatch.
-     - ``signoff run`` at ab79522: ``mod4_off_level`` 0.94% (typ), 2.83% (slow). Pending
-       ``mod4_off_level_mismatch`` (R33), ``skv_qfa`` (step 5)
+     - ``signoff run`` at ab79522: ``mod4_off_level`` 0.94% (typ), 2.83% (slow). Pending at
+       the fast corner (R32), ``mod4_off_level_mismatch`` (R33), ``skv_qfa`` (step 5)
    * - C3
      - A separate ``skv_thr`` with a floating REF still routes and passes LVS. A REF of 0.65 V
        against an i2v high of 0.84 V leaves 190 mV of the 300 mV needed.
@@ -354,7 +354,7 @@ ff, sf and fs from 1.08 to 1.32 V and -40 to 125 C, and over 30 mismatch samples
      - XM9 of ``skv_thr`` is narrowed from 2 to 1 um, which raises the cascode gate by 62 mV
        (typ), so the drain sits near 0.6 V.
      - ``signoff run`` at 6ad674c: ``i2v_chain_on_high_supply`` at most 3.56% over 30 samples.
-       No row holds ff.
+       At e134841 ``i2v_chain_on_mismatch`` at most 4.29% at ff, 1.32 V, -40 C (R32)
    * - F2
      - In mismatch samples between the locked corners trip3 left 240 to 260%, down to 237.84% at
        tt and 234.15% at ff. The trips spread 2.8 to 3.8 points per sigma.
@@ -362,7 +362,7 @@ ff, sf and fs from 1.08 to 1.32 V and -40 to 125 C, and over 30 mismatch samples
      - Not fixed. The trips fall 1.9 points from 1.2 to 1.32 V, and a smaller spread needs
        larger mirrors, while the PMOS row already sets the cell's width.
      - ``signoff run`` at 6ad674c: ``i2v_trip3_high_supply`` 238.23% in one of 30 samples,
-       pending
+       pending. At e134841 ``i2v_trip3_mismatch`` 235.92% at the fast corner, pending
    * - F3
      - A step from 0 to 2.8 units lifted VBN from 442.5 to 480.3 mV, and T3 crossed REF after
        104 ns, against 18.6 ns with VBN from an ideal source.

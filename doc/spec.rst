@@ -65,8 +65,8 @@ The fast corner is that of the kit's fast Liberty. Every row holds at all three 
 mismatch rows draw their 30 samples at each. The supply step of the line figure goes upward from
 each corner's VDD, because 1.08 V is the lowest supply that the kit characterises.
 
-The figures of the extracted cells at the fast corner, from ``signoff run signoff/skv.toml`` at
-commit d7237bc (the rows at the other corners are given in each cell's section):
+The figures of the extracted cells at the fast corner, from ``signoff run signoff/skv.toml`` in the
+two-core CI run of commit e134841 (the rows at the other corners are given in each cell's section):
 
 .. list-table::
    :header-rows: 1
@@ -2655,9 +2655,9 @@ are not measured yet. They gate nothing, and they come with ``mod4_tr``.
 The planted fault ``tests/faults/mod4_subtraction_cut.patch`` ties the drain of XM18 to VDD in the
 schematic and in the layout, so the 4-unit tail never reaches ``subtract`` and inputs of 4 to 7
 units read three units. The faults check holds the patched copy to
-``mod4_level_error_temperature``, whose six runs of ``mod4_levels`` take about a sixth of the time
-of the three runs of ``mod4_dc`` behind ``mod4_level_error``. In ``signoff run`` at commit d7237bc,
-where it was held to ``mod4_level_error``, it read 302.9% of a unit at the slow corner.
+``mod4_level_error_temperature``, whose six runs of ``mod4_levels`` take about a seventh of the time
+of the three runs of ``mod4_dc`` behind ``mod4_level_error``. In the two-core CI run of commit
+e134841 it read 302.9% of a unit at the slow corner and 125 C.
 
 Rules for cells not drawn yet
 -----------------------------

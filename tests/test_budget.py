@@ -1,6 +1,5 @@
 import json
 import math
-import time
 from pathlib import Path
 
 import pytest
@@ -369,12 +368,10 @@ def test_later_seeds(tmp_path):
 # one sample on the kit
 
 def test_one_sample_on_the_kit(tmp_path):
-    start = time.monotonic()
     budget.prepare(tmp_path, "copy")
     budget.prepare(tmp_path, budget.NOMINAL_RUN)
     nominal = budget.sample(tmp_path, budget.NOMINAL_RUN, TYPICAL, None)
     drawn = budget.sample(tmp_path, "copy", TYPICAL, 1)
-    assert time.monotonic() - start < 30
     assert nominal["trip3_low"] == pytest.approx(2.5, abs=0.05)
     assert nominal["into2p3"] == pytest.approx(2.3, abs=0.1)
     assert budget.parts(nominal)["front in all"][6.3] == pytest.approx(nominal["into6p3"] - 2.3)

@@ -12,8 +12,8 @@ Xmod4 in out supply 0 vbn skv_mod4
 
 * the receiver's input diode and its cascode, as drawn in skv_mod4, in place of a second adder
 Vout receiver out 0
-Xdiode drain receiver supply supply sg13_lv_pmos w=32u l=0.5u ng=16
-Xcascode receiver cascode drain supply sg13_lv_pmos w=16u l=0.5u ng=8
+Xdiode drain receiver supply supply sg13_lv_pmos w=64u l=1u ng=32
+Xcascode receiver cascode drain supply sg13_lv_pmos w=32u l=1u ng=16
 Xcascode_sink cascode vbn 0 0 sg13_lv_nmos w=4u l=4u ng=1
 Xcascode_diode cascode cascode supply supply sg13_lv_pmos w=2u l=1.5u ng=1
 

@@ -1041,21 +1041,21 @@ level plus 300 mV) and ``window_high_mv`` (the lowest high level less 300 mV).
      - row
    * - ``typ_1p20V_25C``
      - 1.20
-     - 597
-     - 560
-     - 481 to 728
+     - 607
+     - 608
+     - 482 to 729
      - ``i2v_ref_typ``, 517 to 663
    * - ``slow_1p08V_125C``
      - 1.08
-     - 579
-     - 579
-     - 522 to 603
+     - 546
+     - 546
+     - 519 to 599
      - ``i2v_ref_slow``, 541 to 603
    * - ``fast_1p32V_m40C``
      - 1.32
-     - 583
-     - 541
-     - 456 to 832
+     - 668
+     - 671
+     - 472 to 850
      - ``i2v_ref_fast``, 460 to 830
 
 These are the values of REF in the library, stated here once. The typical and slow ones come from

@@ -58,7 +58,7 @@ GROUPS = {
     "detector": ("detector, pair and tail", {"skv_mod4": {"XM4", "XM16", "XM17", "XM18", "XM36", "XM19"}}),
     "common": ("common gate and amplifier",
                {"skv_mod4": {"XM20", *(f"XM{number}" for number in range(21, 30)), "XM30", "XM37"}}),
-    "standing": ("standing half unit", {"skv_mod4": {"XM38", "XM39", "XM40", "XM41"}}),
+    "standing": ("standing half unit", {"skv_mod4": {"XM38", "XM39", "XM40", "XM42", "XM43", "XM44"}}),
     "copy": ("M5 and its copy", {"skv_mod4": {"XM5", "XM31", "XM6", "XM32", "XM33", "XM34"}}),
     "converter": ("converter", {"skv_i2v": None}),
     "pairs": ("pairs", {"skv_thr": None}),
@@ -300,7 +300,7 @@ def parts(figures):
         stand, back, diode = figures[f"stand{tag}"], figures[f"back{tag}"], figures[f"diode{tag}"]
         into = figures[INTO[units]]
         shifts = {"M3's copy": copy - units, "4-unit tail": TAIL_UNITS[units] - tail,
-                  "standing half unit": stand - back, "M5's copy": into - diode}
+                  "standing half unit": stand - back, "M5's copy": into + back - diode}
         error = into - (units - TAIL_UNITS[units])
         if abs(sum(shifts.values()) - error) > CLOSURE:
             raise BudgetError(f"the parts at {units:g} units add up to {sum(shifts.values()):.4f}, not {error:.4f}")

@@ -58,6 +58,9 @@ DEVICES = [
     Device("pmos_w2_l05_nf4", "sg13_lv_pmos", {"w": 2, "l": 0.5, "nf": 4} | MOS | GATE_BELOW),
     Device("pmos_w2_l15", "sg13_lv_pmos", {"w": 2, "l": 1.5, "nf": 1} | MOS | GATE_BELOW),
     Device("pmos_w2_l06_nf3", "sg13_lv_pmos", {"w": 2, "l": 0.6, "nf": 3} | MOS | GATE_BELOW),
+    Device("pmos_w2_l075_nf12", "sg13_lv_pmos", {"w": 2, "l": 0.75, "nf": 12} | MOS | GATE_BELOW),
+    Device("pmos_w2_l2", "sg13_lv_pmos", {"w": 2, "l": 2, "nf": 1} | MOS | GATE_BELOW),
+    Device("pmos_w2_l2_nf2", "sg13_lv_pmos", {"w": 2, "l": 2, "nf": 2} | MOS | GATE_BELOW),
 
     # skv_mod4
     Device("pmos_w2_l05_nf48", "sg13_lv_pmos", {"w": 2, "l": 0.5, "nf": 48} | MOS | GATE_BELOW),
@@ -72,6 +75,13 @@ DEVICES = [
     Device("nmos_w4_l2_nf4", "sg13_lv_nmos", {"w": 4, "l": 2, "nf": 4} | MOS | GATE_ABOVE),
     Device("nmos_w4_l1_nf2", "sg13_lv_nmos", {"w": 4, "l": 1, "nf": 2} | MOS | GATE_ABOVE),
     Device("nmos_w2_l1_nf2", "sg13_lv_nmos", {"w": 2, "l": 1, "nf": 2} | MOS | GATE_ABOVE),
+    Device("pmos_w2_l1_nf96", "sg13_lv_pmos", {"w": 2, "l": 1, "nf": 96} | MOS | GATE_BELOW),
+    Device("pmos_w2_l1_nf16_gate_above", "sg13_lv_pmos", {"w": 2, "l": 1, "nf": 16} | MOS | GATE_ABOVE),
+    Device("nmos_w4_l4_nf8", "sg13_lv_nmos", {"w": 4, "l": 4, "nf": 8} | MOS | GATE_ABOVE),
+    Device("nmos_w4_l2_nf8", "sg13_lv_nmos", {"w": 4, "l": 2, "nf": 8} | MOS | GATE_ABOVE),
+    Device("nmos_w2_l4", "sg13_lv_nmos", {"w": 2, "l": 4, "nf": 1} | MOS | GATE_ABOVE),
+    Device("nmos_w4_l1", "sg13_lv_nmos", {"w": 4, "l": 1, "nf": 1} | MOS | GATE_ABOVE),
+    Device("nmos_w4_l4", "sg13_lv_nmos", {"w": 4, "l": 4, "nf": 1} | MOS | GATE_ABOVE),
 ]
 
 USES = {"VDD": "power", "VSS": "ground"}

@@ -24,9 +24,9 @@ def standin(shift=0.0, trip=2.49):
     figures = {}
     for tag, units, tail in (("2p3", 2.3, 0.0), ("6p3", 6.3, 4.0)):
         copy, sunk, stand, back = units + 0.01, max(tail - 0.02, 0.0), 0.48, 0.47
-        diode = copy - sunk + stand - back
+        diode = copy - sunk + stand
         figures.update({f"copy{tag}": copy, f"tail{tag}": sunk, f"stand{tag}": stand, f"back{tag}": back,
-                        f"diode{tag}": diode, f"into{tag}": diode + 0.05 + shift})
+                        f"diode{tag}": diode, f"into{tag}": diode - back + 0.05 + shift})
     figures["into2p7"] = 2.7 + 0.07 + shift
     figures["into6p7"] = 2.7 + 0.09 + shift
     figures.update({"trip3_low": trip, "trip3_high": trip, "own3_low": trip - 0.005, "own3_high": trip - 0.005})

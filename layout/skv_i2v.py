@@ -1,7 +1,7 @@
 from skarv import template
 from skarv.draw import VIA_ENCLOSURE, VIA_SIZE, Cell, outline, size, unplaced
 
-SITES = 206
+SITES = 321
 PAD = VIA_SIZE / 2 + VIA_ENCLOSURE
 WIRE = 0.20
 STRIP = 0.26
@@ -13,15 +13,16 @@ NMOS_GAP = 0.30
 # the least Activ spacing (Act.b), which still leaves 0.22 between the via pads of facing strips
 PMOS_GAP = 0.21
 
-HALF = "pmos_w2_l05_nf8"
+HALF = "pmos_w2_l075_nf12"
 # The cascodes have their gates contacted above the channel, so that the IN gate bar of the mirror
 # halves can run under them on Metal1.
 CASCODE = "pmos_w2_l05_nf8_gate_above"
 MIRROR = "pmos_w2_l15"
-REF_DIODE = "pmos_w2_l06_nf3"
+UPPER = "pmos_w2_l2"
+LOWER = "pmos_w2_l2_nf2"
 THREE_FINGERS = "nmos_w4_l4_nf3"
 FOUR_FINGERS = "nmos_w4_l4_nf4"
-FINGERS = {HALF: 8, CASCODE: 8, REF_DIODE: 3, THREE_FINGERS: 3, FOUR_FINGERS: 4}
+FINGERS = {HALF: 12, CASCODE: 8, LOWER: 2, THREE_FINGERS: 3, FOUR_FINGERS: 4}
 
 # horizontal Metal2 over the PMOS strips
 OUTPUT_Y = 7.25
@@ -64,10 +65,10 @@ def gate_bar(devices, cover=()):
     return bottom, top
 
 
-# PMOS row: the REF diode, the REF copy and the mirror diode, then one cascode and two mirror halves
-# for IN and for each output
+# PMOS row: the two REF diodes and the mirror diode, then one cascode and two mirror halves for IN
+# and for each output
 NETS = ("IN", "T1", "T2", "T3")
-row = [("REF", REF_DIODE), ("REF", MIRROR), ("mirror", MIRROR)]
+row = [("REF", LOWER), ("REF", UPPER), ("mirror", MIRROR)]
 for net in NETS:
     row += [(net, CASCODE), (net, HALF), (net, HALF)]
 
@@ -120,8 +121,8 @@ in_bottom, in_top = gate_bar([half for net in NETS for half in halves[net]], in_
 for x in in_strips:
     cell.down(cascodes["IN"], x, in_top - OVERLAP)
 
-# mirror: XM14 as a diode, the gate of XM15, the drain of XM13 and the cascode gates
-_, mirror_top = gate_bar([xm15, xm14], [mirror_x])
+# mirror: XM14 as a diode, the drain of XM13 and the cascode gates
+_, mirror_top = gate_bar([xm14], [mirror_x])
 cell.down(xm14, mirror_x, mirror_top - OVERLAP)
 for device in cascodes.values():
     gate_bar([device])
@@ -151,9 +152,11 @@ for net in NETS:
     else:
         cell.signal_pin(net, pin, PIN_BOTTOM, OUTPUT_Y + PAD)
 
-# REF: the sources of XM16 and the drain of XM15, with the pin over XM16
-ref_places = [*strips(xm16)[1::2], xm15.centre("D")[0]]
-lane(ref_places, OUTPUT_Y)
+# REF: the sources of XM16 and XM15 as a diode, with the pin over XM16
+ref_x = xm15.centre("D")[0]
+_, ref_top = gate_bar([xm15], [ref_x])
+cell.down(xm15, ref_x, ref_top - OVERLAP)
+lane([*strips(xm16)[1::2], ref_x], OUTPUT_Y)
 cell.signal_pin("REF", column(strips(xm16)[2]), PIN_BOTTOM, OUTPUT_Y + PAD)
 
 # XM16: gate and drains onto VSS, down past the end of the NMOS row

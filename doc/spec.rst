@@ -1041,21 +1041,21 @@ level plus 300 mV) and ``window_high_mv`` (the lowest high level less 300 mV).
      - row
    * - ``typ_1p20V_25C``
      - 1.20
-     - 607
-     - 608
-     - 482 to 729
+     - 610
+     - 604
+     - 483 to 740
      - ``i2v_ref_typ``, 517 to 663
    * - ``slow_1p08V_125C``
      - 1.08
-     - 546
-     - 546
-     - 519 to 599
+     - 551
+     - 551
+     - 519 to 608
      - ``i2v_ref_slow``, 541 to 603
    * - ``fast_1p32V_m40C``
      - 1.32
-     - 668
-     - 671
-     - 472 to 850
+     - 664
+     - 655
+     - 470 to 861
      - ``i2v_ref_fast``, 460 to 830
 
 These are the values of REF in the library, stated here once. The typical and slow ones come from
@@ -2458,19 +2458,19 @@ stand, and runs a case whose schematic has one device more.
      - capacitor
      - total
    * - skv_mod4
-     - 34
-     - 52
+     - 35
+     - 53
      - 0
      - 0
      - 0
-     - 86
+     - 88
    * - skv_mod4 and one skv_bias
-     - 38
-     - 57
+     - 39
+     - 58
      - 0
      - 5
      - 0
-     - 100
+     - 102
    * - the 1986 paper, Wilson source included
      - 12
      - 15

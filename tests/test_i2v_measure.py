@@ -217,9 +217,9 @@ def test_off_share_counts_by_size():
 
 
 def test_trip3_read_by_hand():
-    below = 5.8153166555e-01 - 5.9658926985e-01
-    above = 6.0644820164e-01 - 5.9658926883e-01
-    crossing = 2.48 + 0.01 * below / (below - above)
+    below = 6.0540145181e-01 - 6.1035021114e-01
+    above = 6.3102510078e-01 - 6.1035021489e-01
+    crossing = 2.49 + 0.01 * below / (below - above)
 
     curve = read_curve(case("dc_typ_trip3"))
     assert trip(curve["units"], curve["v(t3)"], curve["v(ref)"]) == pytest.approx(crossing, abs=1e-4)

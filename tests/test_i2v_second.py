@@ -64,9 +64,10 @@ def circuit(path):
 
 @pytest.fixture(scope="module")
 def low_side(tmp_path_factory):
-    """REF less T3 at trip3 - 0.3 unit, where the least distance lies at the typical corner."""
-    units = fixed()["trip3_pct"] / 100 - AWAY
-    return -run(POINT, TYPICAL, tmp_path_factory.mktemp("gap"), {"units": units}, ["t3_mv"])["t3_mv"]
+    """REF less T3 at trip3 - 0.3 unit at the slow corner, where the least distance lies and the two sides of
+    trip3 differ most."""
+    units = fixed(SLOW)["trip3_pct"] / 100 - AWAY
+    return -run(POINT, SLOW, tmp_path_factory.mktemp("gap"), {"units": units}, ["t3_mv"])["t3_mv"]
 
 
 def chain(folder, corner, side):
@@ -121,14 +122,14 @@ def around(distances, number, output):
 # gap
 
 def test_gap_against_second_run(low_side):
-    gap = fixed()["gap_mv"]
+    gap = fixed(SLOW)["gap_mv"]
     assert benchtest.agrees(gap, low_side, CLOSE), f"gap_mv {gap:g} against {low_side:g}"
 
 
 def test_swapped_edge_is_caught(low_side):
     # a gap read on T3's high side instead: T3 less REF at trip3 + 0.3 unit
-    swapped = fixed()["high3_mv"] - fixed()["ref_mv"]
-    assert swapped == pytest.approx(431.3, abs=0.1)
+    swapped = fixed(SLOW)["high3_mv"] - fixed(SLOW)["ref_mv"]
+    assert swapped == pytest.approx(356.1, abs=0.1)
     assert not benchtest.agrees(swapped, low_side, CLOSE)
 
 
@@ -213,8 +214,8 @@ def test_input_against_diode_alone(diode_mv):
 
 
 def test_input_at_three_units_is_caught(diode_mv):
-    # a bench that read input_mv at 3 units printed 452.46 mV
-    assert diode_mv[3] == pytest.approx(452.46, abs=0.5)
+    # a bench that read input_mv at 3 units printed 442.38 mV
+    assert diode_mv[3] == pytest.approx(442.38, abs=0.5)
     assert not benchtest.agrees(diode_mv[3], diode_mv[7], CLOSE)
 
 

@@ -6,7 +6,7 @@ Vsupply supply 0 {vdd}
 Iin in 0 {input_ua * 1e-6}
 Imirror mirror 0 {mirror_ua * 1e-6}
 Xmirror mirror mirror supply supply sg13_lv_pmos w=2u l=1.5u ng=1
-Xdiode drain in supply supply sg13_lv_pmos w=32u l=0.5u ng=16
+Xdiode drain in supply supply sg13_lv_pmos w=48u l=0.75u ng=24
 Xcascode in mirror drain supply sg13_lv_pmos w=16u l=0.5u ng=8
 
 .control

@@ -2,13 +2,14 @@
 *.PININFO IN:I OUT:O VDD:B VSS:B VBN:I
 .subckt skv_mod4 IN OUT VDD VSS VBN
 
+XM46 half VBN VSS VSS sg13_lv_nmos w=4u l=4u ng=1
 * input diode and two replicas, each under a cascode on the front's own bias
-XM1 drain1 IN VDD VDD sg13_lv_pmos w=32u l=0.5u ng=16
-XM11 IN bias drain1 VDD sg13_lv_pmos w=16u l=0.5u ng=8
-XM2 drain2 IN VDD VDD sg13_lv_pmos w=32u l=0.5u ng=16
-XM12 detect bias drain2 VDD sg13_lv_pmos w=16u l=0.5u ng=8
-XM3 drain3 IN VDD VDD sg13_lv_pmos w=32u l=0.5u ng=16
-XM13 subtract bias drain3 VDD sg13_lv_pmos w=16u l=0.5u ng=8
+XM1 drain1 IN VDD VDD sg13_lv_pmos w=64u l=1u ng=32
+XM11 IN bias drain1 VDD sg13_lv_pmos w=32u l=1u ng=16
+XM2 drain2 IN VDD VDD sg13_lv_pmos w=64u l=1u ng=32
+XM12 detect bias drain2 VDD sg13_lv_pmos w=32u l=1u ng=16
+XM3 drain3 IN VDD VDD sg13_lv_pmos w=64u l=1u ng=32
+XM13 subtract bias drain3 VDD sg13_lv_pmos w=32u l=1u ng=16
 XM14 bias VBN VSS VSS sg13_lv_nmos w=4u l=4u ng=1
 XM15 bias bias VDD VDD sg13_lv_pmos w=2u l=1.5u ng=1
 
@@ -41,21 +42,24 @@ XM30 VDD gate VDD VDD sg13_lv_pmos w=16u l=4u ng=8
 XM37 VSS VSS gate VDD sg13_lv_pmos w=2u l=1u ng=1
 
 * half a unit stands in the common gate, in at subtract and out again at remainder, so that its
-* loop stays closed while no remainder flows
-XM38 stand bias VDD VDD sg13_lv_pmos w=2u l=1.5u ng=1
-XM39 subtract bias stand VDD sg13_lv_pmos w=2u l=1.5u ng=1
-XM40 remainder VBN back VSS sg13_lv_nmos w=4u l=4u ng=1
-XM41 back VBN VSS VSS sg13_lv_nmos w=4u l=4u ng=1
+* loop stays closed while no remainder flows; two matched half units under cascodes on one gate,
+* one mirrored into subtract and one taken from remainder
+XM38 stand stand VDD VDD sg13_lv_pmos w=2u l=1.5u ng=1
+XM39 subtract stand VDD VDD sg13_lv_pmos w=2u l=1.5u ng=1
+XM42 stand cascode feed VSS sg13_lv_nmos w=4u l=1u ng=1
+XM43 feed VBN feed_half VSS sg13_lv_nmos w=4u l=4u ng=1
+XM44 feed_half VBN VSS VSS sg13_lv_nmos w=4u l=4u ng=1
+XM40 into stand VDD VDD sg13_lv_pmos w=2u l=1.5u ng=1
 
 * M5, a cascoded diode, and its cascoded copy into the converter
-XM5 foot remainder VSS VSS sg13_lv_nmos w=8u l=2u ng=2
-XM31 remainder cascode foot VSS sg13_lv_nmos w=32u l=1u ng=8
-XM6 copy remainder VSS VSS sg13_lv_nmos w=8u l=2u ng=2
-XM32 into cascode copy VSS sg13_lv_nmos w=32u l=1u ng=8
+XM5 foot remainder VSS VSS sg13_lv_nmos w=16u l=4u ng=4
+XM31 remainder cascode foot VSS sg13_lv_nmos w=32u l=2u ng=8
+XM6 copy remainder VSS VSS sg13_lv_nmos w=16u l=4u ng=4
+XM32 into cascode copy VSS sg13_lv_nmos w=32u l=2u ng=8
 
-* cascode gate: one unit into a unit diode
+* cascode gate: one unit into a diode of half the unit's width, so that M5's drain sits 0.2 to 0.3 V up
 XM33 cascode bias VDD VDD sg13_lv_pmos w=2u l=1.5u ng=1
-XM34 cascode cascode VSS VSS sg13_lv_nmos w=4u l=4u ng=1
+XM34 cascode cascode VSS VSS sg13_lv_nmos w=2u l=4u ng=1
 
 * converter and the three pairs, all on the converter's REF
 Xconverter into t1 t2 t3 REF VDD VSS VBN skv_i2v
@@ -63,5 +67,4 @@ Xpair1 t1 REF OUT VDD VDD VSS VBN skv_thr
 Xpair2 t2 REF OUT VDD VDD VSS VBN skv_thr
 Xpair3 t3 REF OUT VDD VDD VSS VBN skv_thr
 
-XM42 half VBN VSS VSS sg13_lv_nmos w=4u l=4u ng=1
 .ends skv_mod4

@@ -647,7 +647,12 @@ Every quaternary input of the library is a diode-connected PMOS from VDD. The be
 output with the library's input diode, ``sg13_lv_pmos w=32u l=0.5u ng=16`` (sixteen 2 um fingers,
 which fit the NWell band). At the slow corner its source-gate voltage is 359 mV at one unit,
 434 mV at three units and 511 mV at seven, within the 550 mV that the plan allows at seven. It
-is the input diode from which the budgets of ``skv_i2v`` and ``skv_mod4`` start.
+is the input diode from which the budgets of ``skv_i2v`` and ``skv_mod4`` start. Their own input
+diodes have since grown for their mismatch, at the same width over length: 48 um by 0.75 um in
+``skv_i2v`` and 64 um by 1 um in ``skv_mod4``. They need less voltage than the receiver of the
+benches (``input7_mv`` of ``i2v_dc`` 514 mV against 525 mV at the slow corner), so the DC benches
+keep it, and ``mod4_levels`` and ``mod4_start`` load OUT with the input stage of ``skv_mod4`` as
+drawn.
 
 Budget of the tail
 ~~~~~~~~~~~~~~~~~~
@@ -932,7 +937,7 @@ other. The trip points and the gap are measured from the cell's own REF, so REF 
      - function
    * - XM1
      - sg13_lv_pmos
-     - w=32u l=0.5u ng=16
+     - w=48u l=0.75u ng=24
      - ``drain0`` IN VDD VDD
      - input diode, closed through XM17
    * - XM17
@@ -942,7 +947,7 @@ other. The trip points and the gap are measured from the cell's own REF, so REF 
      - cascode of the input diode
    * - XM2, XM3, XM4
      - sg13_lv_pmos
-     - w=32u l=0.5u ng=16
+     - w=48u l=0.75u ng=24
      - ``drain1`` to ``drain3``, IN, VDD, VDD
      - replicas of the input
    * - XM18, XM19, XM20
@@ -969,17 +974,22 @@ other. The trip points and the gap are measured from the cell's own REF, so REF 
      - sg13_lv_nmos
      - w=4u l=4u
      - ``mirror`` VBN VSS VSS
-     - one unit for the REF generator
-   * - XM14, XM15
+     - one unit into the cascode gate
+   * - XM14
      - sg13_lv_pmos
      - w=2u l=1.5u
-     - ``mirror`` and REF from VDD
-     - mirror that copies the unit into REF, and the cascode gate
+     - ``mirror`` ``mirror`` VDD VDD
+     - diode that sets ``mirror``, the cascode gate
+   * - XM15
+     - sg13_lv_pmos
+     - w=2u l=2u
+     - REF REF VDD VDD
+     - upper diode of REF
    * - XM16
      - sg13_lv_pmos
-     - w=6u l=0.6u ng=3
+     - w=4u l=2u ng=2
      - VSS VSS REF VDD
-     - diode from REF to ground, which sets REF
+     - lower diode of REF, twice as wide against its body effect
 
 Half a unit is two unit devices in series, which keeps the unit's finger and length, so the rule
 of the unit holds. The input diode is the library's receiver, and the replicas copy it at the
@@ -1003,27 +1013,28 @@ and prints the drain current of XM4 over that of XM1, with ``signoff sim signoff
 units=0.5,2.5`` at commit 6156c7e. No row holds it. At tt, 25 C and 2.5 units it is 0.06, 0.12 and
 0.17% at 1.08, 1.2 and 1.32 V, which is 0.05% of the current per 100 mV of supply. At the slow
 corner it is 0.12% at 2.5 units and 0.85% at half a unit, where the input cascode XM17 has the
-least room. The trips still fall as VDD rises (trip3 250.6, 248.6 and 246.7% at 1.08, 1.2 and
-1.32 V, tt and 25 C), because the unit is defined with its drain at VDD/2 while the sinks' drains
-sit at REF: 2.5 units of sink read 0.30% over, 0.44% under and 1.15% under the unit at those
-supplies.
+least room. With REF near 580 to 600 mV at every supply the trips fell as VDD rose (trip3 250.6,
+248.6 and 246.7% at 1.08, 1.2 and 1.32 V, tt and 25 C), because the unit is defined with its drain
+at VDD/2 while the sinks' drains sat at REF: 2.5 units of sink read 0.30% over, 0.44% under and
+1.15% under the unit at those supplies. REF now follows half VDD (section REF), and the replicas
+are 48 um by 0.75 um, with twice the gate area of those measured here. With both, trip3 reads
+249.2% (typ), 249.6% (slow) and 248.3% (fast) in ``i2v_dc`` on the schematic at commit 1a9cde0.
 
 REF
 ~~~
 
-XM13 sinks one unit from the PMOS diode XM14, and XM15 copies it into XM16, a PMOS diode from
-REF to ground, so REF is its source-gate voltage at one unit. REF is referred to ground, as the
-NMOS levels of the converter are, but it follows the PMOS corner: at 1.2 V and 25 C it read 579 mV
-at sf and 613 mV at fs, and at ff, 1.08 V and 125 C it fell below the low edge of the window
-(finding F4 of the review of this design). There REF read 499.9 mV against the window's low edge
-of 513.3 mV, the gap was 286.6 mV (283 to 289 mV over 30 samples), and the chain held within
-0.16% (decks of that review on the schematics at commit 53b573c). Its bulk is the NWell at VDD, so REF rises with the supply by
-about 14% of it, which lifts the sinks as the unit's own definition does. REF does not depend on
-IN. Two NMOS diodes in series, the earlier generator, fell 1.1 mV/K. The PMOS diode falls about
-0.3 mV/K, which holds the trips over temperature better than a steeper fall would (the sinks'
-drains sit at REF). The plan asked for about 0.5 mV/K. At -40 C the pairs then keep their tails
-at REF less one gate-source voltage and steer on less than the 300 mV of the gap, which is held at
-the locked corners only.
+REF is half of VDD. Two PMOS diodes carry the same current from VDD to ground: XM15 from VDD to
+REF and XM16 from REF to ground, both in the NWell at VDD. XM16 sees a body bias of VDD less REF,
+so it is twice as wide as XM15, which puts REF 4 to 11 mV above half VDD at the three corners. A
+trip is where a replica meets a sink of k + 0.5 units, and at the trip the sink's drain sits at
+REF. The unit is defined with its drain at VDD/2, where a unit device passes 20% more per volt of
+drain (``sg13_lv_nmos`` w=4u l=4u, 0.4 to 0.6 V), so REF at half VDD makes each trip a ratio of
+currents at every supply and process. The subtraction node of ``skv_mod4`` is held at REF, so the
+4-unit tail there sits at VDD/2 too. The earlier generator, one unit copied into a PMOS diode to
+ground, held REF near 580 to 600 mV at every supply. At the fast corner it left the sinks 80 mV
+under VDD/2, and trip3 read 244.6%. The stack draws 2.9 uA at the typical corner, 1.6 uA at the
+slow and 6.3 uA at the fast one, in place of the unit of the earlier generator. Its output
+resistance is about 6 kOhm at the typical corner, near the 5 kOhm of a diode at one unit.
 
 The window for REF is where it keeps ``i2v_gap`` (300 mV) from every T level at 0.3 unit or
 more from that output's trip. ``i2v_dc`` prints its edges as ``window_low_mv`` (the highest low
@@ -1070,7 +1081,7 @@ at each edge. The window is narrowest at the slow corner, where it is set by T3 
 REF sits 57 mV from its low edge and 23 mV from its high edge.
 
 REF over temperature, from ``signoff sim signoff/skv.toml i2v_dc --schematic --samples 0`` with the
-rows at -40 and 125 C at commit 6156c7e, in mV:
+rows at -40 and 125 C at commit 1a9cde0, in mV:
 
 .. list-table::
    :header-rows: 1
@@ -1081,19 +1092,24 @@ rows at -40 and 125 C at commit 6156c7e, in mV:
      - 25 C
      - 125 C
    * - tt, 1.2 V
-     - 609.5
-     - 596.6
-     - 559.9
+     - 613.6
+     - 610.4
+     - 603.6
    * - ss, 1.08 V
-     - 628.0
+     - 561.9
      -
-     - 579.4
+     - 551.4
+   * - ff, 1.32 V
+     - 664.3
+     -
+     - 654.7
 
 Budget at the slow corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At 7 units the input diode XM1 needs 525 mV of source-gate voltage at the slow corner
-(``i2v_input``, at most 550 mV). A converter node sits between a replica stack and its sink, and
+At 7 units the input diode XM1 needs 514 mV of source-gate voltage at the slow corner
+(``i2v_input``, at most 550 mV, ``signoff sim signoff/skv.toml i2v_dc --schematic --samples 0`` at
+commit 1a9cde0). A converter node sits between a replica stack and its sink, and
 only one of them is saturated at a time away from the trip. Below the trip the sink is forced
 into its linear region, so the low level is the drain voltage at which the sink passes the
 replica's current. Above the trip the replica and its cascode are forced into their linear
@@ -1782,7 +1798,7 @@ stays closed while no remainder flows.
      - function
    * - XM1, XM11
      - sg13_lv_pmos
-     - w=32u l=0.5u ng=16, cascode w=16u ng=8
+     - w=64u l=1u ng=32, cascode w=32u l=1u ng=16
      - input diode M1 under its cascode
    * - XM2, XM12
      - sg13_lv_pmos
@@ -1825,17 +1841,18 @@ stays closed while no remainder flows.
      - sg13_lv_pmos
      - w=2u l=1u
      - clamp, a PMOS diode from ``gate`` to ground
-   * - XM38, XM39
-     - sg13_lv_pmos
-     - w=2u l=1.5u, in series
-     - half a unit from ``bias`` into ``subtract``, standing in XM20
-   * - XM40, XM41
+   * - XM42, XM43, XM44
      - sg13_lv_nmos
-     - w=4u l=4u, in series
-     - half a unit out of ``remainder``, so that M5 carries the remainder alone
+     - cascode w=4u l=1u, w=4u l=4u in series
+     - half a unit under a cascode on ``cascode``, into the PMOS diode XM38
+   * - XM38, XM39, XM40
+     - sg13_lv_pmos
+     - w=2u l=1.5u
+     - diode on ``stand`` and its two copies, half a unit into ``subtract`` (XM39), standing in
+       XM20, and half a unit into ``into`` (XM40)
    * - XM5, XM31
      - sg13_lv_nmos
-     - w=8u l=2u ng=2, cascode w=32u l=1u ng=8
+     - w=16u l=4u ng=4, cascode w=32u l=2u ng=8
      - M5, a cascoded diode on ``remainder``
    * - XM6, XM32
      - sg13_lv_nmos
@@ -1843,8 +1860,8 @@ stays closed while no remainder flows.
      - copy of M5 into ``into``, the converter's input
    * - XM33, XM34
      - sg13_lv_pmos, sg13_lv_nmos
-     - w=2u l=1.5u, w=4u l=4u
-     - one unit into a unit diode, the gate ``cascode`` of XM31 and XM32
+     - w=2u l=1.5u, w=2u l=4u
+     - one unit into a diode of half the unit's width, the gate ``cascode`` of XM31, XM32 and XM42
    * - Xconverter
      - ``skv_i2v``
      -
@@ -1891,11 +1908,18 @@ device of the turn-round leaves saturation. The node then rises as a plain commo
 
 With no remainder (IN below 0.5 unit, or 3.5 to 4 units, where the tail takes more than M3 gives) a
 plain common gate would carry nothing, its loop would open and the amplifier would drive ``gate``
-up. XM38 and XM39 therefore source half a unit into ``subtract`` and XM40 and XM41 take it out
-again at ``remainder``, so XM20 carries the remainder and half a unit. Its loop then stays closed
-from 0 to 7.3 units, also where the tail takes up to half a unit more than M3 gives, and ``gate``
-stays between 59 and 204 mV over the sweep at both corners. Without them, at commit 450721c,
-``subtract`` fell to 574 mV and ``gate`` rose to 430 to 750 mV with no remainder. XM37, a PMOS
+up. XM39 therefore sources half a unit into ``subtract``, so XM20, M5 and its copy carry the
+remainder and half a unit. XM40, a copy of the same PMOS diode, sources half a unit into the
+converter's input, so the converter receives the copy less half a unit, which is the remainder. The
+two halves are one matched pair of copies, so their systematic difference is that of their drain
+voltages alone (REF against the converter's input, 0.003 to 0.007 unit at the three corners), and
+their diode XM38 is fed by a cascoded half unit. Before the redesign XM38 and XM39 sourced the
+half unit from ``bias`` and a separate NMOS half unit took it out again at ``remainder``. That sink
+had its drain on ``remainder``, 0.1 to 0.3 V at small remainders, so it took less than it was given:
+the standing half unit added 0.028 unit at the fast corner, and at the fast process, 1.32 V and
+125 C an input of 4.3 units read one unit. M5 now never runs dry, so ``remainder`` stays above the
+cascode's knee. Without the standing half unit, at commit 450721c, ``subtract`` fell to 574 mV and
+``gate`` rose to 430 to 750 mV with no remainder. XM37, a PMOS
 diode from ``gate`` to ground, no longer conducts in DC. It is there to bound ``gate`` in a step
 that starves the common gate for longer than the standing half unit covers, which no transient
 bench has run yet (``mod4_tr`` comes with the next step). The amplifier is bounded by the
@@ -1913,15 +1937,16 @@ window of 575 to 680 mV at the slow corner and 575 to 695 mV at the typical corn
 M5 and the copy
 ~~~~~~~~~~~~~~~
 
-M5 is a diode under a cascode whose gate ``cascode`` is one unit in a unit diode, and XM6 copies
-it through an equal cascode into the converter's input, which sits about 300 mV higher. The
-cascodes are wide and 1 um long and M5 is 2 um long, so that both halves keep the same drain
-voltage from 0.3 to 3.3 units. With M5 at 1 um and cascodes at 0.5 um, the diode side's cascode
-left saturation at small currents and the copy read 3 to 10% high. From 1 to 3.3 units the
-converter now receives 1.8 to 2.8% more than the remainder at the typical corner and -0.4 to
-+0.6% at the slow corner. At 0.3 unit it receives 0.321 (typ) and 0.334 unit (slow), where the
-converter is far from any trip, because XM40 then takes the standing half unit with its drain at
-only 236 to 265 mV and passes less than XM39 gives.
+M5 is a diode under a cascode whose gate ``cascode`` is one unit in a diode of half the unit's
+width, and XM6 copies it through an equal cascode into the converter's input, which sits about
+300 mV higher. A unit device passes about 45% more per volt of drain near 0.2 V and 20% near
+0.5 V, so the copy is exact only where M5's drain (``foot``) and XM6's (``copy``) are equal and
+both devices are well above their knee. With the cascode gate at VBN, as before, ``foot`` sat at
+0.12 to 0.19 V and ``copy`` 10 mV higher, and the copy read 2.4% high at the typical corner and
+3.2% at the fast one (0.052 and 0.076 unit at 2.3 units). The narrower diode raises the cascode
+gate by about 110 mV, so ``foot`` sits at 0.17 to 0.28 V, and cascodes of 2 um hold the two drains
+within 10 mV. The copy then reads 0.4 to 0.7% high at the three corners (section Mismatch budget).
+M5 and XM6 are 16 um by 4 um, four times the gate area of 8 um by 2 um, for their mismatch.
 
 Mismatch budget
 ~~~~~~~~~~~~~~~
@@ -2260,13 +2285,132 @@ samples lie past trip3 there and two put OUT more than 15% of a unit off its lev
 three of seeds 31 to 60 and 4 of 30 in finding R33. A seed's numbers fall on other devices in another bench, so the counts
 agree only as samples of the same spread.
 
-The redesign must first remove the systematic error of M5's copy (0.052 unit at the typical corner
-and 0.076 unit at the fast one) and, at the fast corner, that of the tail and the standing half
-unit, because without mismatch they leave 0.131 of the 0.2 unit at 6.3 units (typ) and put the fast
-corner past trip3. With the distance at 0.2 unit, the present sigma of 0.072 unit would leave 2.8
-sigma to trip3. The mismatch of the input mirror, M3 against M1 at 6.3 units, must then come down,
-since it gives 51 to 68% of the variance there, and the converter's trip3 and M5's copy (0.028 to
-0.032 unit each at the typical corner) come next.
+Redesign
+~~~~~~~~
+
+The front was redesigned on this budget, systematic errors first. Each step below was run on the
+schematic with the budget deck and no mismatch (``skarv.budget`` nominal runs, on edited copies of
+the schematics of commit ac22899, in this order), and a step was kept only where it moved the
+distance to trip3 towards 0.2 unit at every corner. The columns give that distance at 2.3 and
+6.3 units in units.
+
+.. list-table:: Distance to trip3 without mismatch, step by step (unit)
+   :header-rows: 1
+   :widths: 46 9 9 9 9 9 9
+
+   * - step
+     - typ 2.3
+     - typ 6.3
+     - slow 2.3
+     - slow 6.3
+     - fast 2.3
+     - fast 6.3
+   * - cell at commit ac22899
+     - 0.136
+     - 0.131
+     - 0.197
+     - 0.222
+     - 0.050
+     - -0.030
+   * - cascode gate from a diode of half the unit's width (XM34), kept; M5's copy +0.013, +0.011
+       and +0.017 unit at 2.3 units from +0.052, +0.037 and +0.070. A quarter width gave +0.096
+       at typ, and M5 at 16 um by 2 um alone +0.035
+     - 0.175
+     - 0.170
+     - 0.222
+     - 0.246
+     - 0.103
+     - 0.027
+   * - cascodes XM31 and XM32 at 2 um, kept
+     - 0.176
+     - 0.172
+     - 0.223
+     - 0.247
+     - 0.105
+     - 0.029
+   * - standing half unit as two matched NMOS half units under cascodes, one into a PMOS diode
+       whose copy feeds ``subtract``, one at ``remainder``; +0.001, -0.004 and +0.006 unit. Not
+       kept: at the fast process, 1.32 V and 125 C ``mod4_levels`` read 4.3 units as one unit,
+       because the sink at ``remainder`` starves at small remainders
+     - 0.179
+     - 0.174
+     - 0.205
+     - 0.229
+     - 0.127
+     - 0.052
+   * - 4-unit tail under a cascode, not kept: with its gate on ``cascode`` trip3 was never
+       reached at the fast corner, and with an ideal gate at 0.7, 0.8 and 0.9 V the tail passed
+       0.190, 0.119 and 0.057 unit too little at typ 6.3. A pair twice as wide left the fast
+       corner's tail at +0.047
+     -
+     -
+     -
+     -
+     -
+     -
+   * - input diode and replicas 64 um by 1 um, cascodes 32 um by 1 um, kept; M3's copy at
+       fast 6.3 +0.013 from +0.032 (+0.029 with the cascodes at 0.5 um)
+     - 0.180
+     - 0.178
+     - 0.205
+     - 0.223
+     - 0.130
+     - 0.071
+   * - converter replicas 64 um by 1 um: trip3 of the converter at fast -0.051 from -0.054, so
+       the replicas do not set it
+     - 0.181
+     - 0.179
+     - 0.205
+     - 0.223
+     - 0.133
+     - 0.074
+   * - REF from an ideal source at VDD/2 (a probe): trip3 of the converter -0.013, -0.008 and
+       -0.020, and the fast corner's tail exact, since ``subtract`` is held at REF
+     - 0.181
+     - 0.181
+     - 0.190
+     - 0.198
+     - 0.166
+     - 0.157
+   * - REF from two PMOS diodes in series (XM15 and XM16), kept
+     - 0.184
+     - 0.187
+     - 0.192
+     - 0.201
+     - 0.169
+     - 0.167
+   * - standing half unit as two copies of one PMOS diode, into ``subtract`` and into the
+       converter's input, kept; +0.004, +0.003 and +0.007 unit, and at 125 C and the fast
+       process 4.3 units read level 0
+     - 0.177
+     - 0.180
+     - 0.184
+     - 0.194
+     - 0.163
+     - 0.160
+   * - M5 and its copy 16 um by 4 um, kept; sigma of the group 0.018 from 0.035 unit at typ 6.3
+     - 0.178
+     - 0.181
+     - 0.183
+     - 0.192
+     - 0.165
+     - 0.162
+   * - converter replicas 48 um by 0.75 um and the lower REF diode in the NWell at VDD, kept;
+       sigma of the converter 0.023 from 0.032 unit at typ 6.3
+     - 0.179
+     - 0.184
+     - 0.184
+     - 0.195
+     - 0.163
+     - 0.158
+
+The tail stays a plain 4-unit device. Its drain sits at ``subtract`` less a little, because the
+steering device runs near its linear region, and ``subtract`` is held at REF, which is now half
+VDD, where the unit is defined. A cascode would need its foot at VDD/2 and its drain above it,
+which ``subtract`` leaves no room for. The input mirror and the converter's replicas stop at four
+and three times their old gate area. The input node's capacitance grows with them (section Nodes),
+and 128 um by 2 um replicas, which a probe found to give 0.021 unit at 6.3 units, would have made
+IN about 4 pF.
 
 Budget at the slow corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2309,79 +2453,88 @@ Nodes
 
 ``mod4_nodes`` reads each inner node with a 1 A probe, its capacitance at 1 GHz, where the
 capacitance dominates the admittance, and its conductance at 1 kHz, with every loop of the cell
-closed. The time to move a node by 300 mV on one unit is C times 300 mV over the unit. Figures of
-``signoff sim signoff/skv.toml mod4_nodes --schematic`` at commit b801169:
+closed. OUT is loaded by a second ``skv_mod4``. The time to move a node by 300 mV on one unit is C
+times 300 mV over the unit. The table gives the cell before the redesign of the front (``signoff
+sim signoff/skv.toml mod4_nodes --schematic`` at commit b801169) and after it (the same command at
+commit 6687df4, whose schematics are those of 62a24fe), on the schematic.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 14 12 16 30
+   :widths: 14 10 20 16 16 24
 
    * - node
      - input (units)
-     - C (fF), typ / slow
-     - g (uS), slow
-     - C/g (ns), slow
-     - 300 mV on one unit (ns), slow
+     - C (fF), typ / slow, old and new
+     - g (uS), slow, old and new
+     - C/g (ns), slow, old and new
+     - 300 mV on one unit (ns), slow, old and new
    * - IN
      - 1
-     - 287 / 271
-     - 157.4
-     - 1.7
-     - 8.7
+     - 287 / 271, 1059 / 981
+     - 157.4, 159.8
+     - 1.7, 6.1
+     - 8.7, 31.3
    * - ``detect``
      - 3.5
-     - 74 / 74
-     - 5.0
-     - 14.8
-     - 2.3
+     - 74 / 74, 83 / 84
+     - 5.0, 4.8
+     - 14.8, 17.6
+     - 2.3, 2.7
    * - ``sink``
      - 4
-     - 155 / 98
-     - 687.0
-     - 0.14
-     - 3.1
+     - 155 / 98, 181 / 125
+     - 687.0, 593.3
+     - 0.14, 0.21
+     - 3.1, 4.0
    * - ``subtract``
      - 1
-     - 117 / 116
-     - 1043
-     - 0.11
-     - 3.7
+     - 117 / 116, 125 / 126
+     - 1043, 732
+     - 0.11, 0.17
+     - 3.7, 4.0
    * - ``gate``
      - 1
-     - 853 / 815
-     - 57.6
-     - 14.2
-     - 26.0
+     - 853 / 815, 856 / 820
+     - 57.6, 61.3
+     - 14.2, 13.4
+     - 26.0, 26.2
    * - ``remainder``
      - 1
-     - 245 / 246
-     - 94.3
-     - 2.6
-     - 7.9
+     - 245 / 246, 924 / 875
+     - 94.3, 123.0
+     - 2.6, 7.1
+     - 7.9, 28.0
    * - ``into``
      - 1
-     - 416 / 388
-     - 157.7
-     - 2.5
-     - 12.4
+     - 416 / 388, 818 / 759
+     - 157.7, 163.5
+     - 2.5, 4.6
+     - 12.4, 24.2
    * - OUT
      - 1
-     - 378 / 355
-     - 159.5
-     - 2.2
-     - 11.3
+     - 378 / 355, 1142 / 1063
+     - 159.5, 161.9
+     - 2.2, 6.6
+     - 11.3, 33.9
+
+The mirrors grew where the mismatch budget put their variance. IN carries the input diode and two
+replicas of 64 um by 1 um in place of 32 um by 0.5 um, four times the gate area, so its capacitance
+rose 3.6 times, and so did OUT's, which is the next adder's IN. ``remainder`` carries M5 and its
+copy at 16 um by 4 um (four times the area of 8 um by 2 um) and ``into`` the converter's input diode
+and replicas of 48 um by 0.75 um. The conductances stay, because each diode carries the same
+current at about the same width over length.
 
 ``detect`` is the high-impedance node of the detector. It slews on the difference between the
 replica and the sink, 0.2 unit at 3.3 or 3.7 units, and must cross about 500 mV, which takes about
-20 ns at the slow corner. ``gate`` slews on the amplifier's output current, at most one unit. It
-moves at most 135 mV over the sweep, 12 ns. The T nodes of the converter add 3.6 ns
-each on one unit and up to 12 ns on 0.3 unit (section skv_i2v, Nodes). The worst step crosses the
-detector's threshold and ends 0.3 unit from a trip, as 3 to 4.3 units does. Its delay adds up to
-about 20 (``detect``) + 12 (``gate``) + 2.6 (``remainder``) + 2.5 (``into``) + 12 (a T node on
-0.3 unit) + 2.2 (OUT), about 51 ns at the slow corner. That sum is an upper estimate,
-because the nodes move partly at once. It stands against the 5 ns of ``mod4_delay`` and the
-paper's 290 ns. Finding R23 expects the 5 ns to be out of reach
-at a 10 uA unit, and ``mod4_tr`` is the step that measures it.
+22 ns at the slow corner. ``gate`` slews on the amplifier's output current, at most one unit. It
+moves at most 135 mV over the sweep, 12 ns. The T nodes of the converter add 3.6 ns each on one
+unit and up to 12 ns on 0.3 unit (section skv_i2v, Nodes). The worst step crosses the detector's
+threshold and ends 0.3 unit from a trip, as 3 to 4.3 units does. Its delay adds up to about 22
+(``detect``) + 12 (``gate``) + 7.1 (``remainder``) + 4.6 (``into``) + 12 (a T node on 0.3 unit) +
+6.6 (OUT), about 64 ns at the slow corner, against about 51 ns before. That sum is an upper
+estimate, because the nodes move partly at once. It stands against the 5 ns of ``mod4_delay`` and
+the paper's 290 ns. Finding R23 expects the 5 ns to be out of reach at a 10 uA unit, and
+``mod4_tr`` is the step that measures it.
 
 Start-up
 ~~~~~~~~

@@ -20,7 +20,7 @@ SCHEMATICS = {name: Path(f"cells/{name}.spice") for name in ("skv_mod4", "skv_i2
 SOURCES = [*map(str, SCHEMATICS.values()), str(DECK), "skarv/budget.py", "skarv/kit.py", "skarv/meter.py"]
 
 TYPICAL, SLOW, FAST = "typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"
-SAMPLED = (TYPICAL, SLOW)
+SAMPLED = (TYPICAL, SLOW, FAST)
 NOMINAL = (TYPICAL, SLOW, FAST)
 SHORT = {TYPICAL: "typ", SLOW: "slow", FAST: "fast"}
 SAMPLES = 30

@@ -1,11 +1,27 @@
+import klayout.db as db
+
 from skarv import template
-from skarv.draw import VIA_ENCLOSURE, VIA_SIZE, Cell, size
+from skarv.draw import CELLS, VIA_ENCLOSURE, VIA_SIZE, Cell, layer_of, size
 
 CONVERTER = "skv_i2v"
 PAIR = "skv_thr"
-FRONT_SITES = 283
-CONVERTER_SITES = 206
-PAIR_SITES = 87
+
+
+def sites_of_cell(name):
+    """Sites across the boundary of another Skarv cell as built."""
+    path = CELLS / f"{name}.gds"
+    if not path.exists():
+        raise FileNotFoundError(f"{path} is missing; run 'make {path}'")
+    layout = db.Layout()
+    layout.read(str(path))
+    boundary = layout.cell(name).bbox_per_layer(layout.layer(*layer_of(f"{template.BOUNDARY_LAYER}.boundary")))
+    return template.sites_of(boundary.width() * layout.dbu)
+
+
+# The converter and the pairs are placed as built, so their widths come from their GDS.
+FRONT_SITES = 570
+CONVERTER_SITES = sites_of_cell(CONVERTER)
+PAIR_SITES = sites_of_cell(PAIR)
 SITES = FRONT_SITES + CONVERTER_SITES + 3 * PAIR_SITES
 
 PAD = VIA_SIZE / 2 + VIA_ENCLOSURE
@@ -19,23 +35,25 @@ LANDING = 0.50
 # Activ to Activ, wide enough for via pads on facing strips (M2.b)
 GAP = 0.30
 
-MIRROR = "pmos_w2_l05_nf48"
-CASCODE = "pmos_w2_l05_nf8_gate_above"
+MIRROR = "pmos_w2_l1_nf96"
+CASCODE = "pmos_w2_l1_nf16_gate_above"
 DIODE = "pmos_w2_l15"
 COMMON_GATE = "pmos_w2_l05_nf16"
 COMPENSATION = "pmos_w2_l4_nf8"
 LEFT_LOAD = "pmos_w2_l1_nf2"
 RIGHT_LOAD = "pmos_w2_l1_nf3"
 SINKS = "nmos_w4_l4_nf9"
-CASCODE_BIAS = "nmos_w4_l4_nf2"
+UNIT = "nmos_w4_l4"
+CASCODE_DIODE = "nmos_w2_l4"
+FEED = "nmos_w4_l1"
 UNITS = "nmos_w4_l4_nf3"
 STEERING = "nmos_w4_l05_nf16"
-STACK = "nmos_w4_l1_nf8"
-FOOT = "nmos_w4_l2_nf4"
+STACK = "nmos_w4_l2_nf8"
+FOOT = "nmos_w4_l4_nf8"
 INPUT = "nmos_w4_l1_nf2"
 TURN = "nmos_w2_l1_nf2"
-FINGERS = {MIRROR: 48, CASCODE: 8, COMMON_GATE: 16, COMPENSATION: 8, LEFT_LOAD: 2, RIGHT_LOAD: 3, SINKS: 9,
-           CASCODE_BIAS: 2, UNITS: 3, STEERING: 16, STACK: 8, FOOT: 4, INPUT: 2, TURN: 2}
+FINGERS = {MIRROR: 96, CASCODE: 16, COMMON_GATE: 16, COMPENSATION: 8, LEFT_LOAD: 2, RIGHT_LOAD: 3, SINKS: 9,
+           UNITS: 3, STEERING: 16, STACK: 8, FOOT: 8, INPUT: 2, TURN: 2}
 
 # horizontal Metal2 over the PMOS strips; nets leave the row downwards from OUTPUT_Y
 OUTPUT_Y = 7.21
@@ -59,8 +77,8 @@ def track(k):
 
 # Metal3 tracks. Tracks 3 to 5 stay free across the whole cell for the router to reach IN and OUT.
 # No wire runs on the tracks either side of REF and OUT, to keep their coupling low.
-TRACKS = {"REF": track(12), "into": track(14), "t1": track(14), "t2": track(15), "t3": track(17),
-          "detect": track(17), "subtract": track(17), "gate": track(18), "OUT": track(20)}
+TRACKS = {"cascode": track(10), "REF": track(12), "into": track(14), "t1": track(14), "remainder": track(15),
+          "t2": track(15), "t3": track(17), "subtract": track(17), "gate": track(18), "OUT": track(20)}
 PIN_BOTTOM = track(3) - 0.30
 COLUMNS = {"IN": 2, "OUT": FRONT_SITES - 1}
 
@@ -99,6 +117,14 @@ def gate_bar(device, first=None, last=None, cover=()):
     right = max([c[2] for c in contacts] + [x + STRIP / 2 for x in cover])
     cell.rect("Metal1", left, bottom, right, top)
     return bottom, top
+
+
+def join_gates(first, last):
+    """Metal1 from the first gate contact of one device to the last of another, across those between."""
+    names = [name for name in last.terminals if name.startswith("G")]
+    right = last.terminal(max(names, key=lambda name: int(name[1:] or 0)))[2]
+    left, bottom, _, top = first.terminal("G0" if "G0" in first.terminals else "G")
+    cell.rect("Metal1", left, bottom, right, top)
 
 
 def gate_via(device, x):
@@ -150,74 +176,76 @@ def patch(x, y, lane_y):
     cell.rect("Metal2", x - PAD, low - PAD, x + PAD, high + PAD)
 
 
-# PMOS row, left to right: the input mirror XM1 to XM3 with their cascodes, the bias diode XM15 and
-# XM33, the half unit XM38 and XM39, the common gate XM20, the compensation XM30, then the amplifier
-# loads
+# PMOS row, left to right: the input mirror XM1 to XM3, their cascodes, the bias diode XM15 and
+# XM33, the half units XM40, XM38 and XM39, the common gate XM20, the compensation XM30, then the
+# amplifier loads
 pmos_bottom = template.PMOS_ACTIV_TOP - size(MIRROR)[1]
 in_x = COLUMNS["IN"] * template.PIN_PITCH
 mirror = cell.put(MIRROR, in_x + 0.54, pmos_bottom)
+row = []
 x = mirror.outline()[2] + GAP
-cascodes = []
-for _ in range(3):
-    cascodes.append(cell.put(CASCODE, x, pmos_bottom))
-    x = cascodes[-1].outline()[2] + GAP
-xm11, xm12, xm13 = cascodes
-xm15 = cell.put(DIODE, x, pmos_bottom)
-xm33 = cell.put(DIODE, xm15.outline()[2] + GAP, pmos_bottom)
-xm38 = cell.put(DIODE, xm33.outline()[2] + GAP, pmos_bottom)
-xm39 = cell.put(DIODE, xm38.outline()[2] + GAP, pmos_bottom)
-xm20 = cell.put(COMMON_GATE, xm39.outline()[2] + GAP, pmos_bottom)
-xm30 = cell.put(COMPENSATION, xm20.outline()[2] + GAP, pmos_bottom)
-left_load = cell.put(LEFT_LOAD, xm30.outline()[2] + GAP, pmos_bottom)
-right_load = cell.put(RIGHT_LOAD, left_load.outline()[2] + GAP, pmos_bottom)
+for name in [CASCODE] * 3 + [DIODE] * 5 + [COMMON_GATE, COMPENSATION, LEFT_LOAD, RIGHT_LOAD]:
+    row.append(cell.put(name, x, pmos_bottom))
+    x = row[-1].outline()[2] + GAP
+xm11, xm12, xm13, xm15, xm33, xm40, xm38, xm39, xm20, xm30, left_load, right_load = row
+cascodes = [xm11, xm12, xm13]
 
 # XM36 reaches VDD on a Metal2 riser through the gap between XM13 and XM15, the one place in the
 # PMOS row that no lane crosses.
 vdd_x = strips(xm13)[-1] + PAD + METAL2_SPACING + WIRE / 2
 
-# NMOS row: the sinks and the steering pair under the mirror and its cascodes, XM14 and XM34 under
-# XM15 to XM39, the stack under XM20, then the amplifier under its loads. The amplifier's tail XM23
-# shares one device with XM40 and XM41, whose strips are remainder, back, VSS and amp.
+# NMOS row: M5 and its copy in one device and their cascodes under the mirror, then the sinks and
+# the steering pair up to the VDD riser. Past it come XM14, XM34 and XM42 under the bias diode and
+# the half units, the amplifier's tail XM23 in one device with XM43 and XM44 (strips feed,
+# feed_half, VSS and amp), and the amplifier under its loads.
 nmos_bottom = template.NMOS_ACTIV_BOTTOM
+nmos_top = nmos_bottom + size(UNIT)[1]
 steering = cell.put(STEERING, vdd_x - 0.50 - size(STEERING)[0], nmos_bottom)
 sinks = cell.put(SINKS, steering.outline()[0] - 0.50 - size(SINKS)[0], nmos_bottom)
-cascode_bias = cell.put(CASCODE_BIAS, vdd_x + 0.70, nmos_bottom)
-xm32 = cell.put(STACK, cascode_bias.outline()[2] + GAP, nmos_bottom)
-xm31 = cell.put(STACK, xm32.outline()[2] + GAP, nmos_bottom)
-foot = cell.put(FOOT, xm31.outline()[2] + GAP, nmos_bottom)
+xm32 = cell.put(STACK, sinks.outline()[0] - GAP - size(STACK)[0], nmos_bottom)
+xm31 = cell.put(STACK, xm32.outline()[0] - GAP - size(STACK)[0], nmos_bottom)
+foot = cell.put(FOOT, xm31.outline()[0] - GAP - size(FOOT)[0], nmos_bottom)
+xm14 = cell.put(UNIT, vdd_x + 0.70, nmos_bottom)
+xm34 = cell.put(CASCODE_DIODE, xm14.outline()[2] + GAP, nmos_top - size(CASCODE_DIODE)[1])
+xm42 = cell.put(FEED, xm34.outline()[2] + GAP, nmos_bottom)
+units = cell.put(UNITS, xm42.outline()[2] + GAP, nmos_bottom)
 
 # the amplifier ends short of the drain of XM37, which runs down to VSS on Metal1 past the NMOS row
 ground_x = strips(right_load)[3]
-turn = cell.put(TURN, ground_x - 0.80 - size(TURN)[0], nmos_bottom + size(SINKS)[1] - size(TURN)[1])
+turn = cell.put(TURN, ground_x - 0.80 - size(TURN)[0], nmos_top - size(TURN)[1])
 xm22 = cell.put(INPUT, turn.outline()[0] - GAP - size(INPUT)[0], nmos_bottom)
 xm21 = cell.put(INPUT, xm22.outline()[0] - GAP - size(INPUT)[0], nmos_bottom)
-units = cell.put(UNITS, xm21.outline()[0] - GAP - size(UNITS)[0], nmos_bottom)
+if units.outline()[2] + GAP > xm21.outline()[0] or right_load.outline()[2] + GAP > template.width_of(FRONT_SITES):
+    raise SystemExit(f"the front needs more than {FRONT_SITES} sites")
 
 # the converter and the three pairs beside the front
 front = template.width_of(FRONT_SITES)
 converter = cell.instance(CONVERTER, front)
 pairs = [cell.instance(PAIR, front + template.width_of(CONVERTER_SITES + k * PAIR_SITES)) for k in range(3)]
 
-# VDD: mirror sources and the sources of the loads, XM15, XM33 and XM38, and all of XM30
+# VDD: mirror sources, the sources of the loads, XM15, XM33 and the half units, and all of XM30
 vdd_top = template.VDD_BOTTOM + OVERLAP
-for x in strips(mirror)[0::2]:
+mirror_strips = strips(mirror)
+for x in mirror_strips[0::2]:
     cell.up(mirror, x, vdd_top)
-for device in (xm15, xm33):
+for device in (xm15, xm33, xm40, xm38):
     cell.up(device, device.centre("S")[0], vdd_top)
-cell.up(xm38, xm38.centre("D")[0], vdd_top)
+cell.up(xm39, xm39.centre("D")[0], vdd_top)
 for x in strips(xm30):
     cell.up(xm30, x, vdd_top)
 cell.up(left_load, strips(left_load)[1], vdd_top)
 cell.up(right_load, strips(right_load)[1], vdd_top)
 
-# VSS: sources of the NMOS sinks, the stack and the amplifier
+# VSS: sources of the NMOS sinks, M5 and its copy, XM14, XM34 and the amplifier
 vss_top = template.VSS_TOP - OVERLAP
 sink_strips = strips(sinks)
 for x in sink_strips[0:3:2] + sink_strips[5::2]:
     cell.down(sinks, x, vss_top)
-cell.down(cascode_bias, strips(cascode_bias)[1], vss_top)
-for x in strips(foot)[0::2]:
+foot_strips = strips(foot)
+for x in foot_strips[0::2]:
     cell.down(foot, x, vss_top)
+for device in (xm14, xm34):
+    cell.down(device, device.centre("S")[0], vss_top)
 units_strips = strips(units)
 cell.down(units, units_strips[2], vss_top)
 cell.down(turn, strips(turn)[1], vss_top)
@@ -227,11 +255,10 @@ diode(right_load, ground_x, "G2")
 _, _, _, g2_top = right_load.terminal("G2")
 cell.rect("Metal1", ground_x - STRIP / 2, vss_top, ground_x + STRIP / 2, g2_top)
 
-# VBN: the sink gate bars down to the Metal3 line
+# VBN: the gates of the sinks, XM14 and the units down to the Metal3 line
 gate_bar(sinks)
 to_vbn(sinks, (sink_strips[4] + sink_strips[5]) / 2)
-gate_bar(cascode_bias, 0, 0)
-to_vbn(cascode_bias, sum(strips(cascode_bias)[0:2]) / 2)
+to_vbn(xm14, xm14.centre("G")[0] + 1.0)
 gate_bar(units)
 to_vbn(units, units.centre("G1")[0])
 
@@ -239,60 +266,65 @@ to_vbn(units, units.centre("G1")[0])
 cell.signal_pin("IN", COLUMNS["IN"], PIN_BOTTOM, OUTPUT_Y + PAD)
 gate_bar(mirror, cover=[in_x])
 cell.rect("Metal2", in_x - PAD, gate_via(mirror, in_x) - PAD, in_x + PAD, OUTPUT_Y)
-xm11_strips = strips(xm11)
-lane(xm11_strips[1::2], OUTPUT_Y, [in_x])
+lane(strips(xm11)[1::2], OUTPUT_Y, [in_x])
 
-# drain1 to drain3: mirror drains and cascode sources
-mirror_strips = strips(mirror)
+# drain1 to drain3: mirror drains by groups of 32 fingers and cascode sources
 for index, device in enumerate(cascodes):
     net = f"drain{index + 1}"
-    places = mirror_strips[16 * index + 1:16 * index + 16:2] + strips(device)[0::2]
+    places = mirror_strips[32 * index + 1:32 * index + 32:2] + strips(device)[0::2]
     lane(places, DRAIN_Y[net])
     cell.label(net, "Metal2", places[4], DRAIN_Y[net])
 
-# bias: the cascode gates on top, across to the drain of XM15, which is also its own gate and those
-# of XM33, XM38 and XM39
+# bias: the cascode gates on top, across to the drain of XM15, which is also its own gate and that
+# of XM33, and down to the drain of XM14
 _, bias_bottom, _, bias_top = xm11.terminal("G0")
 cell.rect("Metal1", xm11.terminal("G0")[0], bias_bottom, xm15.terminal("D")[2], bias_top)
 bias_strip = xm15.centre("D")[0]
 cell.up(xm15, bias_strip, bias_top)
 diode(xm15, bias_strip, "G")
-cell.rect("Metal1", xm15.terminal("G")[0], xm15.terminal("G")[1], xm39.terminal("G")[2], xm15.terminal("G")[3])
-bias_x = strips(cascode_bias)[0]
-bias_y = gate_via(xm15, bias_x)
-riser(bias_x, TOP_Y, bias_y)
+join_gates(xm15, xm33)
+bias_x = xm14.centre("D")[0]
+riser(bias_x, TOP_Y, gate_via(xm15, bias_x))
 cell.via1(bias_x, TOP_Y)
 
-# stand: XM38 into XM39 on Metal1 across the gap
-stand_left, stand_bottom, _, stand_top = xm38.terminal("S")
-stand_y = (stand_bottom + stand_top) / 2
-cell.rect("Metal1", stand_left, stand_y - STRIP / 2, xm39.terminal("D")[2], stand_y + STRIP / 2)
+# stand: XM38 as a diode, the gates of XM40 and XM39, and the drain of XM42
+join_gates(xm40, xm39)
+diode(xm38, xm38.centre("D")[0], "G")
+stand_x = xm42.centre("D")[0]
+riser(stand_x, TOP_Y, gate_via(xm39, stand_x))
+cell.via1(stand_x, TOP_Y)
+cell.label("stand", "Metal2", stand_x, CHANNEL_Y)
 
-# cascode: XM33's drain into the gate bar of XM34, XM32 and XM31, which XM34 takes as a diode
+# feed: the source of XM42 into the drain of XM43
+lane([xm42.centre("S")[0], units_strips[0]], LOW_Y)
+cell.label("feed", "Metal2", units_strips[0], LOW_Y)
+
+# cascode: XM33's drain down to the Metal3 line, which joins the gates of XM31 and XM32 to XM34,
+# a diode that shares its gate bar with XM42
 cascode_strip = xm33.centre("D")[0]
-cascode_bottom, _ = gate_bar(cascode_bias, 1, 1)
-cell.rect("Metal1", cascode_bias.terminal("G1")[0], cascode_bottom, xm31.terminal("G7")[2],
-          cascode_bias.terminal("G1")[3])
-diode(cascode_bias, strips(cascode_bias)[2], "G1")
 cell.via1(cascode_strip, OUTPUT_Y)
-landing_x = cascode_bias.centre("G1")[0] - 1.0
-landing_y = gate_via(cascode_bias, landing_x)
-jog([(cascode_strip, OUTPUT_Y), (cascode_strip, CHANNEL_Y), (landing_x, CHANNEL_Y), (landing_x, landing_y)])
+riser(cascode_strip, TRACKS["cascode"] - PAD, OUTPUT_Y)
+xm34_strip = xm34.centre("D")[0]
+diode(xm34, xm34_strip, "G")
+join_gates(xm34, xm42)
+cell.stack(xm34_strip, TRACKS["cascode"], "Metal1", "Metal3", top_pad=False)
+xm32_strips = strips(xm32)
+join_gates(xm31, xm32)
+cascode_x = xm32_strips[0] + 1.0
+riser(cascode_x, TRACKS["cascode"] - PAD, gate_via(xm32, cascode_x))
+metal3(TRACKS["cascode"], [cascode_x, cascode_strip], [xm34_strip])
+cell.label("cascode", "Metal3", cascode_strip, TRACKS["cascode"])
 
 # detect: XM12's drains, the gates of XM18, and XM4 and XM16 in the sinks
-xm12_strips = strips(xm12)
-lane(xm12_strips[1::2], OUTPUT_Y)
 steering_strips = strips(steering)
-gate_bar(steering, 0, 7)
-detect_x = xm12_strips[5]
-riser(detect_x, gate_via(steering, detect_x), OUTPUT_Y)
+detect_x = sink_strips[3]
+lane(strips(xm12)[1::2], OUTPUT_Y, [detect_x])
 lane(sink_strips[1:4:2], LOW_Y)
-detect_drop = sink_strips[3]
-cell.via("Via2", detect_drop, LOW_Y, pads=["Metal3"])
-cell.wire("Metal3", [(detect_drop, LOW_Y), (detect_drop, TRACKS["detect"])], WIRE)
-patch(xm12_strips[1], TRACKS["detect"], OUTPUT_Y)
-metal3(TRACKS["detect"], [xm12_strips[1]], [detect_drop])
-cell.label("detect", "Metal2", xm12_strips[3], OUTPUT_Y)
+riser(detect_x, LOW_Y, OUTPUT_Y)
+gate_bar(steering, 0, 7)
+detect_gate = steering.centre("G0")[0]
+jog([(detect_x, CHANNEL_Y), (detect_gate, CHANNEL_Y), (detect_gate, gate_via(steering, detect_gate))])
+cell.label("detect", "Metal2", detect_x, CHANNEL_Y)
 
 # sink: the steering pair's tail strips and XM19 in the sinks
 lane(steering_strips[0::2], LOW_Y, [sink_strips[6]])
@@ -309,8 +341,9 @@ gate_bar(steering, 8, 15)
 # subtract: XM13's drains, XM18's drains, XM39's drain, the sources of XM20 and the gates of XM21
 xm13_strips = strips(xm13)
 lane(xm13_strips[1::2], OUTPUT_Y)
-lane(steering_strips[1:8:2], TOP_Y, [xm13_strips[1]])
-riser(xm13_strips[1], TOP_Y, OUTPUT_Y)
+subtract_x = next(x for x in xm13_strips[1::2] if x > steering_strips[1])
+lane(steering_strips[1:8:2], TOP_Y, [subtract_x])
+riser(subtract_x, TOP_Y, OUTPUT_Y)
 xm20_strips = strips(xm20)
 lane([xm39.centre("S")[0]] + xm20_strips[0::2], OUTPUT_Y)
 xm21_strips = strips(xm21)
@@ -318,36 +351,39 @@ gate_bar(xm21)
 subtract_drop = xm21.centre("G0")[0]
 subtract_y = gate_via(xm21, subtract_drop)
 riser(subtract_drop, subtract_y, TRACKS["subtract"] + PAD)
-patch(xm13_strips[7], TRACKS["subtract"], OUTPUT_Y)
+patch(xm13_strips[15], TRACKS["subtract"], OUTPUT_Y)
 patch(xm20_strips[0], TRACKS["subtract"], OUTPUT_Y)
-metal3(TRACKS["subtract"], [xm13_strips[7], xm20_strips[0], subtract_drop])
+metal3(TRACKS["subtract"], [xm13_strips[15], xm20_strips[0], subtract_drop])
 cell.label("subtract", "Metal2", xm13_strips[3], OUTPUT_Y)
 
-# remainder: XM20's drains over XM30 and down to the gates of XM5 and XM6, and the drains of XM31
-# and XM40
-foot_strips = strips(foot)
-gate_bar(foot)
-remainder_x = foot.centre("G2")[0]
+# remainder: XM20's drains over XM30 and down to the Metal3 line, which crosses to the gates of XM5
+# and XM6 and the drains of XM31
+remainder_x = xm30.outline()[0] + 1.0
 lane(xm20_strips[1::2], UPPER_Y, [remainder_x])
-riser(remainder_x, gate_via(foot, remainder_x), UPPER_Y)
-xm31_strips = strips(xm31)
-entry_x = foot.centre("G0")[0]
-lane(xm31_strips[1::2] + units_strips[:1], TOP_Y)
-riser(entry_x, TOP_Y, gate_via(foot, entry_x))
+riser(remainder_x, TRACKS["remainder"] - PAD, UPPER_Y)
+gate_bar(foot)
+entry_x = foot.centre("G7")[0]
+gate_via(foot, entry_x)
+lane(strips(xm31)[1::2], TOP_Y, [entry_x])
+riser(entry_x, TOP_Y, TRACKS["remainder"] + PAD)
+metal3(TRACKS["remainder"], [entry_x, remainder_x])
 cell.label("remainder", "Metal2", remainder_x, UPPER_Y)
 
-# foot and copy: the sources of XM31 and XM32 to the drains of XM5 and XM6
-lane(xm31_strips[0::2] + foot_strips[1:2], MIDDLE_Y)
-cell.label("foot", "Metal2", xm31_strips[2], MIDDLE_Y)
-lane(strips(xm32)[0::2] + foot_strips[3:4], LOW_Y)
+# foot and copy: the sources of XM31 and XM32 to the drains of XM5 and XM6, which take the outer
+# and the inner strips of their device
+lane(strips(xm31)[0::2] + foot_strips[1::6], MIDDLE_Y)
+cell.label("foot", "Metal2", foot_strips[1], MIDDLE_Y)
+lane(xm32_strips[0::2] + foot_strips[3:6:2], LOW_Y)
 cell.label("copy", "Metal2", foot_strips[3], LOW_Y)
 
-# into: XM32's drains up to the track, over to the converter's IN
-xm32_strips = strips(xm32)
-into_x = xm32_strips[4]
-lane(xm32_strips[1::2], TOP_Y, [into_x])
+# into: XM32's drains and XM40's drain on the track, over to the converter's IN
+into_x = xm32_strips[-2]
+lane(xm32_strips[1::2], TOP_Y)
 riser(into_x, TOP_Y, TRACKS["into"] + PAD)
-metal3(TRACKS["into"], [into_x, column(converter, "IN")])
+into_strip = xm40.centre("D")[0]
+cell.via1(into_strip, OUTPUT_Y)
+riser(into_strip, TRACKS["into"] - PAD, OUTPUT_Y)
+metal3(TRACKS["into"], [into_x, into_strip, column(converter, "IN")])
 cell.label("into", "Metal3", into_x, TRACKS["into"])
 
 # gate: XM20 and XM30 on one gate bar, XM27's drain, XM37's source and XM29's drain

@@ -21,19 +21,20 @@ Xcascode_diode cascode cascode supply supply sg13_lv_pmos w=2u l=1.5u ng=1
 .options gminsteps=0
 
 * Each switch of the detector costs a convergence from zero (about a third of the run), so the sweep
-* comes up to 3.4 units and down from 7.3 to 3.6, leaving out the switch, where no input is judged.
-* Every judged input is a point of the sweep. Coming down, a step of 0.02 unit converges as well as
-* 0.01 does, while going up it fails at more trips.
+* comes down from 7.3 to 3.6 units and up from 0 to 3.4, leaving out the switch, where no input is
+* judged. Every judged input is a point of the sweep. Coming down, a step of 0.02 unit converges as
+* well as 0.01 does, while going up it fails at more trips. The sweep down runs first, because the
+* operating point at 0 units failed from zero at ss and -40 C, and converges from its end.
 .control
 set wr_singlescale
 set wr_vecnames
-dc Vunits 0 3.4 0.01
-let share = 100 * i(Vout) / -i(Vyard)
-wrdata mod4_levels_up.txt share
-
 dc Vunits 7.3 3.6 -0.02
 let share = 100 * i(Vout) / -i(Vyard)
 wrdata mod4_levels_down.txt share
+
+dc Vunits 0 3.4 0.01
+let share = 100 * i(Vout) / -i(Vyard)
+wrdata mod4_levels_up.txt share
 .endc
 
 .end

@@ -41,9 +41,9 @@ XM29 gate turn VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 XM30 VDD gate VDD VDD sg13_lv_pmos w=16u l=4u ng=8
 XM37 VSS VSS gate VDD sg13_lv_pmos w=2u l=1u ng=1
 
-* half a unit stands in the common gate, in at subtract and out again at remainder, so that its
-* loop stays closed while no remainder flows; two matched half units under cascodes on one gate,
-* one mirrored into subtract and one taken from remainder
+* half a unit stands in the common gate, so that its loop stays closed while no remainder flows:
+* a cascoded half unit into a PMOS diode, whose two copies source it into subtract and take it back
+* at the converter's input
 XM38 stand stand VDD VDD sg13_lv_pmos w=2u l=1.5u ng=1
 XM39 subtract stand VDD VDD sg13_lv_pmos w=2u l=1.5u ng=1
 XM42 stand cascode feed VSS sg13_lv_nmos w=4u l=1u ng=1

@@ -359,10 +359,10 @@ ff, sf and fs from 1.08 to 1.32 V and -40 to 125 C, and over 30 mismatch samples
      - In mismatch samples between the locked corners trip3 left 240 to 260%, down to 237.84% at
        tt and 234.15% at ff. The trips spread 2.8 to 3.8 points per sigma.
      - high
-     - Not fixed. The trips fall 1.9 points from 1.2 to 1.32 V, and a smaller spread needs
-       larger mirrors, while the PMOS row already sets the cell's width.
-     - ``signoff run`` at 6ad674c: ``i2v_trip3_high_supply`` 238.23% in one of 30 samples,
-       pending. At e134841 ``i2v_trip3_mismatch`` 235.92% at the fast corner, pending
+     - REF follows half VDD, where the unit is defined, and the replicas are 48 um by 0.75 um
+       (R37).
+     - ``signoff run`` at b64aade: ``i2v_trip3_high_supply`` at least 244.39% and
+       ``i2v_trip3_mismatch`` at least 243.86% (fast), both met
    * - F3
      - A step from 0 to 2.8 units lifted VBN from 442.5 to 480.3 mV, and T3 crossed REF after
        104 ns, against 18.6 ns with VBN from an ideal source.
@@ -425,18 +425,19 @@ review of the changed plan (section "Probes after ``skv_mod4``").
      - At ff and 1.32 V with no mismatch ``mod4_off_level`` missed by 86% at -40 C and 100% at
        125 C. At -40 C the converter received 2.484 units for 2.3.
      - high
-     - The fast corner ``fast_1p32V_m40C`` joins the specification. The front's systematic errors
-       are redesigned in the next step, and the misses stand in ``signoff/pending``.
-     - ``signoff run`` at d7237bc, every row at three corners: ``mod4_off_level`` 86.18% (fast),
-       ``mod4_off_level_temperature`` 86.17 and 100.18% (fast), both pending
+     - The fast corner ``fast_1p32V_m40C`` joins the specification. The front is redesigned
+       (specification, ``skv_mod4``, Redesign): REF at half VDD, a standing half unit of two
+       matched copies, M5's foot raised, more gate area.
+     - ``signoff run`` at b64aade and ``signoff sim signoff/skv.toml mod4_levels`` at 7891469:
+       ``mod4_off_level`` 5.08% (fast), ``mod4_off_level_temperature`` at most 5.08%, both met
    * - R33
      - Over 30 samples at tt, 4 put a third unit on OUT at 6.3 units (82% off). Trip3 lay
        1.5 to 1.7 sigma away, and the input mirror gave 68 to 71% of the sigma.
      - high
      - The mismatch is budgeted by device group. The redesign removes the copy error first, then
        adds gate area where the budget says.
-     - the budget (specification, ``skv_mod4``, Mismatch budget): 1.8 sigma at 6.3 units (typ).
-       ``mod4_off_level_mismatch`` pending: 4, 0 and 22 of 30 outside (typ, slow, fast)
+     - the budget at c5468b2: 4.3 sigma at 6.3 units (typ), 3.2 (fast).
+       ``mod4_off_level_mismatch`` at most 8.68% over 90 samples at b64aade, met
    * - R34
      - An adder whose input came from off VBN left its 10% band at a unit move of -1.6%, while a
        step from 3 to 4.3 units moved the unit by -12% and +23% for about 500 ns.
@@ -458,5 +459,98 @@ review of the changed plan (section "Probes after ``skv_mod4``").
      - medium
      - The mismatch rows run at all three corners. REF is stated once a corner in the
        specification, and the centred trips hold at every corner or stand pending.
-     - ``benches/ref.inc`` from the REF table (``tests/test_ref.py``), 583 mV at the fast corner.
-       ``i2v_trip*_centred`` 47.95, 146.29, 244.57% (fast), pending
+     - ``benches/ref.inc`` from the REF table (``tests/test_ref.py``), 664 mV at the fast corner.
+       ``i2v_trip*_centred`` 48.44, 148.38, 248.27% (fast) at b64aade, met
+
+Findings of the review of the redesigned front
+----------------------------------------------
+
+The redesign of ``skv_mod4`` and ``skv_i2v`` on the mismatch budget changed the plan: REF at half
+VDD from two PMOS diodes, the standing half unit as two matched PMOS copies, M5's foot raised by its
+cascode gate, and more gate area in the mirrors. The changed plan was reviewed against the statement
+of work by a reviewer who had no part in it, who read only those two documents and checked claims
+with decks of isolated devices of its own sizes. R37 to R46 are its findings, each answered on the
+cells as drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R37
+     - With REF at half VDD the subtraction node sits under its former window at ss, and a
+       4-unit sink behind a switch lost 0.036 unit at 125 C and 0.109 at -40 C.
+     - medium
+     - None needed in the pair form that the cell uses: its tail's drain sits at 509 to 564 mV
+       at the slow corner, and the tail passes 4.008 units at 6.3 units (Mismatch budget).
+     - ``mod4_off_level_temperature`` at 7891469: 0.94% at ss and -40 C, 3.22% at 125 C
+   * - R38
+     - PMOS copies with their drains at REF copy 0.8 to 1.9% high against a diode at its gate,
+       and trip3 read 2.42 units at ff in a deck without cascodes.
+     - medium
+     - The replicas of both cells sit under cascodes, which the plan's item 1 names only for the
+       adder. M3 copies 0.011 unit high at ff and 6.3 units, and trip3 of the converter lies
+       0.017 unit low there.
+     - the budget at c5468b2, ``i2v_trip*_centred`` at b64aade (met at three corners)
+   * - R39
+     - The common gate has only REF less M5's gate voltage across it at ss, 34 to 61 mV in the
+       reviewer's deck, so its gate runs to the bottom of its range.
+     - medium
+     - Not fixed. ``subtract`` sits 11 to 56 mV above REF at the slow corner, and the loop gain
+       there is 15.6, 11.5 and 6.1 dB at 0, 0.3 and 1 unit and below 0 dB at 3.3 units, against
+       20.2, 16.4 and 10.4 dB before, with 91 to 114 degrees of margin.
+     - ``mod4_level_error`` at b64aade, 3.11% at the slow corner (specification, Budget at the
+       slow corner)
+   * - R40
+     - The pairs' REF-side tails sit lower at ss with REF at half VDD, 196 mV at -40 C in the
+       reviewer's deck with plain tails.
+     - medium
+     - Not fixed. With the cascoded tails the REF side sits at 313 mV (ss), 334 mV (tt) and
+       382 mV (ff), against 337 mV at ss before.
+     - ``thr_tail_move`` pending (4.65% at the slow corner); the quiet neighbour of ``mod4_tr``
+       at ss and -40 C comes with the delay step
+   * - R41
+     - REF falls only about 0.08 mV/K, where the plan asked about 0.5 mV/K, and lies from 11 mV
+       under to 21 mV over half VDD over temperature in the reviewer's deck.
+     - low
+     - REF is meant to follow VDD/2, not a fall with temperature. As drawn it lies 5 mV under
+       (ff, 125 C) to 22 mV over (ss, -40 C) half VDD, inside the window at the seven points that
+       ``i2v_dc`` runs.
+     - ``i2v_dc`` temperature rows at b64aade; the REF table of the specification
+   * - R42
+     - "M5 never carries less than half a unit" is false from 3.5 to 4 units, where the converter's
+       input is cut off and its node rises to VDD.
+     - medium
+     - The text is corrected. The input sits at 979 mV at 3.7 units at the slow corner, and
+       OUT reads level 0 there. The recovery from that state is a step of the delay bench.
+     - ``below4`` of ``mod4_levels`` (3.7 units); ``mod4_tr`` pending with ``mod4_delay``
+   * - R43
+     - REF's source impedance and its excursion when pairs switch are not stated; the reviewer's
+       stack moved 9 to 90 mV with three to eight pairs on 10 ns and 1 ns edges.
+     - medium
+     - The impedance is stated: 19, 34 and 11 kOhm (typ, slow, fast), on 2.7, 1.4 and 6.1 uA.
+       The excursion is a step of the delay bench.
+     - not built yet: ``mod4_tr``, pending ``skv:spec:mod4_delay``
+   * - R44
+     - The budget's groups leave out the REF generator, and ``thr_dc`` holds REF from a source.
+     - low
+     - The converter group holds every device of ``skv_i2v``, REF's diodes included. ``thr_dc``
+       takes REF per corner from the REF table (R36, F7).
+     - the budget at c5468b2
+   * - R45
+     - The larger mirrors slow every node, and M5 sits inside the regulation loop.
+     - medium
+     - The node table is redone (about 64 ns at the slow corner against 51 ns), and the loop's
+       margin is read again (R39).
+     - not built yet: ``mod4_tr``, pending ``skv:spec:mod4_delay``
+   * - R46
+     - The input diode needs 565 mV at 7 units at ss and -40 C, and no bench ramps the supply
+       with REF from it before VBN is up.
+     - low
+     - The input budget is stated at the slow corner (F5). ``mod4_start`` ramps the supply with
+       ``skv_bias`` at 0, 3 and 7 units at three corners.
+     - ``i2v_input`` (515 mV at most at the locked corners), ``mod4_start`` at b64aade (0.009%)

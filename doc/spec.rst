@@ -1025,16 +1025,18 @@ REF
 
 REF is half of VDD. Two PMOS diodes carry the same current from VDD to ground: XM15 from VDD to
 REF and XM16 from REF to ground, both in the NWell at VDD. XM16 sees a body bias of VDD less REF,
-so it is twice as wide as XM15, which puts REF 4 to 11 mV above half VDD at the three corners. A
+so it is twice as wide as XM15, which puts REF 4 to 11 mV above half VDD at the three corners and
+5 mV under to 22 mV over it at -40 and 125 C (the table below). A
 trip is where a replica meets a sink of k + 0.5 units, and at the trip the sink's drain sits at
 REF. The unit is defined with its drain at VDD/2, where a unit device passes 20% more per volt of
 drain (``sg13_lv_nmos`` w=4u l=4u, 0.4 to 0.6 V), so REF at half VDD makes each trip a ratio of
 currents at every supply and process. The subtraction node of ``skv_mod4`` is held at REF, so the
 4-unit tail there sits at VDD/2 too. The earlier generator, one unit copied into a PMOS diode to
 ground, held REF near 580 to 600 mV at every supply. At the fast corner it left the sinks 80 mV
-under VDD/2, and trip3 read 244.6%. The stack draws 2.9 uA at the typical corner, 1.6 uA at the
-slow and 6.3 uA at the fast one, in place of the unit of the earlier generator. Its output
-resistance is about 6 kOhm at the typical corner, near the 5 kOhm of a diode at one unit.
+under VDD/2, and trip3 read 244.6%. The stack draws 2.7 uA at the typical corner, 1.4 uA at the
+slow and 6.1 uA at the fast one, in place of the unit of the earlier generator. Its output
+resistance is 19, 34 and 11 kOhm there (XM15 and XM16 alone, with 0.1 uA drawn from REF), so REF
+moves more than before when the pairs switch, which the delay bench is to show.
 
 The window for REF is where it keeps ``i2v_gap`` (300 mV) from every T level at 0.3 unit or
 more from that output's trip. ``i2v_dc`` prints its edges as ``window_low_mv`` (the highest low
@@ -1952,23 +1954,24 @@ Mismatch budget
 ~~~~~~~~~~~~~~~
 
 An off-level input gives its own level as long as the current into the converter (``into``) stays
-on its side of trip3, where OUT crosses 250% of a unit and the third pair takes over. An input 0.3 unit
-off its level leaves 0.2 unit between ``into`` and trip3 when every part is exact. The distance is
-trip3 less ``into`` at 2.3 and 6.3 units of input, and ``into`` less trip3 at 2.7 and 6.7 units, in
-units of ``into``. ``benches/second/mod4_budget.sp`` sweeps the input from 2 to 3 and from 6 to 7
+on its side of trip3, where OUT crosses 250% of a unit and the third pair takes over. An input 0.3
+unit off its level leaves 0.2 unit between ``into`` and trip3 when every part is exact. The distance
+is trip3 less ``into`` at 2.3 and 6.3 units of input, and ``into`` less trip3 at 2.7 and 6.7 units,
+in units of ``into``. ``benches/second/mod4_budget.sp`` sweeps the input from 2 to 3 and from 6 to 7
 units in steps of 0.01 unit, in units of a yardstick device without mismatch, with OUT loaded by a
 receiver input drawn as XM1, XM11, XM14 and XM15 of ``skv_mod4``. ``skarv/budget.py`` runs it on a
 copy of the schematic with 0 V sources at the drains of XM13, XM18, XM20, XM31, XM32, XM39 and XM40
-(``skarv/meter.py``). The deck reads ``into`` from the source at XM32, trip3 where OUT crosses 250%,
-and the edge of ``mod4_off_level_mismatch``, where OUT lies 15% of a unit off its level.
+(``skarv/meter.py``). The deck reads ``into`` as the current of XM32 less the half unit that XM40
+sources into the converter's input, trip3 where OUT crosses 250%, and the edge of
+``mod4_off_level_mismatch``, where OUT lies 15% of a unit off its level.
 
 Mismatch is turned on in one group of devices at a time, with mm_ok=0 on every other device of the
 kit, including those of ``skv_bias``, the receiver and the yardstick. The run with every device
 draws each sample as ``signoff`` does, with mismatch on every device but the yardstick. Each run
-has 30 samples, seeds 1 to 30 of the kit's mismatch sections at ``typ_1p20V_25C`` and
-``slow_1p08V_125C``. A device with mm_ok=0 takes no number from the generator, so a group alone
-draws other numbers than the same seed draws with every device on. The runs are therefore
-independent samples and are compared only in variance.
+has 30 samples, seeds 1 to 30 of the kit's mismatch sections at the three corners. A device with
+mm_ok=0 takes no number from the generator, so a group alone draws other numbers than the same seed
+draws with every device on. The runs are therefore independent samples and are compared only in
+variance.
 
 .. list-table::
    :header-rows: 1
@@ -1983,20 +1986,20 @@ independent samples and are compared only in variance.
    * - common gate and amplifier
      - XM20, XM21 to XM29, XM30 and XM37
    * - standing half unit
-     - XM38 to XM41
+     - XM38, XM39, XM40 and XM42 to XM44
    * - M5 and its copy
      - XM5, XM31, XM6, XM32, XM33 and XM34
    * - converter
-     - every device of Xconverter (``skv_i2v``)
+     - every device of Xconverter (``skv_i2v``), its REF generator included
    * - pairs
      - every device of Xpair1 to Xpair3 (``skv_thr``)
 
-The tables below are generated by ``python -m skarv.budget run build/budget/7027618`` on the
-schematics of commit 7027618, which are those of e22101c, and pasted here. The command prints two
+The tables below are generated by ``python -m skarv.budget run build/budget/c5468b2`` on the
+schematics of commit c5468b2, those of the redesigned front, and pasted here. The command prints two
 more tables, the sigma of ``into`` and the mean distance by group. For each group of the front the
-sigma of ``into`` is that of the distance. For the converter and the pairs it is at most 0.001
-unit, so their rows below are sigmas of trip3 alone. The mean distance of every group lies within
-0.011 unit of the distance without mismatch.
+sigma of ``into`` is that of the distance. For the converter and the pairs it is at most 0.001 unit,
+so their rows below are sigmas of trip3 alone. The mean distance of every group lies within 0.012
+unit of the distance without mismatch.
 
 .. list-table:: Sigma of the distance to trip3 (unit)
    :header-rows: 1
@@ -2010,24 +2013,36 @@ unit, so their rows below are sigmas of trip3 alone. The mean distance of every 
      - slow 2.7
      - slow 6.3
      - slow 6.7
+     - fast 2.3
+     - fast 2.7
+     - fast 6.3
+     - fast 6.7
    * - input diode and replicas
-     - 0.040
+     - 0.020
+     - 0.023
+     - 0.037
+     - 0.038
+     - 0.017
+     - 0.019
+     - 0.031
+     - 0.032
+     - 0.024
+     - 0.027
+     - 0.042
      - 0.044
-     - 0.068
-     - 0.068
-     - 0.033
-     - 0.036
-     - 0.058
-     - 0.057
    * - detector, pair and tail
      - 0.000
      - 0.000
-     - 0.015
+     - 0.014
      - 0.015
      - 0.000
      - 0.000
      - 0.011
      - 0.011
+     - 0.000
+     - 0.000
+     - 0.018
+     - 0.018
    * - common gate and amplifier
      - 0.000
      - 0.000
@@ -2035,35 +2050,51 @@ unit, so their rows below are sigmas of trip3 alone. The mean distance of every 
      - 0.002
      - 0.000
      - 0.000
-     - 0.002
-     - 0.002
+     - 0.001
+     - 0.001
+     - 0.000
+     - 0.000
+     - 0.003
+     - 0.003
    * - standing half unit
-     - 0.004
-     - 0.004
-     - 0.004
-     - 0.004
-     - 0.003
-     - 0.003
-     - 0.003
-     - 0.003
+     - 0.006
+     - 0.006
+     - 0.006
+     - 0.006
+     - 0.005
+     - 0.005
+     - 0.005
+     - 0.005
+     - 0.006
+     - 0.006
+     - 0.006
+     - 0.006
    * - M5 and its copy
-     - 0.029
-     - 0.031
-     - 0.029
-     - 0.031
+     - 0.018
+     - 0.019
+     - 0.018
+     - 0.019
+     - 0.013
+     - 0.014
+     - 0.013
+     - 0.014
      - 0.022
-     - 0.022
-     - 0.022
-     - 0.022
+     - 0.024
+     - 0.023
+     - 0.024
    * - converter
-     - 0.032
-     - 0.032
-     - 0.032
-     - 0.032
-     - 0.028
-     - 0.028
-     - 0.028
-     - 0.028
+     - 0.023
+     - 0.023
+     - 0.023
+     - 0.023
+     - 0.020
+     - 0.020
+     - 0.020
+     - 0.020
+     - 0.027
+     - 0.027
+     - 0.027
+     - 0.027
    * - pairs
      - 0.001
      - 0.001
@@ -2073,53 +2104,65 @@ unit, so their rows below are sigmas of trip3 alone. The mean distance of every 
      - 0.001
      - 0.001
      - 0.001
+     - 0.001
+     - 0.001
+     - 0.001
+     - 0.001
    * - every device
-     - 0.060
-     - 0.062
-     - 0.072
-     - 0.072
+     - 0.035
+     - 0.037
+     - 0.043
+     - 0.044
+     - 0.029
+     - 0.030
+     - 0.036
+     - 0.037
+     - 0.042
+     - 0.043
      - 0.050
      - 0.051
-     - 0.061
-     - 0.060
    * - root of the sum of the groups' variances
-     - 0.060
-     - 0.063
-     - 0.082
-     - 0.083
-     - 0.048
+     - 0.036
+     - 0.038
+     - 0.049
      - 0.051
-     - 0.068
-     - 0.069
+     - 0.030
+     - 0.031
+     - 0.041
+     - 0.042
+     - 0.043
+     - 0.045
+     - 0.058
+     - 0.060
    * - sum of the groups' variances over the variance with every device
-     - 0.97
      - 1.04
-     - 1.30
-     - 1.34
-     - 0.95
-     - 1.01
-     - 1.27
-     - 1.30
+     - 1.09
+     - 1.35
+     - 1.35
+     - 1.03
+     - 1.09
+     - 1.31
+     - 1.31
+     - 1.05
+     - 1.10
+     - 1.37
+     - 1.38
 
-With every device on, the sigma is 0.072 unit at 6.3 and 6.7 units at the typical corner and 0.060
-to 0.062 unit at 2.3 and 2.7 units. The sum of the groups' variances is 0.95 to 1.34 times the
-variance with every device. Thirty samples give a sigma to about 13% (one standard deviation),
-and the share of a group accordingly. A second set, seeds 31 to 60
-(``python -m skarv.budget run build/budget/7027618_31 --first 31`` at commit e22101c), gives 0.072
-unit with every device at 6.3 units (typ) again, a ratio of 0.74 to 0.92, and 0.047 instead of
-0.068 unit for the input diode and replicas at 6.3 units (typ). The input mirror has the largest
-share of the variance at 6.3 and 6.7 units in both sets, 68 and 71% in the first (typ and slow) as
-in finding R33, but 51 and 53% in the second. At 2.3 and 2.7 units at the typical corner, where the
-tail is steered away, the input mirror (0.029 to 0.044 unit), the converter (0.032) and M5's copy
-(0.028 to 0.031) weigh about the same.
+With every device on, the sigma is 0.043 unit at 6.3 units at the typical corner, 0.036 at the slow
+corner and 0.050 at the fast one, against 0.072 and 0.061 at the typical and slow corners before
+the redesign (``python -m skarv.budget run build/budget/7027618`` at commit e22101c). The input
+mirror gives 53 to 57% of the variance at 6.3 and 6.7 units, and the converter 35 to 44% at 2.3
+units. The sum of the groups' variances is 1.03 to 1.38 times the variance with every device.
+Thirty samples give a sigma to about 13% (one standard deviation), and the share of a group
+accordingly.
 
 The parts without mismatch are given at 2.3 and 6.3 units as the shift that each gives ``into``:
 M3's copy is XM13's current less the input, the 4-unit tail is what XM18 should pass (4 units at
-6.3 and none at 2.3) less what it passes, the standing half unit is what XM39 sources into ``subtract`` less what XM40 takes out
-at ``remainder``, and M5's copy is ``into`` less the current in XM31. The four add up to ``into``
-less the remainder ("front in all"), and the command fails when they differ by more than 0.001
-unit. "trip3 of the converter" is ``into`` where T3 crosses REF, less 2.5 units, and "trip3 at
-OUT" is ``into`` where OUT crosses 250%, less 2.5 units.
+6.3 and none at 2.3) less what it passes, the standing half unit is what XM39 sources into
+``subtract`` less what XM40 sources into ``into``, and M5's copy is the current of XM32 less that of
+XM31. The four add up to ``into`` less the remainder ("front in all"), and the command fails when
+they differ by more than 0.001 unit. "trip3 of the converter" is ``into`` where T3 crosses REF, less
+2.5 units, and "trip3 at OUT" is ``into`` where OUT crosses 250%, less 2.5 units.
 
 .. list-table:: Parts without mismatch (unit)
    :header-rows: 1
@@ -2132,76 +2175,71 @@ OUT" is ``into`` where OUT crosses 250%, less 2.5 units.
      - fast 2.3
      - fast 6.3
    * - M3's copy
-     - +0.003
-     - +0.010
-     - +0.003
-     - -0.010
+     - +0.001
      - +0.005
-     - +0.032
+     - +0.003
+     - -0.001
+     - +0.002
+     - +0.011
    * - 4-unit tail
      - -0.000
-     - -0.003
-     - -0.000
-     - -0.012
-     - -0.000
-     - +0.048
-   * - standing half unit
-     - +0.002
-     - +0.002
-     - -0.023
-     - -0.023
-     - +0.028
-     - +0.028
-   * - M5's copy
-     - +0.052
-     - +0.052
-     - +0.037
-     - +0.036
-     - +0.070
-     - +0.076
-   * - front in all
-     - +0.057
-     - +0.062
-     - +0.017
      - -0.008
-     - +0.104
-     - +0.184
+     - -0.000
+     - -0.008
+     - -0.000
+     - -0.003
+   * - standing half unit
+     - +0.005
+     - +0.005
+     - +0.003
+     - +0.003
+     - +0.008
+     - +0.008
+   * - M5's copy
+     - +0.013
+     - +0.013
+     - +0.013
+     - +0.012
+     - +0.017
+     - +0.017
+   * - front in all
+     - +0.019
+     - +0.014
+     - +0.019
+     - +0.008
+     - +0.027
+     - +0.032
    * - trip3 of the converter
-     - -0.014
-     - -0.014
-     - +0.006
-     - +0.006
-     - -0.054
-     - -0.054
+     - -0.008
+     - -0.008
+     - -0.004
+     - -0.004
+     - -0.017
+     - -0.017
    * - trip3 at OUT
-     - -0.007
-     - -0.007
-     - +0.013
-     - +0.013
-     - -0.046
-     - -0.046
+     - -0.002
+     - -0.001
+     - +0.003
+     - +0.003
+     - -0.010
+     - -0.010
    * - trip3 less the row's edge
      - +0.025
-     - +0.025
+     - +0.024
      - +0.031
-     - +0.030
-     - +0.022
-     - +0.022
+     - +0.031
+     - +0.020
+     - +0.020
    * - distance to trip3
-     - +0.136
-     - +0.131
-     - +0.197
-     - +0.222
-     - +0.050
-     - -0.030
+     - +0.179
+     - +0.184
+     - +0.184
+     - +0.195
+     - +0.163
+     - +0.158
 
-At ``fast_1p32V_m40C`` and 6.3 units M3 copies 0.032 unit high, the tail passes 0.048 unit too
-little, the standing half unit leaves 0.028 unit in the remainder and M5's copy adds 0.076 unit,
-while trip3 lies 0.054 unit low at the converter and 0.046 unit low at OUT. The converter then
-receives 2.484 units, as in finding R32, which is 0.030 unit past trip3 without mismatch, and OUT
-reads 286%. The fast corner therefore fails the off-level point at 6.3 units before any
-mismatch. At the typical corner M5's copy is the largest part (+0.052 unit), and the distance at
-6.3 units is 0.131 unit.
+The front now adds 0.008 to 0.032 unit, against 0.057 to 0.184 before the redesign, and trip3 lies
+within 0.017 unit of 2.5 units at the converter, against 0.054 unit low at the fast corner before.
 
 .. list-table:: Distance over sigma
    :header-rows: 1
@@ -2215,75 +2253,106 @@ mismatch. At the typical corner M5's copy is the largest part (+0.052 unit), and
      - samples past trip3
      - samples with OUT more than 15% off
    * - typ 2.3
-     - 0.136
-     - 0.060
-     - 2.3
-     - input diode and replicas, 46%
-     - 1.8
-     - 1
-     - 2
+     - 0.179
+     - 0.035
+     - 5.1
+     - converter, 41%
+     - 4.4
+     - 0
+     - 0
    * - typ 2.7
-     - 0.282
-     - 0.062
-     - 4.6
-     - input diode and replicas, 50%
-     - 4.2
+     - 0.226
+     - 0.037
+     - 6.2
+     - converter, 36%
+     - 5.5
      - 0
      - 0
    * - typ 6.3
-     - 0.131
-     - 0.072
-     - 1.8
-     - input diode and replicas, 68%
-     - 1.5
-     - 2
-     - 2
+     - 0.184
+     - 0.043
+     - 4.3
+     - input diode and replicas, 55%
+     - 3.8
+     - 0
+     - 0
    * - typ 6.7
-     - 0.285
-     - 0.072
-     - 4.0
-     - input diode and replicas, 68%
-     - 3.6
+     - 0.220
+     - 0.044
+     - 5.0
+     - input diode and replicas, 55%
+     - 4.5
      - 0
      - 0
    * - slow 2.3
-     - 0.197
-     - 0.050
-     - 4.0
-     - input diode and replicas, 46%
-     - 3.4
+     - 0.184
+     - 0.029
+     - 6.3
+     - converter, 44%
+     - 5.3
      - 0
      - 0
    * - slow 2.7
-     - 0.208
-     - 0.051
-     - 4.1
-     - input diode and replicas, 51%
-     - 3.5
+     - 0.218
+     - 0.030
+     - 7.2
+     - converter, 40%
+     - 6.3
      - 0
      - 0
    * - slow 6.3
-     - 0.222
-     - 0.061
-     - 3.7
-     - input diode and replicas, 71%
-     - 3.2
+     - 0.195
+     - 0.036
+     - 5.5
+     - input diode and replicas, 57%
+     - 4.6
      - 0
      - 0
    * - slow 6.7
-     - 0.175
-     - 0.060
-     - 2.9
-     - input diode and replicas, 70%
-     - 2.4
+     - 0.201
+     - 0.037
+     - 5.5
+     - input diode and replicas, 58%
+     - 4.7
+     - 0
+     - 0
+   * - fast 2.3
+     - 0.163
+     - 0.042
+     - 3.9
+     - converter, 39%
+     - 3.4
+     - 0
+     - 0
+   * - fast 2.7
+     - 0.243
+     - 0.043
+     - 5.6
+     - input diode and replicas, 35%
+     - 5.0
+     - 0
+     - 0
+   * - fast 6.3
+     - 0.158
+     - 0.050
+     - 3.2
+     - input diode and replicas, 53%
+     - 2.8
+     - 0
+     - 0
+   * - fast 6.7
+     - 0.250
+     - 0.051
+     - 4.9
+     - input diode and replicas, 53%
+     - 4.4
      - 0
      - 0
 
-At 6.3 units and the typical corner the distance is 1.8 sigma to trip3 and 1.5 sigma to the row's
-edge (seeds 31 to 60 give the same), where finding R33 gave 1.5 to 1.7 sigma. Two of the 30
-samples lie past trip3 there and two put OUT more than 15% of a unit off its level, against two and
-three of seeds 31 to 60 and 4 of 30 in finding R33. A seed's numbers fall on other devices in another bench, so the counts
-agree only as samples of the same spread.
+Systematic error plus three sigma lies inside 0.2 unit at every input and corner: the least
+distance is 3.2 sigma, at 6.3 units at the fast corner (2.8 sigma to the row's edge), and the
+typical corner's least is 4.3 sigma, against 1.8 before. No sample of the budget deck lies past
+trip3 or puts OUT more than 15% of a unit off its level.
 
 Redesign
 ~~~~~~~~
@@ -2415,8 +2484,9 @@ IN about 4 pF.
 Budget at the slow corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The stacks at 1.08 V and 125 C, from ``signoff sim signoff/skv.toml mod4_dc --schematic`` and
-operating points of the same schematic at commit b801169:
+The stacks at 1.08 V and 125 C, from ``signoff sim signoff/skv.toml mod4_dc --schematic --samples 0``
+at commit ba54092 and operating points of the same schematics at 0.3, 2.3, 3.3, 3.7, 4.3, 6.3 and
+7 units:
 
 .. list-table::
    :header-rows: 1
@@ -2425,28 +2495,38 @@ operating points of the same schematic at commit b801169:
    * - stack
      - voltages at the slow corner
    * - input diode and its cascode
-     - 525 mV of source-gate voltage at 7 units (``input7_mv``), at most 550 mV
+     - 507 mV of source-gate voltage at 7 units (``input7_mv``), at most 550 mV
    * - replica, cascode and detector sink
-     - ``detect`` at 286 mV at 3.3 units and 810 mV at 3.7 units, REF 579 mV
+     - ``detect`` at 284 mV at 3.3 units and 825 mV at 3.7 units, REF 551 mV
    * - pair and 4-unit tail
-     - tail drain 514 to 573 mV while steered onto ``subtract`` (4 to 7 units), 289 mV while
+     - tail drain 509 to 564 mV while steered onto ``subtract`` (4 to 7 units), 265 mV while
        steered into VDD
    * - replica, cascode and common gate
-     - ``subtract`` 588 to 623 mV, ``gate`` 70 to 204 mV
+     - ``subtract`` 559 to 607 mV, ``gate`` 55 to 180 mV
    * - M5 and its cascode
-     - ``remainder`` 94 to 508 mV, M5's drain 94 to 222 mV
+     - ``remainder`` 197 to 481 mV, M5's drain 194 to 269 mV
    * - copy into the converter
-     - the copy's drain 174 to 388 mV, the converter's input 635 to 897 mV
+     - the copy's drain 255 to 416 mV, the converter's input 644 to 785 mV, and 979 mV at 3.7
+       units, where the remainder is negative and XM40 lifts the input until it leaves saturation
    * - converter and pairs
-     - as in ``skv_i2v`` and ``skv_thr``, OUT at 643 mV with three units into the receiver
+     - as in ``skv_i2v`` and ``skv_thr``
+
+With REF at half VDD the subtraction node sits 11 to 56 mV above REF at the slow corner, because
+the common gate XM20 has only REF less M5's gate voltage across it and its gate reaches the bottom
+of its range above about 2 units. It sat 9 to 44 mV above REF before the redesign, when REF was
+579 mV. The loop gain at the slow corner (``python -m skarv.meter loop slow_1p08V_125C UNITS`` at
+commit 6687df4) is 15.6 dB with no remainder, 11.5 dB at 0.3 unit and 6.1 dB at 1 unit, against
+20.2, 16.4 and 10.4 dB before, with a phase margin of 91 to 114 degrees. At 3.3 units it stays
+below 0 dB. At the typical corner it is 25.2, 22.8, 16.7 and 4.9 dB at 0, 0.3, 1 and 3.3 units,
+with 84 to 120 degrees.
 
 The level error at level 3 comes from the three pairs, because the converter only decides. Each
-part before it moves the remainder, which matters only near a trip. At 7 units and the slow corner
-M3 copies 6.978 units (0.3% low), the tail passes 4.019 units (0.5% high), 3.426 units flow
-through the common gate with the standing half unit, and 2.981 units reach the converter (0.6%
-low). The three pairs then sink 302.7% of a unit, 0.9% over each. At the typical corner the same
-parts give 7.011, 4.006, 3.486 and 3.088 units (2.9% high) and 300.9%. These are figures of
-``benches/second/mod4_front.sp`` through ``python -m skarv.meter front``, at commit b801169.
+part before it moves the remainder, which matters only near a trip. Before the redesign, at 7 units
+and the slow corner, M3 copied 6.978 units (0.3% low), the tail passed 4.019 units (0.5% high),
+3.426 units flowed through the common gate with the standing half unit, and 2.981 units reached the
+converter (0.6% low). The three pairs then sank 302.7% of a unit, 0.9% over each. These are figures
+of ``benches/second/mod4_front.sp`` through ``python -m skarv.meter front``, at commit b801169. The
+redesigned front's parts are in the Mismatch budget above.
 
 Nodes
 ~~~~~
@@ -2552,12 +2632,16 @@ time of 2 ns. On the schematic at commit b801169 the distance was at most 0.004%
 Layout
 ~~~~~~
 
-``layout/skv_mod4.py`` draws the front (283 sites) and places the drawn ``skv_i2v`` (206 sites) and
-three ``skv_thr`` (87 sites each) beside it in the same row, so the cell is 750 sites (360.00 um)
-wide and its rails, taps, wells and VBN join by abutment. The converter and the pairs are placed as
-they are drawn, with their own REF generator and cascode bias. IN is on column 2 at the left end,
-and OUT on column 282, the last column of the front. The nets between the sections run on Metal3
-tracks:
+``layout/skv_mod4.py`` draws the front (570 sites) and places the drawn ``skv_i2v`` (321 sites) and
+three ``skv_thr`` (87 sites each) beside it in the same row, so the cell is 1152 sites (552.96 um)
+wide and its rails, taps, wells and VBN join by abutment. The widths of the converter and the pairs
+are read from their built layouts. The converter and the pairs are placed as they are drawn, with
+their own REF generator and cascode bias. IN is on column 2 at the left end, and OUT on column 569,
+the last column of the front. The PMOS row sets the front's width: the input mirror is one device
+of 96 fingers, 1 um long, with XM1 to XM3 by groups of 32, and its three cascodes have 16 fingers
+each. M5 and its copy share one device of eight 4 um fingers under the mirror, M5 on the outer
+strips and the copy on the inner ones, so that both have about the same centre. The nets between
+the sections run on Metal3 tracks:
 
 .. list-table::
    :header-rows: 1
@@ -2566,16 +2650,19 @@ tracks:
    * - net
      - track (y = k x 0.42 um)
      - span
+   * - ``cascode``
+     - 10
+     - within the front
    * - REF
      - 12
      - the whole cell: XM36, XM22, the converter and the three pairs
    * - ``into``, T1
      - 14
-     - the front to the converter's IN, and T1 to the first pair
-   * - T2
+     - the front and XM40 to the converter's IN, and T1 to the first pair
+   * - ``remainder``, T2
      - 15
-     - the converter to the second pair
-   * - ``detect``, ``subtract``, T3
+     - within the front, and the converter to the second pair
+   * - ``subtract``, T3
      - 17
      - within the front, and T3 to the third pair
    * - ``gate``
@@ -2585,11 +2672,16 @@ tracks:
      - 20
      - the OUT pin to the three pairs' OUT
 
-No wire runs on the tracks either side of REF or OUT. Tracks 0, 1, 3 to 6, 19 and 21 to 24 are free
-over the whole cell. OUT_N of each pair goes to the VDD rail. The extraction at commit d32e23b
-gives 531.4 fF of wiring in all, 47.3 fF on ``into``, 46.3 fF on REF, 29.3 fF on OUT and 22 to 25
-fF on ``subtract``, ``gate`` and ``remainder``. The largest coupling between two signal nets is
-11.1 fF, between T1 and T2 on adjacent tracks.
+``detect`` runs on Metal2 only. No wire runs on the tracks either side of REF or OUT. Tracks 0, 1,
+3 to 9, 11, 13, 16, 19 and 21 to 24 are free over the whole cell. OUT_N of each pair goes to the
+VDD rail. The extraction of ``signoff run`` at commit b64aade gives 800.7 fF of wiring in all,
+against 531.4 fF at commit d32e23b before the redesign. Summed over every capacitance that touches
+the net, coupling included, ``into`` carries 97.4 fF, IN 92.0 fF, ``remainder`` 65.4 fF, REF
+53.5 fF, ``cascode`` 38.2 fF and OUT 34.4 fF. The largest coupling between two signal nets is
+25.7 fF, between ``drain1`` and ``drain2`` of the input mirror, and 18.5 fF between T1 and T2.
+
+The area is 5573.8 um2 (``skv_mod4.area_um2`` of ``signoff run``), against 3628.8 um2 before the
+redesign, and that of ``skv_i2v`` 1553.1 um2 against 996.7 um2.
 
 Device count
 ~~~~~~~~~~~~

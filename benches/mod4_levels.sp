@@ -5,8 +5,14 @@ Xbias supply 0 vbn skv_bias
 Vyard yard 0 {vdd/2}
 Xyard yard vbn 0 0 sg13_lv_nmos w=4u l=4u ng=1 mm_ok=0
 
-* the input in units of the yardstick, the sweep variable
-Vunits units 0 0
+* the input in units of the yardstick, stepped by a sweep index: by 0.1 unit where OUT is flat and
+* by 0.02 unit within 0.1 unit of each trip, coming down each window; at integer indices the
+* tables give exactly those inputs
+Vhigh high 0 0
+Vlow low 0 0
+Vwindow window 0 1
+Bunits units 0 V = v(window) * pwl(v(high), 0,7.4, 8,6.6, 18,6.4, 26,5.6, 36,5.4, 44,4.6, 54,4.4, 62,3.6)
++ + (1 - v(window)) * pwl(v(low), 0,3.4, 8,2.6, 18,2.4, 26,1.6, 36,1.4, 44,0.6, 54,0.4, 58,0)
 Bin in 0 I = v(units) * -i(Vyard)
 Xmod4 in out supply 0 vbn skv_mod4
 
@@ -20,21 +26,26 @@ Xcascode_diode cascode cascode supply supply sg13_lv_pmos w=2u l=1.5u ng=1
 
 .options gminsteps=0
 
-* Each switch of the detector costs a convergence from zero (about a third of the run), so the sweep
-* comes down from 7.3 to 3.6 units and up from 0 to 3.4, leaving out the switch, where no input is
-* judged. Every judged input is a point of the sweep. Coming down, a step of 0.02 unit converges as
-* well as 0.01 does, while going up it fails at more trips. The sweep down runs first, because the
-* operating point at 0 units failed from zero at ss and -40 C, and converges from its end.
+* Each switch of the detector costs a convergence from zero, so the high window comes down from 7.4
+* to 3.6 units and the low one from 3.4 to 0, leaving out the switch, where no input is judged.
+* Every judged input is a point of the sweep. A step of 0.1 unit across a trip sends ngspice back to
+* a convergence from zero, and 0.02 unit does not. The high window runs first, because the operating
+* point at 0 units failed from zero at ss and -40 C on the extracted cells. No judged input is the
+* first point of a window: at tt and -40 C the point that followed a convergence from zero read
+* 312.9% at 7.3 units, where the sweep reads 299.5% on either side of it.
 .control
 set wr_singlescale
 set wr_vecnames
-dc Vunits 7.3 3.6 -0.02
+dc Vhigh 0 62 1
 let share = 100 * i(Vout) / -i(Vyard)
-wrdata mod4_levels_down.txt share
+setscale units
+wrdata mod4_levels_high_down.txt share
 
-dc Vunits 0 3.4 0.01
+alter Vwindow dc = 0
+dc Vlow 0 58 1
 let share = 100 * i(Vout) / -i(Vyard)
-wrdata mod4_levels_up.txt share
+setscale units
+wrdata mod4_levels_low_down.txt share
 .endc
 
 .end

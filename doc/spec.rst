@@ -2773,13 +2773,21 @@ The sample and temperature rows run on ``mod4_levels``, in which OUT is loaded b
 of a receiving ``skv_mod4`` (the input diode XM1 under its cascode XM11, and the cascode's bias XM14
 and XM15, as drawn) in place of a whole second adder. The same input stage takes OUT, so OUT's
 current is the same, and the receiver's own switching, which sets most of the time of ``mod4_dc``,
-is left out. The sweep comes up from 0 to 3.4 units in steps of 0.01 unit and down from 7.3 to
-3.6 units in steps of 0.02 unit, because each switch of the detector near 3.5 units sends ngspice
-back to a convergence from zero, and no judged input lies between 3.4 and 3.6 units. Coming down,
-the larger step converges at every trip, and going up it does not. ``python3 -m skarv.measure
-mod4_levels`` reads both pieces (``mod4_levels_up.txt`` and ``mod4_levels_down.txt``), each input
-on the piece that holds it, and fails where a judged input is no point of the sweep, so that no
-reading is interpolated. Both benches print OUT at every judged input: ``level0_pct``
+is left out. The deck sweeps an index, which a table in a B source maps to the input, in two
+windows that both come down: from 7.4 to 3.6 units and from 3.4 to 0. Each switch of the detector
+near 3.5 units sends ngspice back to a convergence from zero, and no judged input lies between 3.4
+and 3.6 units. The input steps by 0.1 unit where OUT is flat and by 0.02 unit within 0.1 unit of
+each trip (4.5, 5.5 and 6.5, and 0.5, 1.5 and 2.5 units), because a step of 0.1 unit across a trip
+sends ngspice back to a convergence from zero too. No judged input is the first point of a
+window: the point that followed a convergence from zero read 312.9% at 7.3 units at tt and -40 C,
+where the sweep reads 299.5% on either side of it. The 121 points of the two windows replaced 527
+points in steps of 0.01 and 0.02 unit, and the readings at the 23 judged inputs moved by at most
+0.01% of a unit at the six temperature points on the extracted cells (``signoff sim
+signoff/skv.toml mod4_levels --samples 0`` before and after, commit 7891469 and the next). The deck
+writes the input as the scale (``units``), and ``python3 -m skarv.measure mod4_levels`` reads both
+pieces (``mod4_levels_low_down.txt`` and ``mod4_levels_high_down.txt``), each input on the piece
+that holds it, in steps of at most 0.1 unit. It fails where a judged input is no point of the sweep
+within 1e-6 unit, so that no reading is interpolated. Both benches print OUT at every judged input: ``level0_pct``
 to ``level7_pct`` at the centres, and ``below1_pct`` to ``below7_pct`` and ``above0_pct`` to
 ``above7_pct`` 0.3 unit below and above them. ``tests/test_mod4_levels.py`` runs ``mod4_levels``
 on the schematic at every corner and fails where any of these 23 readings lies more than 0.1% of a

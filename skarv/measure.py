@@ -7,19 +7,22 @@ from pathlib import Path
 
 from skarv.benchtest import show
 
-CURVES = {"i2v_dc": ["i2v_dc.txt"], "i2v_trips": ["i2v_trips_down.txt"], "mod4_dc": ["mod4_dc.txt"], "mod4_levels": ["mod4_levels_up.txt", "mod4_levels_down.txt"]}
+CURVES = {"i2v_dc": ["i2v_dc.txt"], "i2v_trips": ["i2v_trips_down.txt"], "mod4_dc": ["mod4_dc.txt"],
+          "mod4_levels": ["mod4_levels_low_down.txt", "mod4_levels_high_down.txt"]}
 OUTPUTS = ("t1", "t2", "t3")
 SHARES = ("share1", "share2", "share3")
 COLUMNS = ("units", *(f"v({name})" for name in OUTPUTS), "v(ref)", *SHARES)
 MOD4_COLUMNS = ("units", "share")
 SCALE = "v-sweep"
+# mod4_levels sweeps an index and writes the input it maps to as the scale
+SCALES = {"mod4_levels": "units"}
 AWAY = 0.3
 STEP = 0.01
 LEVELS = range(8)
 MODULUS = 4
 LEAST_POINTS = 10
 AGREE = 0.1
-LEVELS_STEP = 0.02
+LEVELS_STEP = 0.1
 TRIPS_STEP = 0.02
 POINT = 1e-6
 WHOLE = ("whole_on_error_pct", "whole_off_pct")
@@ -211,12 +214,16 @@ def mod4(*curves, away=AWAY, step=STEP, on_points=False):
         check_step(curve["units"], step)
     figures, centres, offs = {}, [], []
     for name, where, ideal in judged(away):
-        holding = [curve for curve in curves if curve["units"][0] <= where <= curve["units"][-1]]
+        holding = [curve for curve in curves if curve["units"][0] - POINT <= where <= curve["units"][-1] + POINT]
         if not holding:
             raise CurveError(f"{name}: {where:g} units lies on no piece of the sweep")
-        if on_points and not any(abs(point - where) < POINT for point in holding[0]["units"]):
-            raise CurveError(f"{name}: {where:g} units is no point of the sweep")
-        found = at(holding[0]["units"], holding[0]["share"], where)
+        if on_points:
+            points = [index for index, point in enumerate(holding[0]["units"]) if abs(point - where) < POINT]
+            if not points:
+                raise CurveError(f"{name}: {where:g} units is no point of the sweep")
+            found = holding[0]["share"][points[0]]
+        else:
+            found = at(holding[0]["units"], holding[0]["share"], where)
         figures[name] = found
         (centres if name.startswith("level") else offs).append(abs(found - ideal))
     figures["err_max_pct"] = max(centres)
@@ -256,7 +263,9 @@ def main(argv=None):
         return 1
     try:
         measure, columns = MEASURES[args.bench]
-        curves = [read_curve(Path(folder) / name, columns, falling=name.endswith("_down.txt")) for name in CURVES[args.bench]]
+        scale = SCALES.get(args.bench, SCALE)
+        curves = [read_curve(Path(folder) / name, columns, scale, falling=name.endswith("_down.txt"))
+                  for name in CURVES[args.bench]]
         figures = measure(*curves)
     except CurveError as error:
         print(f"measure: {error}")

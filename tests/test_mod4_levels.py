@@ -10,20 +10,24 @@ FIXTURE = "tests/fixtures/mod4_dc_schematic.txt"
 JUDGED = [name for name, _, _ in judged()]
 
 
-def piece(path, start, stop, step=0.01, falling=False, level=lambda units: 100 * (int(units + 0.5) % 4)):
+def piece(path, start, stop, step=0.01, falling=False, level=lambda units: 100 * (int(units + 0.5) % 4),
+          scale="v-sweep"):
     """A stand-in curve file of OUT against IN from start to stop, written in the sweep's own direction."""
     count = round((stop - start) / step)
     points = [round(start + index * step, 9) for index in range(count + 1)]
     if falling:
         points.reverse()
-    path.write_text("v-sweep share\n" + "".join(f"{units:.9f} {level(units):.6f}\n" for units in points))
+    path.write_text(f"{scale} share\n" + "".join(f"{units:.9f} {level(units):.6f}\n" for units in points))
     return path
 
 
-def pieces(tmp_path, down_step=0.02, **options):
-    up = piece(tmp_path / "mod4_levels_up.txt", 0, 3.4, **options)
-    down = piece(tmp_path / "mod4_levels_down.txt", 3.6, 7.3, step=down_step, falling=True, **options)
-    return read_curve(up, MOD4_COLUMNS), read_curve(down, MOD4_COLUMNS, falling=True)
+def pieces(tmp_path, high_step=0.1, **options):
+    """The two windows of mod4_levels as the bench writes them, both coming down."""
+    low = piece(tmp_path / "mod4_levels_low_down.txt", 0, 3.4, step=0.1, falling=True, scale="units", **options)
+    high = piece(tmp_path / "mod4_levels_high_down.txt", 3.6, 7.3, step=high_step, falling=True, scale="units",
+                 **options)
+    return (read_curve(low, MOD4_COLUMNS, "units", falling=True),
+            read_curve(high, MOD4_COLUMNS, "units", falling=True))
 
 
 def test_judged_inputs():
@@ -39,9 +43,25 @@ def test_pieces_read_each_input(tmp_path):
 
 
 def test_levels_step_just_past_fails(tmp_path):
-    assert levels(*pieces(tmp_path, down_step=0.02))["err_max_pct"] == pytest.approx(0, abs=1e-9)
-    with pytest.raises(CurveError, match="coarser than 0.02"):
-        levels(*pieces(tmp_path, down_step=0.0205))
+    assert levels(*pieces(tmp_path, high_step=0.1))["err_max_pct"] == pytest.approx(0, abs=1e-9)
+    with pytest.raises(CurveError, match="coarser than 0.1"):
+        levels(*pieces(tmp_path, high_step=0.1025))
+
+
+def test_end_point_a_hair_off_reads_as_the_input(tmp_path):
+    # the sweep's B source put the last input at 5.8e-12 units in place of 0
+    low, high = pieces(tmp_path)
+    low["units"][0] = 5.8e-12
+    assert levels(low, high)["level0_pct"] == pytest.approx(0)
+    low["units"][0] = 2e-6
+    with pytest.raises(CurveError, match="0 units lies on no piece"):
+        levels(low, high)
+
+
+def test_levels_scale_must_be_the_input(tmp_path):
+    piece(tmp_path / "mod4_levels_low_down.txt", 0, 3.4, step=0.1, falling=True)
+    piece(tmp_path / "mod4_levels_high_down.txt", 3.6, 7.3, step=0.1, falling=True, scale="units")
+    assert main(["mod4_levels", str(tmp_path)]) == 1
 
 
 def test_judged_input_between_points_fails(tmp_path):
@@ -69,7 +89,7 @@ def test_main_reads_every_piece(tmp_path, capsys):
     assert main(["mod4_levels", str(tmp_path)]) == 0
     figures = benchtest.read_figures(capsys.readouterr().out)
     assert figures["above7_pct"] == pytest.approx(305) and figures["off_err_max_pct"] == pytest.approx(5)
-    (tmp_path / "mod4_levels_down.txt").unlink()
+    (tmp_path / "mod4_levels_high_down.txt").unlink()
     assert main(["mod4_levels", str(tmp_path)]) == 1
 
 

@@ -2354,6 +2354,13 @@ distance is 3.2 sigma, at 6.3 units at the fast corner (2.8 sigma to the row's e
 typical corner's least is 4.3 sigma, against 1.8 before. No sample of the budget deck lies past
 trip3 or puts OUT more than 15% of a unit off its level.
 
+Besides the 30 samples of the rows, a second draw of 30 samples at the typical corner ran on the
+extracted cells with ``signoff sim signoff/skv.toml mod4_levels --corner typ_1p20V_25C --seed 2027``
+at commit 247d535. It is a score and gates nothing. None of its 30 samples put OUT more than 15% of
+a unit off its level: the worst off-level reading was 3.06% of a unit (``mod4_off_level_mismatch``,
+sample 20270021) and the worst level 3.05% (``mod4_mismatch``, the same sample). The 30 samples of
+the rows at that commit reached 8.68% at the fast corner (sample 2).
+
 Redesign
 ~~~~~~~~
 

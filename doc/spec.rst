@@ -1880,14 +1880,16 @@ The input diode and both replicas sit under cascodes on ``bias``, as in ``skv_i2
 the input within 0.5% from 0.3 to 7 units at both corners and M2 sets the detector's threshold.
 Below 3.5 units the detector sink is forced into its linear region and ``detect`` sits at the drain
 voltage at which it passes the replica's current. The unit sinks reach 94% of their current only at
-about 0.3 V, so ``detect`` is 321 mV (typ) and 286 mV (slow) at 3.3 units, too high to keep a
-switch in series with the tail open. A first schematic with such a switch sank 1.3 units of the
-tail at 3.3 units at the typical corner. The pair compares ``detect`` with REF instead. At 3.7
-units ``detect`` is 929 and 810 mV, so it lies 231 to 332 mV from REF on either side of the
-threshold. At 3.3 units the pair let 0.003 unit of the tail onto ``subtract`` at the slow corner,
-and at 3.7 units the tail took all that M3 gave (``python -m skarv.meter front`` at commit 450721c,
-before the standing half unit). While the tail is steered into VDD, its drain sits at REF less a
-gate-source voltage (284 and 289 mV) and it passes 94% of 4 units, which does not reach OUT.
+about 0.3 V, so ``detect`` is 315 mV (typ), 284 mV (slow) and 396 mV (fast) at 3.3 units, too
+high to keep a switch in series with the tail open. A first schematic with such a switch sank 1.3
+units of the tail at 3.3 units at the typical corner. The pair compares ``detect`` with REF
+instead. At 3.7 units ``detect`` is 943, 825 and 1042 mV, so with REF at half VDD it lies 267 to
+378 mV from REF on either side of the threshold (``mod4_dc`` on the schematic at commit ba54092).
+At 3.3 units the pair let 0.003 unit of the tail onto ``subtract`` at the slow corner, and at 3.7
+units the tail took all that M3 gave (``python -m skarv.meter front`` at commit 450721c, before
+the standing half unit). While the tail is steered into VDD, its drain sits at REF less a
+gate-source voltage (296, 266 and 350 mV) and it passes 93 to 94% of 4 units, which does not reach
+OUT.
 
 The subtraction node
 ~~~~~~~~~~~~~~~~~~~~
@@ -2359,7 +2361,8 @@ extracted cells with ``signoff sim signoff/skv.toml mod4_levels --corner typ_1p2
 at commit 247d535. It is a score and gates nothing. None of its 30 samples put OUT more than 15% of
 a unit off its level: the worst off-level reading was 3.06% of a unit (``mod4_off_level_mismatch``,
 sample 20270021) and the worst level 3.05% (``mod4_mismatch``, the same sample). The 30 samples of
-the rows at that commit reached 8.68% at the fast corner (sample 2).
+the rows reached 8.68% at the fast corner (sample 2) in ``signoff sim signoff/skv.toml mod4_levels`` at
+commit 7891469, whose cells are the same.
 
 Redesign
 ~~~~~~~~

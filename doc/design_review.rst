@@ -467,10 +467,10 @@ Findings of the review of the redesigned front
 
 The redesign of ``skv_mod4`` and ``skv_i2v`` on the mismatch budget changed the plan: REF at half
 VDD from two PMOS diodes, the standing half unit as two matched PMOS copies, M5's foot raised by its
-cascode gate, and more gate area in the mirrors. The changed plan was reviewed against the statement
-of work by a reviewer who had no part in it, who read only those two documents and checked claims
-with decks of isolated devices of its own sizes. R37 to R46 are its findings, each answered on the
-cells as drawn.
+cascode gate, and more gate area in the mirrors. A helper that had no part in the redesign was given
+the changed plan and the statement of work only, read both in full against each other, and checked
+claims with decks of isolated devices of its own sizes. R37 to R46 are its findings, each answered
+on the cells as drawn.
 
 .. list-table::
    :header-rows: 1

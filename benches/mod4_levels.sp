@@ -24,27 +24,32 @@ Xcascode receiver cascode drain supply sg13_lv_pmos w=32u l=1u ng=16
 Xcascode_sink cascode vbn 0 0 sg13_lv_nmos w=4u l=4u ng=1
 Xcascode_diode cascode cascode supply supply sg13_lv_pmos w=2u l=1.5u ng=1
 
-.options gminsteps=0
-
 * Each switch of the detector costs a convergence from zero, so the high window comes down from 7.4
 * to 3.6 units and the low one from 3.4 to 0, leaving out the switch, where no input is judged.
 * Every judged input is a point of the sweep. A step of 0.1 unit across a trip sends ngspice back to
 * a convergence from zero, and 0.02 unit does not. The high window runs first, because the operating
 * point at 0 units failed from zero at ss and -40 C on the extracted cells. No judged input is the
 * first point of a window: at tt and -40 C the point that followed a convergence from zero read
-* 312.9% at 7.3 units, where the sweep reads 299.5% on either side of it.
+* 312.9% at 7.3 units, where the sweep reads 299.5% on either side of it. The high window starts on
+* ngspice's dynamic gmin stepping, which took a quarter of the iterations of source stepping there,
+* and the low window on source stepping, which took half those of gmin stepping from the end of the
+* high window. The scale is the input rounded to 0.01 unit, because the node that carries it settles
+* only to the solver's tolerance (4.4000020 units in one sample).
 .control
 set wr_singlescale
 set wr_vecnames
 dc Vhigh 0 62 1
 let share = 100 * i(Vout) / -i(Vyard)
-setscale units
+let input = floor(100 * v(units) + 0.5) / 100
+setscale input
 wrdata mod4_levels_high_down.txt share
 
+option gminsteps=0
 alter Vwindow dc = 0
 dc Vlow 0 58 1
 let share = 100 * i(Vout) / -i(Vyard)
-setscale units
+let input = floor(100 * v(units) + 0.5) / 100
+setscale input
 wrdata mod4_levels_low_down.txt share
 .endc
 

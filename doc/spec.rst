@@ -2790,14 +2790,20 @@ and 3.6 units. The input steps by 0.1 unit where OUT is flat and by 0.02 unit wi
 each trip (4.5, 5.5 and 6.5, and 0.5, 1.5 and 2.5 units), because a step of 0.1 unit across a trip
 sends ngspice back to a convergence from zero too. No judged input is the first point of a
 window: the point that followed a convergence from zero read 312.9% at 7.3 units at tt and -40 C,
-where the sweep reads 299.5% on either side of it. The 121 points of the two windows replaced 527
-points in steps of 0.01 and 0.02 unit, and the readings at the 23 judged inputs moved by at most
-0.01% of a unit at the six temperature points on the extracted cells (``signoff sim
-signoff/skv.toml mod4_levels --samples 0`` before and after, commit 7891469 and the next). The deck
-writes the input as the scale (``units``), and ``python3 -m skarv.measure mod4_levels`` reads both
-pieces (``mod4_levels_low_down.txt`` and ``mod4_levels_high_down.txt``), each input on the piece
-that holds it, in steps of at most 0.1 unit. It fails where a judged input is no point of the sweep
-within 1e-6 unit, so that no reading is interpolated. Both benches print OUT at every judged input: ``level0_pct``
+where the sweep reads 299.5% on either side of it. The high window converges from zero on
+ngspice's dynamic gmin stepping, which took 383 iterations where source stepping took 1489, and
+the low window on source stepping from the end of the high window, which took about half the
+iterations of gmin stepping there. In two of the six temperature runs a point of the low window
+converged only on ngspice's transient fallback, which ``signoff`` notes. The 122 points replaced
+527 points in steps of 0.01 and 0.02 unit, and the time of a sample fell from about 32 s to 13.8 s
+of one core on the extracted cells (96 runs in 22.0 minutes of CPU, ``signoff sim signoff/skv.toml
+mod4_levels -j 6``). The readings at the 23 judged inputs moved by at most 0.01% of a unit at the
+six temperature points, and the rows' worst figures were the same to four digits. The node that
+carries the input settles only to the solver's tolerance (4.4000020 units in one sample), so the
+deck writes the input rounded to 0.01 unit as the scale (``input``). ``python3 -m skarv.measure
+mod4_levels`` reads both pieces (``mod4_levels_low_down.txt`` and ``mod4_levels_high_down.txt``),
+each input on the piece that holds it, in steps of at most 0.1 unit. It fails where a judged input
+is no point of the sweep within 1e-6 unit, so that no reading is interpolated. Both benches print OUT at every judged input: ``level0_pct``
 to ``level7_pct`` at the centres, and ``below1_pct`` to ``below7_pct`` and ``above0_pct`` to
 ``above7_pct`` 0.3 unit below and above them. ``tests/test_mod4_levels.py`` runs ``mod4_levels``
 on the schematic at every corner and fails where any of these 23 readings lies more than 0.1% of a

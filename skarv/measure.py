@@ -15,7 +15,7 @@ COLUMNS = ("units", *(f"v({name})" for name in OUTPUTS), "v(ref)", *SHARES)
 MOD4_COLUMNS = ("units", "share")
 SCALE = "v-sweep"
 # mod4_levels sweeps an index and writes the input it maps to as the scale
-SCALES = {"mod4_levels": "units"}
+SCALES = {"mod4_levels": "input"}
 AWAY = 0.3
 STEP = 0.01
 LEVELS = range(8)

@@ -23,11 +23,11 @@ def piece(path, start, stop, step=0.01, falling=False, level=lambda units: 100 *
 
 def pieces(tmp_path, high_step=0.1, **options):
     """The two windows of mod4_levels as the bench writes them, both coming down."""
-    low = piece(tmp_path / "mod4_levels_low_down.txt", 0, 3.4, step=0.1, falling=True, scale="units", **options)
-    high = piece(tmp_path / "mod4_levels_high_down.txt", 3.6, 7.3, step=high_step, falling=True, scale="units",
+    low = piece(tmp_path / "mod4_levels_low_down.txt", 0, 3.4, step=0.1, falling=True, scale="input", **options)
+    high = piece(tmp_path / "mod4_levels_high_down.txt", 3.6, 7.3, step=high_step, falling=True, scale="input",
                  **options)
-    return (read_curve(low, MOD4_COLUMNS, "units", falling=True),
-            read_curve(high, MOD4_COLUMNS, "units", falling=True))
+    return (read_curve(low, MOD4_COLUMNS, "input", falling=True),
+            read_curve(high, MOD4_COLUMNS, "input", falling=True))
 
 
 def test_judged_inputs():
@@ -49,7 +49,6 @@ def test_levels_step_just_past_fails(tmp_path):
 
 
 def test_end_point_a_hair_off_reads_as_the_input(tmp_path):
-    # the sweep's B source put the last input at 5.8e-12 units in place of 0
     low, high = pieces(tmp_path)
     low["units"][0] = 5.8e-12
     assert levels(low, high)["level0_pct"] == pytest.approx(0)
@@ -60,7 +59,7 @@ def test_end_point_a_hair_off_reads_as_the_input(tmp_path):
 
 def test_levels_scale_must_be_the_input(tmp_path):
     piece(tmp_path / "mod4_levels_low_down.txt", 0, 3.4, step=0.1, falling=True)
-    piece(tmp_path / "mod4_levels_high_down.txt", 3.6, 7.3, step=0.1, falling=True, scale="units")
+    piece(tmp_path / "mod4_levels_high_down.txt", 3.6, 7.3, step=0.1, falling=True, scale="input")
     assert main(["mod4_levels", str(tmp_path)]) == 1
 
 

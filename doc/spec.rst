@@ -66,7 +66,7 @@ mismatch rows draw their 30 samples at each. The supply step of the line figure 
 each corner's VDD, because 1.08 V is the lowest supply that the kit characterises.
 
 The figures of the extracted cells at the fast corner, from ``signoff run signoff/skv.toml`` in the
-two-core CI run of commit e134841 (the rows at the other corners are given in each cell's section):
+two-core CI run of commit 675dee8 (the rows at the other corners are given in each cell's section):
 
 .. list-table::
    :header-rows: 1
@@ -89,48 +89,53 @@ two-core CI run of commit e134841 (the rows at the other corners are given in ea
      - at most 10%, at most 1000 ns
      - met
    * - ``thr_on``, ``thr_off``, ``thr_span``
-     - 97.84%, 0.0011%, 220.0 mV
+     - 98.10%, 0.0010%, 191.5 mV
      - 95 to 105%, at most 1%, at most 300 mV
      - met
    * - ``thr_unit_error``, ``thr_on_n``
-     - 2.16%, 92.41%
+     - 1.90%, 94.20%
      - at most 3%, 90 to 110%
      - met
    * - ``thr_tail_move``
-     - 5.43%
+     - 3.91%
      - at most 3%
      - pending, as at the other corners
    * - ``i2v_trip1`` to ``i2v_trip3``
-     - 47.95, 146.29, 244.57%
+     - 48.44, 148.38, 248.27%
      - 40 to 60, 140 to 160, 240 to 260%
      - met
    * - ``i2v_trip1_centred`` to ``i2v_trip3_centred``
      - the same
      - 48 to 52, 148 to 152, 248 to 252%
-     - pending
+     - met
    * - ``i2v_gap``, ``i2v_ref_fast``, ``i2v_input``
-     - 426.8 mV, 582.8 mV, 496.3 mV
+     - 494.0 mV, 664.3 mV, 482.3 mV
      - at least 300 mV, 460 to 830 mV, at most 550 mV
      - met
    * - ``i2v_chain_on``, ``i2v_chain_off``
-     - 1.75%, 0.0005%
+     - 1.73%, 0.0005%
      - at most 5%, at most 1%
      - met
    * - ``mod4_level_error``, ``mod4_power``
-     - 5.04%, 504.6 uW
+     - 5.02%, 507.7 uW
      - at most 10%, at most 800 uW
      - met
    * - ``mod4_off_level``
-     - 86.18%
+     - 5.08%
      - at most 10%
-     - pending
+     - met
+   * - ``mod4_off_level_mismatch``
+     - 8.68% (sample 2)
+     - at most 15%
+     - met
    * - ``mod4_start``
      - at most 0.005%
      - at most 1%
      - met
 
-At the fast corner the replicas of the converter copy high and the trips sit 2 to 5 points low,
-so an input 0.3 unit off its level may cross a trip. 6.3 units then read 286.2% of a unit.
+With REF at half VDD the trips hold within 1.7 points of their centres at the fast corner, where
+they sat 2 to 5 points low with REF from a diode to ground, and every off-level row of the adder
+is met there.
 
 skv_bias
 --------
@@ -795,10 +800,11 @@ operating point shows, and the sweep's ends and step are held by a test. ``tail_
 Figures
 ~~~~~~~
 
-The schematic figures come from ``signoff sim signoff/skv.toml thr_dc --schematic --samples 0``
-and the extracted figures from ``signoff run signoff/skv.toml``, both at commit 6ad674c, with REF
-at the value of each corner. Magic extracts 45.5 fF of wiring capacitance from
-the layout, and the cell is 41.76 um wide (420.9 um2), against 21.6 um with the plain tail.
+The schematic figures come from ``signoff sim signoff/skv.toml thr_dc --schematic --samples 0`` at
+commit ba54092 (``tests/fixtures/thr_dc_schematic.txt``) and the extracted figures from ``signoff
+run signoff/skv.toml`` in the two-core CI run of commit 675dee8, both with REF at the value of each
+corner, half VDD since the redesign of the converter. Magic extracts 45.5 fF of wiring capacitance
+from the layout, and the cell is 41.76 um wide (420.9 um2), against 21.6 um with the plain tail.
 
 .. list-table::
    :header-rows: 1
@@ -811,70 +817,70 @@ the layout, and the cell is 41.76 um wide (420.9 um2), against 21.6 um with the 
      - extracted, slow
      - limit (row)
    * - ``thr_dc.on_pct``
-     - 99.44
-     - 100.39
-     - 99.44
-     - 100.39
+     - 99.58
+     - 100.09
+     - 99.58
+     - 100.09
      - 95 to 105 (``thr_on``)
    * - ``thr_dc.off_pct``
      - 0.0104
-     - 0.1007
+     - 0.0991
      - 0.0104
-     - 0.1007
+     - 0.0991
      - at most 1 (``thr_off``)
    * - ``thr_dc.span_mv``
-     - 230.4
-     - 280.1
-     - 230.4
-     - 280.1
+     - 228.0
+     - 283.2
+     - 228.0
+     - 283.3
      - at most 300 (``thr_span``)
    * - ``thr_dc.on_error_pct``
-     - 0.5605
-     - 0.3870
-     - 0.5605
-     - 0.3869
+     - 0.4165
+     - 0.0926
+     - 0.4165
+     - 0.0926
      - at most 3 (``thr_unit_error``)
    * - ``thr_dc.tail_move_pct``
-     - 4.881
-     - 4.253
-     - 4.881
-     - 4.253
+     - 4.766
+     - 4.654
+     - 4.765
+     - 4.654
      - at most 3 (``thr_tail_move``), not met
    * - ``thr_dc.on_n_pct``
-     - 94.55
-     - 96.15
-     - 94.55
-     - 96.15
+     - 94.81
+     - 95.45
+     - 94.81
+     - 95.45
      - 90 to 110 (``thr_on_n``)
    * - ``thr_dc.off_n_pct``
-     - 0.0124
-     - 0.1249
-     - 0.0124
-     - 0.1249
+     - 0.0125
+     - 0.1214
+     - 0.0125
+     - 0.1214
      - at most 1 (``thr_off_n``)
    * - ``thr_dc.on3_pct``
-     - 99.39
-     - 100.22
-     - 99.39
-     - 100.22
+     - 99.54
+     - 99.96
+     - 99.54
+     - 99.96
      - 95 to 105 (``thr_on_three``)
    * - ``thr_dc.on7_pct``
-     - 99.33
-     - 99.55
-     - 99.33
-     - 99.55
+     - 99.48
+     - 99.51
+     - 99.48
+     - 99.51
      - 95 to 105 (``thr_on_summing``)
    * - ``thr_dc.tail_low_mv``
-     - 322.9
-     - 336.8
-     - 322.9
-     - 336.8
+     - 334.1
+     - 313.4
+     - 334.0
+     - 313.4
      - none
    * - ``thr_dc.tail_high_mv``
-     - 580.1
-     - 586.0
-     - 580.1
-     - 586.0
+     - 591.2
+     - 563.1
+     - 591.2
+     - 563.1
      - none
 
 Over 30 mismatch samples at each corner in the same run, OUT read 98.22 to 101.79% of a unit
@@ -1345,12 +1351,12 @@ code 1 from the command. A test holds the bench's sweep to 0 to 7.3 units in ste
 Figures
 ~~~~~~~
 
-The schematic figures come from ``signoff sim signoff/skv.toml i2v_dc --schematic --samples 0``
-and the extracted figures from ``signoff run signoff/skv.toml``, both at commit 6ad674c. The
-converter's own figures were first printed on the schematic at commit 6156c7e, before the layout
-was drawn, and the chain's changed at 6ad674c with the cascode gate of ``skv_thr``. Magic extracts
-118.1 fF of wiring capacitance from the
-layout, and the cell is 98.88 um wide (996.7 um2), against 71.04 um with plain replicas.
+The schematic figures come from ``signoff sim signoff/skv.toml i2v_dc --schematic --samples 0`` at
+commit ba54092 (``tests/fixtures/i2v_dc_schematic.txt``) and the extracted figures from ``signoff
+run signoff/skv.toml`` in the two-core CI run of commit 675dee8, with the replicas of 48 um by
+0.75 um and REF at half VDD. Magic extracts 162.8 fF of wiring capacitance from the layout, and the
+cell is 154.08 um wide (1553.1 um2), against 98.88 um (996.7 um2) with the replicas of 32 um by
+0.5 um and 71.04 um with plain replicas.
 
 .. list-table::
    :header-rows: 1
@@ -1363,112 +1369,112 @@ layout, and the cell is 98.88 um wide (996.7 um2), against 71.04 um with plain r
      - extracted, slow
      - limit (row)
    * - ``i2v_dc.trip1_pct``
-     - 48.89
-     - 49.35
-     - 48.89
-     - 49.35
+     - 48.99
+     - 49.27
+     - 48.99
+     - 49.27
      - 40 to 60 (``i2v_trip1``), 48 to 52 (``i2v_trip1_centred``)
    * - ``i2v_dc.trip2_pct``
-     - 148.78
-     - 149.94
-     - 148.78
-     - 149.94
+     - 149.11
+     - 149.41
+     - 149.11
+     - 149.41
      - 140 to 160 (``i2v_trip2``), 148 to 152 (``i2v_trip2_centred``)
    * - ``i2v_dc.trip3_pct``
-     - 248.6
-     - 250.6
-     - 248.6
-     - 250.6
+     - 249.2
+     - 249.6
+     - 249.2
+     - 249.6
      - 240 to 260 (``i2v_trip3``), 248 to 252 (``i2v_trip3_centred``)
    * - ``i2v_dc.gap_mv``
-     - 415.3
-     - 323.2
-     - 415.3
-     - 323.2
+     - 427.6
+     - 331.9
+     - 427.6
+     - 331.9
      - at least 300 (``i2v_gap``)
    * - ``i2v_dc.input7_mv``
-     - 528.0
-     - 524.8
-     - 528.0
-     - 524.8
+     - 515.4
+     - 514.0
+     - 515.4
+     - 514.0
      - at most 550 (``i2v_input``)
    * - ``i2v_dc.ref_mv``
-     - 596.6
-     - 579.4
-     - 596.6
-     - 579.4
+     - 610.4
+     - 551.4
+     - 610.4
+     - 551.4
      - 517 to 663 at typ, 541 to 603 at slow (``i2v_ref_typ``, ``i2v_ref_slow``)
    * - ``i2v_dc.window_low_mv``
-     - 481.3
-     - 522.4
-     - 481.3
-     - 522.4
+     - 482.7
+     - 519.5
+     - 482.7
+     - 519.5
      - none
    * - ``i2v_dc.window_high_mv``
-     - 727.9
-     - 602.6
-     - 727.9
-     - 602.6
+     - 739.9
+     - 607.5
+     - 739.9
+     - 607.5
      - none
    * - ``i2v_dc.low1_mv``
-     - 49.68
-     - 66.25
-     - 49.68
-     - 66.25
+     - 49.91
+     - 65.66
+     - 49.91
+     - 65.66
      - none
    * - ``i2v_dc.high1_mv``
-     - 1156.0
-     - 1028.1
-     - 1156.0
-     - 1028.1
+     - 1157.7
+     - 1029.2
+     - 1157.7
+     - 1029.2
      - none
    * - ``i2v_dc.low2_mv``
-     - 140.85
-     - 179.21
-     - 140.85
-     - 179.21
+     - 141.56
+     - 177.47
+     - 141.56
+     - 177.47
      - none
    * - ``i2v_dc.high2_mv``
-     - 1089.3
-     - 959.3
-     - 1089.3
-     - 959.3
+     - 1096.4
+     - 963.0
+     - 1096.4
+     - 963.0
      - none
    * - ``i2v_dc.low3_mv``
-     - 181.32
-     - 222.4
-     - 181.32
-     - 222.4
+     - 182.70
+     - 219.5
+     - 182.70
+     - 219.5
      - none
    * - ``i2v_dc.high3_mv``
-     - 1027.9
-     - 902.6
-     - 1027.9
-     - 902.6
+     - 1039.9
+     - 907.5
+     - 1039.9
+     - 907.5
      - none
    * - ``i2v_dc.chain_on_error_pct``
-     - 0.3662
-     - 1.451
-     - 0.3662
-     - 1.451
+     - 0.3669
+     - 1.457
+     - 0.3669
+     - 1.457
      - at most 5 (``i2v_chain_on``)
    * - ``i2v_dc.chain_off_pct``
-     - 0.00045
-     - 0.0259
-     - 0.0004
-     - 0.0259
+     - 0.00036
+     - 0.0464
+     - 0.0003
+     - 0.0464
      - at most 1 (``i2v_chain_off``)
    * - ``i2v_dc.whole_on_error_pct``
      - 0.3777
-     - 1.517
+     - 1.520
      - 0.3777
-     - 1.517
+     - 1.520
      - at most 3 (``i2v_chain_on_whole``)
    * - ``i2v_dc.whole_off_pct``
-     - 0.00045
-     - 0.0259
-     - 0.0004
-     - 0.0259
+     - 0.00036
+     - 0.0464
+     - 0.0003
+     - 0.0464
      - at most 1 (``i2v_chain_off_whole``)
 
 In the same run at -40 and 125 C at both corners, the trips read 48.42 to 49.52%, 147.52 to
@@ -2838,50 +2844,52 @@ Figures
      - extracted, typ
      - extracted, slow
    * - ``err_max_pct``
-     - 0.93
-     - 2.71
-     - 0.93
-     - 2.71
+     - 0.97
+     - 3.11
+     - 0.97
+     - 3.11
    * - ``off_err_max_pct``
-     - 0.94
-     - 2.83
-     - 0.94
-     - 2.83
+     - 0.98
+     - 3.22
+     - 0.98
+     - 3.22
    * - ``power_uw``
-     - 447.3
-     - 369.0
-     - 447.3
-     - 369.0
+     - 448.8
+     - 370.8
+     - 448.8
+     - 370.8
    * - ``input7_mv``
-     - 527.9
-     - 524.8
-     - 527.9
-     - 524.8
+     - 507.3
+     - 506.7
+     - 507.3
+     - 506.7
    * - ``subtract4p3_mv``
-     - 605.8
-     - 590.4
-     - 605.8
-     - 590.4
+     - 618.3
+     - 567.1
+     - 618.3
+     - 567.1
    * - ``sink4p3_pct``
-     - 99.79
-     - 99.86
-     - 99.79
-     - 99.86
+     - 99.99
+     - 99.73
+     - 99.99
+     - 99.73
    * - ``drain4p3_mv``
-     - 587.4
-     - 530.9
-     - 587.4
-     - 530.9
+     - 599.2
+     - 522.2
+     - 599.2
+     - 522.2
 
 The schematic columns come from ``signoff sim signoff/skv.toml mod4_dc --schematic --samples 0`` at
-commit 21d9296, whose schematic is that of b801169 (``tests/fixtures/mod4_dc_schematic.txt``), and
-the extracted ones from ``signoff run`` at commit ab79522, the layout of 750 sites (360.00 um). A
-DC sweep does not see the wiring's capacitance, and the extraction holds no resistance, so the two
-agree. In the same run ``mod4_start`` read at most 0.008% of a unit. The power meets
-``mod4_power`` (800 uW) but not the goal of 400 uW at the typical corner.
+commit ba54092, whose schematics are those of 62a24fe (``tests/fixtures/mod4_dc_schematic.txt``),
+and the extracted ones from the two-core CI run of commit 675dee8, the layout of 1152 sites
+(552.96 um). A DC sweep does not see the wiring's capacitance, and the extraction holds no
+resistance, so the two agree. In the same run ``mod4_start`` read at most 0.009% of a unit, and at
+the fast corner ``mod4_level_error`` read 5.02%, ``mod4_off_level`` 5.08% and ``mod4_power``
+507.7 uW. The power meets ``mod4_power`` (800 uW) but not the goal of 400 uW at the typical
+corner (448.8 uW, against 447.3 uW before the redesign).
 
 The sample and temperature rows on ``mod4_levels``, from ``signoff run signoff/skv.toml`` in the
-two-core CI run of commit d8f9ea0:
+two-core CI run of commit 675dee8:
 
 .. list-table::
    :header-rows: 1
@@ -2892,32 +2900,30 @@ two-core CI run of commit d8f9ea0:
      - ``slow_1p08V_125C``
      - ``fast_1p32V_m40C``
    * - ``mod4_mismatch``, worst of 30
-     - 3.67%
-     - 4.56%
-     - 8.29%
+     - 4.36%
+     - 5.69%
+     - 8.56%
    * - ``mod4_off_level_mismatch``, worst of 30
-     - 82.30% (sample 14)
-     - 11.22% (sample 15)
-     - 99.62% (sample 24)
+     - 4.37% (sample 23)
+     - 5.79% (sample 23)
+     - 8.68% (sample 2)
    * - samples outside 15%
-     - 4 (13, 14, 20, 22)
      - none
-     - 22
+     - none
+     - none
    * - ``mod4_level_error_temperature``, -40 and 125 C
-     - 0.52, 2.77%
-     - 0.61, 2.71%
-     - 5.04, 0.54%
+     - 0.49, 2.80%
+     - 0.81, 3.11%
+     - 5.02, 0.56%
    * - ``mod4_off_level_temperature``, -40 and 125 C
-     - 0.59, 3.26%
-     - 2.05, 2.83%
-     - 86.17, 100.18%
+     - 0.61, 2.82%
+     - 0.94, 3.22%
+     - 5.08, 2.37%
 
-Every sample outside 15% at the typical corner reads a third unit at 6.3 units, where the remainder
-of 2.3 units lies 0.13 unit under trip3 (section Mismatch budget). At the fast corner the inputs of
-4.3, 5.3 and 6.3 units fail, because the front's systematic errors and the low trips leave no
-distance before mismatch. At 125 C there, 4.3 units read one unit. ``mod4_off_level``,
-``mod4_off_level_mismatch`` and ``mod4_off_level_temperature`` stand in ``signoff/pending`` until
-the redesign of the front and the converter. ``mod4_margin`` and ``mod4_deviation``, beside the
+Before the redesign, at commit d8f9ea0, 4 of 30 samples at the typical corner and 22 at the fast
+corner put OUT more than 15% of a unit off its level (82.30% and 99.62% at worst), and at the fast
+process, 1.32 V and 125 C an input of 4.3 units read one unit. Every row of ``mod4_levels`` is now
+met at the three corners. ``mod4_margin`` and ``mod4_deviation``, beside the
 paper's claim of about 40% input margin with under 5% output deviation, are stretch rows that
 are not measured yet. They gate nothing, and they come with ``mod4_tr``.
 
@@ -2925,8 +2931,10 @@ The planted fault ``tests/faults/mod4_subtraction_cut.patch`` ties the drain of 
 schematic and in the layout, so the 4-unit tail never reaches ``subtract`` and inputs of 4 to 7
 units read three units. The faults check holds the patched copy to
 ``mod4_level_error_temperature``, whose six runs of ``mod4_levels`` take about a seventh of the time
-of the three runs of ``mod4_dc`` behind ``mod4_level_error``. In the two-core CI run of commit
-e134841 it read 302.9% of a unit at the slow corner and 125 C.
+of the three runs of ``mod4_dc`` behind ``mod4_level_error``. The fault was remade on the redrawn
+layout, where XM18's drain lane runs to the VDD riser of XM36, and the patched copy matches in LVS.
+In the two-core CI run of commit 675dee8 it read 303.3% of a unit at the slow corner and 125 C (all
+six runs outside), and ``i2v_replica_half`` put trip1 at 98.4% at the slow corner.
 
 Rules for cells not drawn yet
 -----------------------------

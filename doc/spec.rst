@@ -133,7 +133,7 @@ two-core CI run of commit 675dee8 (the rows at the other corners are given in ea
      - at most 1%
      - met
 
-With REF at half VDD the trips hold within 1.7 points of their centres at the fast corner, where
+With REF at half VDD the trips hold within 1.8 points of their centres at the fast corner, where
 they sat 2 to 5 points low with REF from a diode to ground, and every off-level row of the adder
 is met there.
 
@@ -883,10 +883,10 @@ from the layout, and the cell is 41.76 um wide (420.9 um2), against 21.6 um with
      - 563.1
      - none
 
-Over 30 mismatch samples at each corner in the same run, OUT read 98.22 to 101.79% of a unit
-(``thr_on_mismatch``) and its leak at most 0.110% (``thr_off_mismatch``). On ``thr_steer`` in
-``signoff run`` in the two-core CI run of commit e134841, OUT read 98.22 to 101.22% (typ), 99.39 to 101.79% (slow) and
-96.42 to 100.07% (fast), and the leak at most 0.0116, 0.1097 and 0.0012%.
+On ``thr_steer`` over 30 mismatch samples at each corner, in the two-core CI run of commit 675dee8
+with REF at half VDD, OUT read 98.36 to 101.36% (typ), 99.09 to 101.50% (slow) and 96.67 to
+100.41% (fast) of a unit (``thr_on_mismatch``), and the leak at most 0.0117, 0.1079 and 0.0012%
+(``thr_off_mismatch``).
 
 The planted fault ``tests/faults/thr_swapped.patch`` swaps IN and REF on the pair, in the
 schematic and in the layout. In the faults check of ``signoff run`` at commit 6ad674c the
@@ -1477,21 +1477,17 @@ cell is 154.08 um wide (1553.1 um2), against 98.88 um (996.7 um2) with the repli
      - 0.0464
      - at most 1 (``i2v_chain_off_whole``)
 
-In the same run at -40 and 125 C at both corners, the trips read 48.42 to 49.52%, 147.52 to
-151.31% and 246.99 to 253.16%, and each pair sank within 1.45% of a unit 0.3 unit above its trip
-and at most 0.038% 0.3 unit below it. Over 30 mismatch samples at each corner the trips read 47.28
-to 51.25%, 141.88 to 153.50% and 241.18 to 255.11%, the gap at least 319.7 mV, and the chain
-within 2.98% and at most 0.029%. On ``i2v_trips`` in ``signoff run`` in the two-core CI run of
-commit e134841, the 30 samples of the fast corner put the trips at 45.99 to 50.72%, 138.14 to
-151.43% and 235.92 to 251.53%, with one sample below ``i2v_trip2_mismatch`` (sample 9) and one
-below ``i2v_trip3_mismatch`` (sample 26), both in ``signoff/pending``. The gap was at least
-424.2 mV and the chain within 4.29% and at most 0.0005% there, and the typical and slow corners
-read within 0.1 point of a unit and 0.2 mV of the figures above. At tt, 1.32 V and -40 C over 30 samples the chain held within
-3.56% (``i2v_chain_on_high_supply``), and trip3 read 238.23 to 253.61%, one sample outside
-(``i2v_trip3_high_supply``, in ``signoff/pending``). The same rows on the schematic, whose samples
-draw other devices, read trip3 down to 236.42% there and, at tt and 1.2 V, one sample of
-``i2v_trip3_mismatch`` at 239.47%. The trips spread about 3 points of a unit per sigma, which
-leaves 240 to 260% about 2.6 sigma from the centre at 1.2 V and less at 1.32 V.
+In the same run at -40 and 125 C at each corner, the trips read 48.32 to 49.27%, 147.33 to
+149.52% and 246.96 to 249.97%, and each pair sank within 1.73% of a unit 0.3 unit above its trip
+and at most 0.05% 0.3 unit below it. Over 30 mismatch samples on ``i2v_trips`` at each of the three
+corners the trips read 47.40 to 50.06%, 144.96 to 152.06% and 243.86 to 253.51%, lowest at the
+fast corner, the gap at least 330.2 mV (slow) and the chain within 4.44% (fast) and at most
+0.05%. At tt, 1.32 V and -40 C over 30 samples the chain held within 3.66%
+(``i2v_chain_on_high_supply``), and trip3 read 244.39 to 253.79% (``i2v_trip3_high_supply``).
+Before REF followed half VDD, the CI run of commit e134841 had put trip2 at 138.14% and trip3 at
+235.92% in one sample each at the fast corner, and trip3 at 238.23% at tt and 1.32 V. The trips
+spread about 3 points of a unit per sigma, which leaves 240 to 260% about 3 sigma from the centre
+at every corner now that the centres hold within 1.8 points.
 
 The draw of finding R28 had put trip3 at 239.14% (seed 20261235) and 238.94% (seed 20261242) at
 the slow corner. ``signoff sim signoff/skv.toml i2v_dc --corner slow_1p08V_125C --samples 2 --seed

@@ -1,4 +1,4 @@
-skv_i2v trips: T1 to T3 and REF against the input from 3 units down to 0, each Tk driving an skv_thr on the cell's REF
+skv_i2v trips: T1 to T3 and REF against the input from 2.9 units down to 0.1, each Tk driving an skv_thr on the cell's REF
 
 Vsupply supply 0 {vdd}
 Xbias supply 0 vbn skv_bias
@@ -26,7 +26,7 @@ Xreceiver3 receiver3 receiver3 supply supply sg13_lv_pmos w=32u l=0.5u ng=16
 Xreceiver3_n out3_n out3_n supply supply sg13_lv_pmos w=32u l=0.5u ng=16
 
 .control
-dc Vunits 3 0 -0.02
+dc Vunits 2.9 0.1 -0.02
 let unit = -i(Vyard)
 let share1 = 100 * i(Vout1) / unit
 let share2 = 100 * i(Vout2) / unit

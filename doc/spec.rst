@@ -1319,8 +1319,10 @@ every point and both edges, so a dip of an OUT current far from its trip shows i
 The first column must be the sweep's scale (``v-sweep``), and a sweep that steps by more than 0.01
 unit anywhere fails.
 
-The mismatch rows run on ``i2v_trips``, the same circuit swept down from 3 units, about 0.5 unit
-past trip3, to 0 in steps of 0.02 unit. A sweep up from zero input needs one more convergence from
+The mismatch rows run on ``i2v_trips``, the same circuit swept down from 2.9 units, about 0.4 unit
+past trip3, to 0.1 unit in steps of 0.02 unit. The 30 samples at each corner put trip3 at most
+0.04 unit above its centre and trip1 at most 0.03 unit below it, so each reading 0.3 unit from a
+trip lies at least 0.06 unit inside the sweep. A sweep up from zero input needs one more convergence from
 zero, which took half of each run. It is measured by the same code, which here allows steps of up
 to 0.02 unit, and prints the same figures less ``whole_on_error_pct`` and ``whole_off_pct``, which
 need the whole sweep, and ``input7_mv`` and ``ref_mv``. The curves of ``signoff sim

@@ -354,7 +354,8 @@ ff, sf and fs from 1.08 to 1.32 V and -40 to 125 C, and over 30 mismatch samples
      - XM9 of ``skv_thr`` is narrowed from 2 to 1 um, which raises the cascode gate by 62 mV
        (typ), so the drain sits near 0.6 V.
      - ``signoff run`` at 6ad674c: ``i2v_chain_on_high_supply`` at most 3.56% over 30 samples.
-       At e134841 ``i2v_chain_on_mismatch`` at most 4.29% at ff, 1.32 V, -40 C (R32)
+       At e134841 ``i2v_chain_on_mismatch`` at most 4.29% at ff, 1.32 V, -40 C (R32), and
+       4.44% there at 675dee8, with REF at half VDD
    * - F2
      - In mismatch samples between the locked corners trip3 left 240 to 260%, down to 237.84% at
        tt and 234.15% at ff. The trips spread 2.8 to 3.8 points per sigma.

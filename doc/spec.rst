@@ -2790,19 +2790,20 @@ current is the same, and the receiver's own switching, which sets most of the ti
 is left out. The deck sweeps an index, which a table in a B source maps to the input, in two
 windows that both come down: from 7.4 to 3.6 units and from 3.4 to 0. Each switch of the detector
 near 3.5 units sends ngspice back to a convergence from zero, and no judged input lies between 3.4
-and 3.6 units. The input steps by 0.1 unit where OUT is flat and by 0.02 unit within 0.1 unit of
-each trip (4.5, 5.5 and 6.5, and 0.5, 1.5 and 2.5 units), because a step of 0.1 unit across a trip
-sends ngspice back to a convergence from zero too. No judged input is the first point of a
-window: the point that followed a convergence from zero read 312.9% at 7.3 units at tt and -40 C,
-where the sweep reads 299.5% on either side of it. The high window converges from zero on
-ngspice's dynamic gmin stepping, which took 383 iterations where source stepping took 1489, and
-the low window on source stepping from the end of the high window, which took about half the
-iterations of gmin stepping there. In two of the six temperature runs a point of the low window
-converged only on ngspice's transient fallback, which ``signoff`` notes. The 122 points replaced
-527 points in steps of 0.01 and 0.02 unit, and the time of a sample fell from about 32 s to 13.8 s
-of one core on the extracted cells (96 runs in 22.0 minutes of CPU, ``signoff sim signoff/skv.toml
-mod4_levels -j 6``). The readings at the 23 judged inputs moved by at most 0.01% of a unit at the
-six temperature points, and the rows' worst figures were the same to four digits. The node that
+and 3.6 units. The input steps by 0.1 unit where OUT is flat and by 0.01 unit within 0.1 unit of
+each trip (4.5, 5.5 and 6.5, and 0.5, 1.5 and 2.5 units). A step of 0.1 unit across a trip sends
+ngspice back to a convergence from zero, and so did 0.02 unit at trip1 and at the fast corner. No
+judged input is the first point of a window: the point that followed a convergence from zero read
+312.9% at 7.3 units at tt and -40 C, where the sweep reads 299.5% on either side of it. The high
+window converges from zero on ngspice's dynamic gmin stepping, which took 383 iterations where
+source stepping took 1489, and the low window on source stepping from the end of the high window,
+which took about half the iterations of gmin stepping there. In two of the six temperature runs a
+point of the low window converged only on ngspice's transient fallback, which ``signoff`` notes.
+The 182 points replaced 527 points in steps of 0.01 and 0.02 unit, and a sample took 12.9 s of one
+core on average on the extracted cells, against about 32 s (96 runs in 20.6 minutes of CPU with
+``signoff sim signoff/skv.toml mod4_levels -j 6`` at commit 00d30d5, against 51 minutes at commit
+7891469). The readings at the 23 judged inputs moved by at most 0.01% of a unit at the six
+temperature points, and the rows' worst figures were the same to four digits. The node that
 carries the input settles only to the solver's tolerance (4.4000020 units in one sample), so the
 deck writes the input rounded to 0.01 unit as the scale (``input``). ``python3 -m skarv.measure
 mod4_levels`` reads both pieces (``mod4_levels_low_down.txt`` and ``mod4_levels_high_down.txt``),

@@ -2928,12 +2928,16 @@ are not measured yet. They gate nothing, and they come with ``mod4_tr``.
 
 The planted fault ``tests/faults/mod4_subtraction_cut.patch`` ties the drain of XM18 to VDD in the
 schematic and in the layout, so the 4-unit tail never reaches ``subtract`` and inputs of 4 to 7
-units read three units. The faults check holds the patched copy to
-``mod4_level_error_temperature``, whose six runs of ``mod4_levels`` take about a seventh of the time
-of the three runs of ``mod4_dc`` behind ``mod4_level_error``. The fault was remade on the redrawn
-layout, where XM18's drain lane runs to the VDD riser of XM36, and the patched copy matches in LVS.
-In the two-core CI run of commit 675dee8 it read 303.3% of a unit at the slow corner and 125 C (all
-six runs outside), and ``i2v_replica_half`` put trip1 at 98.4% at the slow corner.
+units read three units. The fault was remade on the redrawn layout, where XM18's drain lane runs
+to the VDD riser of XM36, and the patched copy matches in LVS. In the two-core CI run of commit
+675dee8 the faults check held it to ``mod4_level_error_temperature`` on the extracted cells, which
+read 303.3% of a unit at the slow corner and 125 C (all six runs outside). That took the six runs
+of ``mod4_levels`` on a rebuilt and extracted copy at the end of the sign-off, and with them the
+two-core run of CI was 20 s over its 30 minutes at commit 6dfdd13. The check now runs
+``tests/test_mod4_levels.py`` on the patched schematic at the slow corner, where ``level4_pct``
+reads 303.3% against 0.0015% in the ``mod4_dc`` fixture, so the test fails. The layout half of
+the patch is built but not simulated there. ``i2v_replica_half`` put trip1 at 98.4% at the slow
+corner in the run of 675dee8.
 
 Rules for cells not drawn yet
 -----------------------------

@@ -85,6 +85,24 @@ that the full adder, the characterisation and the block fit in the 60 minutes of
      - 652 s
      - 1752 s
      - 485 s
+   * - 675dee8
+     - 586 tests, the redesigned ``skv_mod4`` (1152 sites) and ``skv_i2v`` (321 sites) built and
+       extracted, ``mod4_levels`` in two windows of 0.1 and 0.02 unit, ending in SIGNOFF OPEN
+     -
+     - 1910 s
+     -
+   * - 00d30d5
+     - as 675dee8 with 0.01 unit across the trips of ``mod4_levels``, ending in SIGNOFF OPEN;
+       other runs shared the machine's other cores
+     -
+     - 1953 s
+     -
+   * - 6dfdd13
+     - as 00d30d5 with ``i2v_trips`` from 2.9 to 0.1 units and the rail fault on the template check
+       alone, ending in SIGNOFF OPEN
+     -
+     - 1820 s
+     -
 
 The sign-off runs its checks side by side. In the two-core run of 44a0fce the longest were spec
 (29 s), logic (26 s), drc (24 s), abutment (23 s) and faults (21 s), and pytest took 13 s. In the
@@ -112,6 +130,16 @@ ngspice back to a convergence from zero. The three runs of ``mod4_dc`` come next
 2086 s at 5aeab7c, before the pytest workers, the lighter faults and start-up runs and the coarser
 falling sweeps, so the two-core budget of 30 minutes is met with about 48 s to spare and leaves no
 room for the next cells without a cheaper sample bench.
+
+The redesign of the front made every extracted run slower: Magic extracts each finger as a device,
+and ``skv_mod4`` holds 486 of them, with 96 fingers in its input mirror and 96 in the converter's
+replicas. A run of ``mod4_levels`` in its earlier form took about 32 s of one core on average, and
+the two-core CI would have taken about 45 minutes. The bench now steps by 0.1 unit where OUT is
+flat and 0.01 unit across the trips, converges the high window on dynamic gmin stepping and takes
+12.9 s a sample on average (specification, ``skv_mod4``, Measurement). In the two-core run of
+6dfdd13 spec took 1523 s, logic 635 s, abutment 175 s, faults 122 s and drc 37 s, and pytest
+155 s. The faults check ran last and rebuilt, extracted and ran ``mod4_levels`` six times for the
+subtraction fault, which the next commit moved to a test on the schematic.
 
 Runs of each bench
 ------------------
@@ -176,6 +204,13 @@ folder, with the number of runs that ``signoff run`` makes of it, the faults che
      - 172, 12.5, 1.4
      - none
      -
+
+After the redesign of the front, the same command at commit 675dee8 (one core, while CI ran on two
+others, run folders) gave 144 s for ``mod4_dc``, 21, 9 and 10 s for the three runs of ``i2v_dc``
+at the typical corner, 17 s for ``mod4_start`` at 3 units, 3 s for ``i2v_trips`` and 3 s for
+``thr_dc``. ``ngspice`` on one sample of ``i2v_trips`` alone took 4.4 s, of which 1.9 s went into
+reading the extracted netlists. ``mod4_levels`` took 12.9 s of CPU a sample on average over its
+96 runs at commit 00d30d5 (section above).
 
 The sample rows set the time. Before this landing the sample and temperature rows of the adder ran
 on ``mod4_dc`` (about 180 s a run on the extracted cells), those of the converter on ``i2v_dc``

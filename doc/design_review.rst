@@ -143,8 +143,9 @@ work and from the schematic probe of the adder path that followed it.
 Cases of the second review
 --------------------------
 
-Cases C1 to C4 came from a second reading of the plan and the specification. The rules that they
-set for cells not drawn yet are in the specification, section "Rules for cells not drawn yet".
+Cases C1 to C4 came from a second reading of the plan and the specification, and C5 from a reading
+of the specification against the schematics. The rules that they set for cells not drawn yet are
+in the specification, section "Rules for cells not drawn yet".
 
 .. list-table::
    :header-rows: 1
@@ -186,6 +187,12 @@ set for cells not drawn yet are in the specification, section "Rules for cells n
        1 to 128 unit tails.
      - ``bias_settle_min``, ``bias_settle_max``, ``bias_kick`` and ``bias_start_light``. Not
        built yet: the block's total load (step 6)
+   * - C5
+     - The specification gave an adder about 15 units on VBN, where its schematics hold 32 unit
+       gates, and called ``mod4_delay`` unwritten rather than missed.
+     - medium
+     - Both statements are corrected.
+     - the specification, section VBN load and the node budget of ``skv_mod4``
 
 Findings of the plan's second review and probes
 -----------------------------------------------

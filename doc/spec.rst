@@ -493,10 +493,34 @@ unit is 6.6% lower.
 VBN load
 --------
 
-One ``skv_bias`` drives at least 1 and at most 128 unit tails on VBN, counted in units (a tail
-of ``ng=4`` counts four). One adder holds about 15 units and the demo block about 70. With
-roughly 0.15 pF of gate capacitance per unit, the greatest load is about 19 pF. Where rows join
-VBN, their bias cells work in parallel and the limit applies to the tails per bias cell.
+One ``skv_bias`` drives at least 1 and at most 128 unit tails on VBN, counted as unit gates in
+the schematics (a device of ``ng=4`` counts four, and each of two unit devices in series counts
+one). Counted in that way in ``cells/`` at commit 0a4e48b, the cells put these loads on VBN:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - cell
+     - unit gates
+     - devices
+   * - ``skv_thr``
+     - 3
+     - XM3, XM5, XM6
+   * - ``skv_i2v``
+     - 10
+     - XM5 to XM11, XM12 (2), XM13
+   * - ``skv_mod4``
+     - 32
+     - its front 13 (XM4 (3), XM14, XM16, XM17, XM19 (4), XM23, XM43, XM44), its ``skv_i2v`` 10
+       and three ``skv_thr`` 9
+
+One ``skv_bias`` therefore serves at most four adders. Of the demo block's cells, the drawn ones
+put 45 unit gates on VBN (one ``skv_mod4``, one ``skv_i2v`` and one ``skv_thr``). ``skv_qfa`` and
+the CML cells are counted in the same way once their schematics exist, and so is each bias cell's
+load in the block's check (case C4). With roughly 0.15 pF of gate capacitance per unit, the
+greatest load is about 19 pF. Where rows join VBN, their bias cells work in parallel and the limit
+applies to the tails per bias cell.
 
 ``bias_load`` holds two instances, one with 1 and one with 128 unit tails whose drains sit at
 VDD/2, each with its own yardstick. A current of 10 uA for 10 ns is pushed into VBN at 1 us as a
@@ -2626,9 +2650,9 @@ unit and up to 12 ns on 0.3 unit (section skv_i2v, Nodes). The worst step crosse
 threshold and ends 0.3 unit from a trip, as 3 to 4.3 units does. Its delay adds up to about 22
 (``detect``) + 12 (``gate``) + 7.1 (``remainder``) + 4.6 (``into``) + 12 (a T node on 0.3 unit) +
 6.6 (OUT), about 64 ns at the slow corner, against about 51 ns before. That sum is an upper
-estimate, because the nodes move partly at once. It stands against the 5 ns of ``mod4_delay`` and
-the paper's 290 ns. Finding R23 expects the 5 ns to be out of reach at a 10 uA unit, and
-``mod4_tr`` is the step that measures it.
+estimate, because the nodes move partly at once, but ``detect`` alone takes about 22 ns, so the
+drawn adder does not meet the 5 ns of ``mod4_delay`` (the paper gives 290 ns). ``mod4_tr``, which
+will give the measured figure, is not written yet.
 
 Start-up
 ~~~~~~~~
